@@ -1,0 +1,131 @@
+"""Whole-stage conversion runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LOW_NOISE_SLOT, FAST_SLOT = 0.93e-6, 0.465e-6
+LINE = re.compile(r"^conversion (\d+) column (\S+) code (\S+) residue (\S+)$", re.M)
+
+
+def signoff_paths():
+    """Work folder, corner header and cell netlist that signoff hands a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck; any ngspice error ends the bench."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|failed!$", line)]
+    if done.returncode != 0 or errors:
+        raise SystemExit(f"ngspice failed on {path}: {errors[:3] or done.returncode}")
+    return log
+
+
+def floating_diffusion(folder, header, targets):
+    """Gate levels of the bench pixel that put the column at each target, from a DC sweep at this corner."""
+    deck = "\n".join([
+        "GILFI pixel calibration",
+        f".include {header}",
+        "vdda vdda 0 {vdd}",
+        "vfd fd 0 2.5",
+        f".include {ROOT}/benches/pixel.spice",
+        ".control",
+        "dc vfd 1.5 3.8 0.0005",
+        "wrdata calibration.txt v(col)",
+        ".endc",
+        ".end",
+    ])
+    run_ngspice(deck, folder, "calibration")
+    table = np.loadtxt(folder / "calibration.txt")
+    gate, column = table[:, 0], table[:, 1]
+    targets = np.asarray(targets, dtype=float)
+    if np.any(np.diff(column) <= 0) or targets.min() < column[0] or targets.max() > column[-1]:
+        raise SystemExit(f"the bench pixel cannot reach columns {targets.min():.3f} to {targets.max():.3f} V")
+    return np.interp(targets, column, gate)
+
+
+def pulses(times, width=5e-9):
+    """PWL points of one start pulse at each time."""
+    points = ["0 0"]
+    for time in times:
+        points.append(f"{time:.4e} 0 {time + 0.1e-9:.4e} {{vddd}} {time + width:.4e} {{vddd}} {time + width + 0.1e-9:.4e} 0")
+    return " ".join(points)
+
+
+def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, name="conversions"):
+    """Convert column levels (V) one after another, each in its mode (6 or 1); return the measured table.
+
+    Every start follows the slot before it by 20 ns, and the pixel moves to its next level during the
+    previous transfer, 200 ns before the start.
+    """
+    gates = floating_diffusion(folder, header, columns)
+    starts, time = [], lead
+    for samples in modes:
+        starts.append(time)
+        time += (LOW_NOISE_SLOT if samples == 6 else FAST_SLOT) + 20e-9
+    stop = time + 20e-9
+
+    fd = [f"0 {gates[0]:.5f}"]
+    for start, gate, before in zip(starts[1:], gates[1:], gates[:-1]):
+        fd.append(f"{start - settle:.4e} {before:.5f} {start - settle + 20e-9:.4e} {gate:.5f}")
+    mode = ["0 {vddd}" if modes[0] == 6 else "0 0"]
+    for start, samples, previous in zip(starts[1:], modes[1:], modes[:-1]):
+        if samples != previous:
+            level_before, level_after = ("{vddd}", "0") if previous == 6 else ("0", "{vddd}")
+            mode.append(f"{start - 50e-9:.4e} {level_before} {start - 49.9e-9:.4e} {level_after}")
+
+    rig = (ROOT / "benches/rig.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "rig.spice").write_text(rig.replace(".include pixel.spice", f".include {ROOT}/benches/pixel.spice")
+                                         .replace(".include ../spice/", f".include {ROOT}/spice/"))
+    count = len(modes)
+    deck = "\n".join([
+        f"GILFI conversions: {count}",
+        f".include {header}",
+        f".include {netlist}",
+        ".include rig.spice",
+        "vfd fd 0 pwl(" + " ".join(fd) + ")",
+        "vmode mode_a 0 pwl(" + " ".join(mode) + ")",
+        "vsleep sleep_a 0 0",
+        "vstart start_a 0 pwl(" + pulses(starts) + ")",
+        ".save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2)",
+        ".control",
+        f"tran 1n {stop:.4e} 0 0.5n",
+        "let k = 1",
+        f"while k le {count}",
+        "  meas tran tfin when v(fin)=0.6 fall=$&k",
+        "  meas tran txfer when v(xfer)=0.6 fall=$&k",
+        "  meas tran colv find v(col) at=$&tfin",
+        "  meas tran resv find v(vns) at=$&txfer",
+        "  meas tran b0 find v(dout0) at=$&txfer",
+        "  meas tran b1 find v(dout1) at=$&txfer",
+        "  meas tran b2 find v(dout2) at=$&txfer",
+        "  let code = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6)",
+        "  echo conversion $&k column $&colv code $&code residue $&resv",
+        "  let k = k + 1",
+        "end",
+        ".endc",
+        ".end",
+    ])
+    log = run_ngspice(deck, folder, name)
+    return read_conversions(log, count)
+
+
+def read_conversions(log, count):
+    """(column, code, residue) of each conversion, in order; anything missing or garbled ends the bench."""
+    rows = {int(match[1]): (float(match[2]), int(float(match[3])), float(match[4])) for match in LINE.finditer(log)}
+    if sorted(rows) != list(range(1, count + 1)):
+        raise SystemExit(f"the run reported conversions {sorted(rows)}, not 1 to {count}")
+    return [rows[k] for k in range(1, count + 1)]

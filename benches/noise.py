@@ -1,0 +1,120 @@
+"""GILFI noise bench"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import conversions  # noqa: E402
+from gilfi_model import noise  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLES, PERIOD, CLOCK = 6, 40, 2.5e-9
+GAP = 372 - SAMPLES * PERIOD
+OWNERS = [".xota.", ".xbias."]
+
+# switch gates in each held phase: smp rfl cmx sx az fin fb next-stage
+PHASES = {
+    "init": "on off off on on on off off",
+    "integrate": "off on off on off off on off",
+    "transfer": "off off off off off off on on",
+}
+# where the held noise is read: the summing node, or the output that the next stage samples
+OUTPUT = {"init": "x", "integrate": "x", "transfer": "out"}
+
+
+def noise_deck(header, netlist, phase):
+    gates = " ".join("on off" if state == "on" else "off on" for state in PHASES[phase].split())
+    return "\n".join([
+        f"GILFI noise held in {phase}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/integrator_open.spice",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vpd pd 0 0",
+        "vpdb pd_b 0 {vdd}",
+        "von on 0 {vdd}",
+        "voff off 0 0",
+        "vclk clk 0 0",
+        "vcm vcm_s 0 dc {1.5 + 0} ac 1",
+        "rvcm vcm_s vcm 100",
+        "vrefl vrefl_s 0 {1.0 + 0}",
+        "rrefl vrefl_s vrefl 100",
+        "vin vin 0 {1.5 + 0}",
+        # the summing node is the OTA's input here; 1 TOhm from the output holds it at DC
+        f"xi x x out f csb cst {gates}",
+        "+ vin vcm vrefl clk pd pd_b vdda vddd integrator_open",
+        "rdc out x 1e12",
+        ".control",
+        f"noise v({OUTPUT[phase]}) vcm dec 20 1k 10g 1",
+        "setplot noise1",
+        "print inoise_spectrum[0]",
+        "wrdata spectrum.txt inoise_spectrum",
+        "setplot noise2",
+        "print all",
+        ".endc",
+        ".end",
+    ])
+
+
+def capacitance_deck(header, netlist):
+    return "\n".join([
+        "GILFI capacitor array at this corner",
+        f".include {header}",
+        f".include {netlist}",
+        "vcs csb 0 dc 0 ac 1",
+        "vci f 0 dc 0 ac 1",
+        "xcap 0 csb 0 f 0 caparray",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let sampling = abs(i(vcs)) / (2 * pi * 1e6)",
+        "let integrating = abs(i(vci)) / (2 * pi * 1e6)",
+        "print sampling integrating",
+        ".endc",
+        ".end",
+    ])
+
+
+def value(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise SystemExit(f"no {name} in the log")
+    return float(match[1])
+
+
+def main():
+    folder, header, netlist = conversions.signoff_paths()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if temperature != temperature:
+        raise SystemExit("SIGNOFF_TEMP is not set: run this bench through signoff")
+
+    # Measure the capacitors at this corner
+    log = conversions.run_ngspice(capacitance_deck(header, netlist), folder, "capacitance")
+    sampling, integrating = value(log, "sampling"), value(log, "integrating")
+    print(f"noise: Cs {sampling * 1e15:.1f} fF, Cint {integrating * 1e15:.1f} fF at {temperature:g} C", flush=True)
+
+    # Run .noise in each held phase and keep the OTA's and bias generator's thermal noise
+    held = {}
+    for phase in PHASES:
+        phase_folder = folder / phase
+        phase_folder.mkdir(exist_ok=True)
+        log = conversions.run_ngspice(noise_deck(header, netlist, phase), phase_folder, "noise")
+        held[phase] = noise.white_contribution(log, OWNERS)
+        print(f"noise: {phase} held {held[phase] * 1e6:.1f} uV rms", flush=True)
+        if phase == "integrate":
+            flicker = (1e3, value(log, r"inoise_spectrum\[0\]") ** 2)
+
+    # Take everything to the input through the sampling transfer
+    parts, total = noise.conversion_noise(held["init"], held["integrate"], held["transfer"], flicker, temperature,
+                                          sampling, integrating, 500e-15, SAMPLES, PERIOD, GAP, CLOCK, 5e7)
+    for name, part in parts.items():
+        print(f"noise_{name}_uv = {part * 1e6:.3f}")
+    print(f"cds_noise_uv = {total * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

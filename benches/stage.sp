@@ -1,0 +1,66 @@
+GILFI stage: reset and signal levels in both modes, digital CDS
+
+.param vdd=3.3 vddd=1.2
+.include rig.spice
+
+* conversion starts: low-noise reset, low-noise signal, fast reset, fast signal
+.param t1=1.0u t2=2.0u t3=3.0u t4=3.55u tend=4.1u
+
+* floating diffusion: reset level, then the signal level after transfer
+vfd fd 0 pwl(0 3.02 {t2 - 150n} 3.02 {t2 - 130n} 2.44 {t3 - 150n} 2.44 {t3 - 130n} 3.02
++ {t4 - 150n} 3.02 {t4 - 130n} 2.44)
+
+vsleep sleep_a 0 0
+vmode mode_a 0 pwl(0 {vddd} {t3 - 50n} {vddd} {t3 - 49.9n} 0)
+vstart start_a 0 pwl(0 0
++ {t1} 0 {t1 + 0.1n} {vddd} {t1 + 5n} {vddd} {t1 + 5.1n} 0
++ {t2} 0 {t2 + 0.1n} {vddd} {t2 + 5n} {vddd} {t2 + 5.1n} 0
++ {t3} 0 {t3 + 0.1n} {vddd} {t3 + 5n} {vddd} {t3 + 5.1n} 0
++ {t4} 0 {t4 + 0.1n} {vddd} {t4 + 5n} {vddd} {t4 + 5.1n} 0)
+
+.save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2)
+
+.control
+tran 1n 4.1u 0 0.5n
+
+* sample the column at the end of INIT and the residue when the next stage lets go
+let k = 1
+while k <= 4
+  meas tran tfin when v(fin)=0.6 fall=$&k
+  meas tran txfer when v(xfer)=0.6 fall=$&k
+  meas tran colv find v(col) at=$&tfin
+  meas tran resv find v(vns) at=$&txfer
+  meas tran b0 find v(dout0) at=$&txfer
+  meas tran b1 find v(dout1) at=$&txfer
+  meas tran b2 find v(dout2) at=$&txfer
+  let code = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6)
+  let recon = resv - 1.0 + code / 2
+  if k = 1
+    let col1 = colv
+    let recon1 = recon
+  end
+  if k = 2
+    let col2 = colv
+    let recon2 = recon
+  end
+  if k = 3
+    let col3 = colv
+    let recon3 = recon
+  end
+  if k = 4
+    let col4 = colv
+    let recon4 = recon
+  end
+  echo conversion $&k column $&colv code $&code residue $&resv
+  let k = k + 1
+end
+
+* digital CDS against the column-line step times the gain of (M+2)/2
+let error_low_noise = (recon1 - recon2) / (4 * (col1 - col2)) - 1
+let error_fast = (recon3 - recon4) / (1.5 * (col3 - col4)) - 1
+let cds_gain_error_pct = 100 * abs(error_low_noise)
+if abs(error_fast) gt abs(error_low_noise)
+  let cds_gain_error_pct = 100 * abs(error_fast)
+end
+print error_low_noise error_fast cds_gain_error_pct
+.endc

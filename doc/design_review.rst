@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had not taken part in it. They worked concrete
+cases through the requirements and the plan, and reported only faults that they could show. A
+second review of the plan added cases S1 and S2. The table gives each case, its severity, the fix,
+and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Precharges moved only the far plates while the X side floated, so the capacitors kept
+       charge that followed the code and the previous conversion (1 to 10 mV in Vres1).
+     - Breaks reconstruction and the model rows
+     - X side held at VCM in every precharge (rfl with cmx in each cycle, rfl and prf with cmx,
+       sx and az before INIT), precharge switches of four units, 15 ns and 7.5 ns resets.
+     - ``transfer`` bench, full-scale level before the lowest, high and low levels alternating,
+       at every corner.
+   * - R2
+     - The preamplifier's output level spread 2:1 over corners and put up to 1.8 V on the 1.2 V
+       StrongARM gates.
+     - Breaks function (gate overstress)
+     - Tail set by VCM across an rppd resistor of the load's type through a local loop, and
+       clamps between the outputs.
+     - ``comparator`` bench, rows ``comparator_window_low`` and ``comparator_window_high`` at
+       every corner, planted fault ``comparator_clamp_gate``.
+   * - R3
+     - In INIT the OTA alone moved the 1.2 pC of both capacitors and slewed for 44 to 49 ns.
+     - Risks reconstruction at ss, cold
+     - The X side stays on the VCM line through cmx and sx for the first 80 ns of INIT.
+     - ``transfer`` bench with a level of 0.96 V, at ss_cold.
+   * - R4
+     - A 400 MHz sequencer in every column would draw about 0.43 mW, unseen by ngspice.
+     - Breaks active power
+     - Logic split into ``gilfi_timing``, shared by the array, and ``gilfi_column``, clocked by
+       the strobe at decision rate.
+     - Flow power report per module: not run yet, the flow is not built.
+   * - R5
+     - The model missed the sampling gain of INIT and of the later samples, 2.5 to 12 mV of
+       Vres1 at 0.9 V.
+     - Breaks the model rows
+     - The model takes the sampling gains from a block run at the same corner.
+     - Model rows: not run yet, the error model is not built.
+   * - R6
+     - CI time was undercounted, 21 to 28 minutes before the build.
+     - Risks the CI time
+     - Simulation rate measured and recorded in the README (44 s of CPU per simulated
+       microsecond at tt), two releases in the wake bench, the planted fault on a DC bench.
+     - ``.ci/run`` prints its wall time.
+   * - R7
+     - The noise budget left out the OTA's noise held at INIT and at the transfer.
+     - Risks the noise row at ff, hot
+     - The noise bench adds the OTA noise held at INIT, at every integration and at the
+       transfer.
+     - ``noise`` bench at every corner, at 85 C.
+   * - S1
+     - No signal told the next stage when to connect to vres and when to let go, so a next stage
+       sampling late in a back-to-back slot stores VCM instead of Vres1 (up to 0.5 V of error).
+     - Breaks function at the next stage
+     - The timing generator drives ``xfer``, high only during the transfer and falling two steps
+       before fb opens. ``dout_valid`` is ``xfer``. The benches drive the next stage's switch
+       from it.
+     - Every conversion bench samples Vres1 through the ``xfer`` switch.
+   * - S2
+     - ``gilfi_column`` is clocked by ``cmp_clk``, a register output, which the stock flow's
+       single clock leaves untimed, so the slack rows could pass with DOUT miscounting.
+     - Breaks the slack rows
+     - Generated clocks on ``cmp_clk`` and every phase line used as a clock, ``dcmp``
+       constrained by the comparator's delay, and a flow that fails on any unclocked register.
+     - Not built yet: listed in ``signoff/pending`` with the flow.

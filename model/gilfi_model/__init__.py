@@ -1,0 +1,1 @@
+"""GILFI error and noise model."""

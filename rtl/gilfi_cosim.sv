@@ -1,0 +1,30 @@
+// GILFI logic for d_cosim
+
+`timescale 1ns / 1ps
+
+module gilfi_cosim (
+    input  logic [5:0]  in_bits,
+    output logic [15:0] out_bits
+);
+
+    logic clk, rst_n, start, mode, sleep, dcmp;
+    assign {dcmp, sleep, mode, start, rst_n, clk} = in_bits;
+
+    logic smp, cmx, sx, az, fin, fb, prf, ref_reset, integrate, cmp_clk, xfer, pd, busy;
+    logic rfl, rfh;
+    logic [2:0] dout;
+
+    gilfi_timing timing (
+        .clk, .rst_n, .start, .mode, .sleep,
+        .smp, .cmx, .sx, .az, .fin, .fb, .prf, .ref_reset, .integrate, .cmp_clk, .xfer, .pd, .busy
+    );
+
+    gilfi_column column (
+        .rst_n, .cmp_clk, .dcmp, .fin, .ref_reset, .integrate,
+        .rfl, .rfh, .dout
+    );
+
+    // Pack the outputs; dout_valid is the transfer strobe
+    assign out_bits = {busy, xfer, dout, pd, cmp_clk, prf, fb, fin, az, sx, cmx, rfh, rfl, smp};
+
+endmodule

@@ -1,0 +1,34 @@
+* GILFI column stage
+
+.include integrator.spice
+
+.subckt gilfi vin vrefl vrefh vcm vres
++ smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp
++ vdda vssa vddd vssd
+
+* integrator
+xint vin vrefl vrefh vcm vres f
++ smp_h smp_hb rfl_h rfl_hb rfh_h rfh_hb cmx_h cmx_hb sx_h sx_hb az_h az_hb fin_h fin_hb fb_h fb_hb prf_h prf_hb
++ iota pd_h pd_hb vdda vssa integrator
+
+* comparator reads F against VCM
+xcmp f vcm vcm icmp cmp_clk dcmp pd_h pd_hb vdda vssa vddd vssd comparator
+
+* bias
+xbias pd_h pd_hb iota icmp vdda vssa bias
+
+* level shifters
+xls_smp smp smp_h smp_hb vdda vssa vddd vssd lshift
+xls_rfl rfl rfl_h rfl_hb vdda vssa vddd vssd lshift
+xls_rfh rfh rfh_h rfh_hb vdda vssa vddd vssd lshift
+xls_cmx cmx cmx_h cmx_hb vdda vssa vddd vssd lshift
+xls_sx sx sx_h sx_hb vdda vssa vddd vssd lshift
+xls_az az az_h az_hb vdda vssa vddd vssd lshift
+xls_fin fin fin_h fin_hb vdda vssa vddd vssd lshift
+xls_fb fb fb_h fb_hb vdda vssa vddd vssd lshift
+xls_prf prf prf_h prf_hb vdda vssa vddd vssd lshift
+xls_pd pd pd_h pd_hb vdda vssa vddd vssd lshift
+
+.include gilfi_wires.spice
+
+.ends gilfi

@@ -1,0 +1,123 @@
+# GILFI
+
+GILFI is the first conversion stage of a column-parallel readout for a low-noise CMOS image sensor,
+built on IHP SG13G2. It samples one pixel column M times (M = 6 in the low-noise mode, M = 1 in the
+fast mode), integrates each sample with one-bit feedback, and hands the later stages a code DOUT of
+0 to M and a residue
+
+    Vres1 = (M + 2)/2 x Vin - DOUT/2
+
+with Vin and Vres1 taken above VREFL, and VREFH = VREFL + 1 V. The first sample charges both
+capacitors, so it carries three times the weight of the others. A reset conversion and a signal
+conversion are subtracted after conversion (digital CDS), which gives the stage the noise transfer of
+correlated multiple sampling. Its main figure is the input-referred noise at M = 6.
+
+```
+ column (vin) --smp--+                   cmx--VCM
+                    CSB == Cs 400 fF == CST --sx--+-- X --(-)\
+ VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vres --xfer--> next stage
+                                                  +--az----------------+
+                                                  +== Cint 800 fF == F --fb-- vres
+ vin --fin-- F     VREFL --prf-- F
+ F --> preamplifier (3.3 V) --> StrongARM and SR latch (1.2 V) --> dcmp --> column logic
+ timing generator --> phase lines --> level shifters --> switch gates
+ constant-gm bias with start-up and power-down --> OTA, comparator
+```
+
+## Results
+
+Figures from one `signoff sim` run of each bench at the typical corner (tt, 3.3 V and 1.2 V, 27 C)
+unless a corner is named. Every figure is from the schematic (transistors, with estimated wire loads),
+none yet from an extracted layout or from the model. The whole table over all corners comes from
+`signoff run`, in `build/signoff/gilfi/spec/table.md`.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| CDS gain error, worse mode | 5 % | 0.40 % | `stage`, tt, schematic |
+| reconstruction error, M = 6 | 4 mV | 1.62 mV | `transfer`, tt, schematic |
+| reconstruction error, M = 1 | 4 mV | 0.38 mV | `transfer`, tt, schematic |
+| input-referred noise after CDS, M = 6 | 160 uV rms | 153 uV rms | `noise`, tt at 85 C, schematic, estimate from .noise |
+| wake-up to a conversion within 4 mV | 1 us | 0.50 us | `wake`, tt, schematic |
+| power-down current, 3.3 V supply | 0.2 uA | 0.018 uA | `sleep`, ff_hot, schematic |
+| power-down current, 1.2 V supply | reported | 0.049 uA | `sleep`, ff_hot, schematic |
+| active power at M = 6, both supplies | 0.7 mW | 0.47 mW | `power`, tt, schematic |
+| OTA phase margin, least of three phases | 60 deg | 75.5 deg | `loop`, tt, schematic |
+| bias start-up | 1 us | 0.20 us | `startup`, tt, schematic |
+| comparator preamplifier window | 0.25 to 1.1 V | 0.40 to 0.94 V | `comparator`, tt, schematic |
+
+The residue range under mismatch and the model rows are still open. `signoff/pending` lists every
+row that is not met and every part of the design that is not built yet, with its reason.
+
+Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The timing generator and
+the column logic run in the same simulation as Verilated code, so their power is not in this figure.
+
+## Blocks
+
+| cell | source | contents |
+|---|---|---|
+| `ota` | `cells/ota.sch` | folded cascode, NMOS input pair, sg13_hv devices, power-down |
+| `caparray` | `cells/caparray.sch` | Cs of 4 and Cint of 8 cap_cmim units of 101 fF, 4 dummies |
+| `tgate` | `cells/tgate.sch` | HV transmission gate of one unit, used with m copies |
+| `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail and a clamp, StrongARM, SR latch |
+| `bias` | `cells/bias.sch` | constant-gm reference on rppd, start-up, power-down, 10 uA and 5 uA outputs |
+| `lshift` | `cells/lshift.sch` | 1.2 V to 3.3 V cross-coupled level shifter with both output polarities |
+| `integrator` | `spice/integrator.spice` | OTA, capacitors, nine switches, estimated wire loads |
+| `gilfi` | `spice/gilfi.spice` | integrator, comparator, bias, ten level shifters |
+| `gilfi_timing` | `rtl/gilfi_timing.sv` | slot counter and registered phase lines on a 2.5 ns grid, mode and sleep, shared by the array |
+| `gilfi_column` | `rtl/gilfi_column.sv` | decision capture, reference select and DOUT counter, clocked by the strobe |
+
+## Ports
+
+| port | direction | domain | use |
+|---|---|---|---|
+| vin | in | 3.3 V | column line, VREFL to VREFL + 1 V |
+| vrefl, vrefh, vcm | in | 3.3 V | references, 1.0 V, 2.0 V and 1.5 V |
+| vres | out | 3.3 V | Vres1, for a next stage of 500 fF |
+| smp, rfl, rfh, cmx, sx, az, fin, fb, prf | in | 1.2 V | switch phases |
+| pd | in | 1.2 V | power-down, high to sleep |
+| cmp_clk | in | 1.2 V | comparator strobe |
+| dcmp | out | 1.2 V | decision to the column logic |
+| vdda, vssa, vddd, vssd | supply | | 3.3 V and 1.2 V, each within 10 % |
+
+The logic takes clk (400 MHz), rst_n, start, mode (1 for M = 6, sampled at start), sleep and dcmp.
+A start pulse begins one conversion, however long it is held, and a start during a conversion is
+held over to the next slot. Sleep takes effect once no conversion runs, and no conversion starts
+while it is high. The logic drives the phase lines, cmp_clk, pd, dout[2:0], busy and `xfer`.
+`xfer` is high only while the residue is valid and falls two clock steps before fb opens for the
+next conversion. The next stage must sample vres while `xfer` is high, and `dout_valid` is `xfer`.
+
+## Operating conditions of the benches
+
+The bench pixel is an sg13_hv_nmos source follower (4 um / 0.5 um) behind a row-select transistor
+whose gate is a boosted 3.6 V line, with a 20 uA column sink and 1.5 pF of column line. Its output
+resistance is about 4 kOhm. The references come through 100 Ohm. The next stage is a 500 fF
+cap_cmim behind a transmission gate driven from `xfer`. Each 1.2 V control line reaches the stage
+through a kit buffer (sg13g2_buf_2).
+
+## Running it
+
+You need the tools of this machine: ngspice 45, xschem, Verilator, Python 3 with numpy, scipy and
+pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the list in `signoff/pending`.
+
+Build the netlists and the Verilated logic, then run one bench at one corner while you work:
+
+    make all
+    signoff sim signoff/gilfi.toml stage --corner tt
+
+Run the unit tests and the whole sign-off, as CI does:
+
+    make check
+
+The whole stage simulates at 44 s of CPU per simulated microsecond at tt (the `stage` bench, 4.1 us
+in 182 s on one core).
+
+## Documents
+
+- `doc/design_review.rst`: the cases found in the plan and the run that covers each.
+- `doc/failures.md`: design failures met on the way, with cause and fix.
+- References: "Noise Suppression Effect of Folding-Integration Applied to a column-parallel 3-stage
+  pipeline ADC in a 2.1 um 33-megapixel CMOS Image sensor" for the residue recursion and the CMS
+  noise transfer, and "Noise Analysis of a Serial Multiple Sampling in Back-Illuminated CMOS Image
+  Sensor" for CDS and CMS transfer functions.
