@@ -61,7 +61,7 @@ def pulses(times, width=5e-9):
     """PWL points of one start pulse at each time."""
     points = ["0 0"]
     for time in times:
-        points.append(f"{time:.4e} 0 {time + 0.1e-9:.4e} {{vddd}} {time + width:.4e} {{vddd}} {time + width + 0.1e-9:.4e} 0")
+        points.append(f"{time:.9e} 0 {time + 0.1e-9:.9e} {{vddd}} {time + width:.9e} {{vddd}} {time + width + 0.1e-9:.9e} 0")
     return " ".join(points)
 
 
@@ -80,12 +80,12 @@ def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, n
 
     fd = [f"0 {gates[0]:.5f}"]
     for start, gate, before in zip(starts[1:], gates[1:], gates[:-1]):
-        fd.append(f"{start - settle:.4e} {before:.5f} {start - settle + 20e-9:.4e} {gate:.5f}")
+        fd.append(f"{start - settle:.9e} {before:.5f} {start - settle + 20e-9:.9e} {gate:.5f}")
     mode = ["0 {vddd}" if modes[0] == 6 else "0 0"]
     for start, samples, previous in zip(starts[1:], modes[1:], modes[:-1]):
         if samples != previous:
             level_before, level_after = ("{vddd}", "0") if previous == 6 else ("0", "{vddd}")
-            mode.append(f"{start - 50e-9:.4e} {level_before} {start - 49.9e-9:.4e} {level_after}")
+            mode.append(f"{start - 50e-9:.9e} {level_before} {start - 49.9e-9:.9e} {level_after}")
 
     rig = (ROOT / "benches/rig.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "rig.spice").write_text(rig.replace(".include pixel.spice", f".include {ROOT}/benches/pixel.spice")

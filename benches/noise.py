@@ -8,6 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import numpy as np  # noqa: E402
+
 import conversions  # noqa: E402
 from gilfi_model import noise  # noqa: E402
 
@@ -15,6 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SAMPLES, PERIOD, CLOCK = 6, 40, 2.5e-9
 GAP = 372 - SAMPLES * PERIOD
 OWNERS = [".xota.", ".xbias."]
+
+# The summing node's spectrum at 10 kHz, where flicker noise dominates and the junction leakage
+# noise of the open switches, steeper than 1/f, has fallen away
+FLICKER_POINT = 1e4
 
 # switch gates in each held phase: smp rfl cmx sx az fin fb next-stage
 PHASES = {
@@ -45,15 +51,16 @@ def noise_deck(header, netlist, phase):
         "vrefl vrefl_s 0 {1.0 + 0}",
         "rrefl vrefl_s vrefl 100",
         "vin vin 0 {1.5 + 0}",
-        # the summing node is the OTA's input here; 1 TOhm from the output holds it at DC
+        # The summing node is the OTA's input here. 10 GOhm from the output holds it at DC and is
+        # negligible against Cint above 100 Hz; with 1 TOhm the operating point failed at ff, 85 C.
         f"xi x x out f csb cst {gates}",
         "+ vin vcm vrefl clk pd pd_b vdda vddd integrator_open",
-        "rdc out x 1e12",
+        "rdc out x 1e10",
+        ".nodeset v(x)=1.5 v(out)=1.5",
         ".control",
         f"noise v({OUTPUT[phase]}) vcm dec 20 1k 10g 1",
         "setplot noise1",
-        "print inoise_spectrum[0]",
-        "wrdata spectrum.txt inoise_spectrum",
+        "wrdata spectrum.txt onoise_spectrum",
         "setplot noise2",
         "print all",
         ".endc",
@@ -106,7 +113,7 @@ def main():
         held[phase] = noise.white_contribution(log, OWNERS)
         print(f"noise: {phase} held {held[phase] * 1e6:.1f} uV rms", flush=True)
         if phase == "integrate":
-            flicker = (1e3, value(log, r"inoise_spectrum\[0\]") ** 2)
+            flicker = (FLICKER_POINT, noise.spectrum_at(np.loadtxt(phase_folder / "spectrum.txt"), FLICKER_POINT) ** 2)
 
     # Take everything to the input through the sampling transfer
     parts, total = noise.conversion_noise(held["init"], held["integrate"], held["transfer"], flicker, temperature,

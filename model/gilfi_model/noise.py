@@ -43,6 +43,16 @@ def sampled_ktc(temperature, sampling, integrating, samples):
     return float(np.sqrt(charge) / ((samples + 2) * sampling))
 
 
+def spectrum_at(table, frequency):
+    """Density at one frequency of a table of (Hz, V/sqrt(Hz)) rows, by log-log interpolation."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] < 2 or len(table) < 2 or not np.all(np.isfinite(table)) or np.any(table[:, :2] <= 0):
+        raise ValueError("a spectrum needs two or more rows of positive frequency and density")
+    if np.any(np.diff(table[:, 0]) <= 0) or not table[0, 0] <= frequency <= table[-1, 0]:
+        raise ValueError(f"the spectrum does not rise through {frequency:g} Hz")
+    return float(np.exp(np.interp(np.log(frequency), np.log(table[:, 0]), np.log(table[:, 1]))))
+
+
 def flicker_psd(frequency, density):
     """A 1/f spectrum through the point (frequency, density) in V^2/Hz."""
     if frequency <= 0 or density < 0:

@@ -65,3 +65,22 @@ def test_flicker_point_rejects_nonsense():
         noise.flicker_psd(0.0, 1e-12)
     with pytest.raises(ValueError):
         noise.flicker_psd(1e3, -1.0)
+
+
+def test_spectrum_at_follows_a_power_law():
+    frequency = np.geomspace(1e3, 1e6, 31)
+    table = np.column_stack([frequency, 2e-7 * np.sqrt(1e3 / frequency)])
+    assert noise.spectrum_at(table, 1e4) == pytest.approx(2e-7 * np.sqrt(0.1), rel=1e-9)
+    assert noise.spectrum_at(table, 3.3e4) == pytest.approx(2e-7 * np.sqrt(1e3 / 3.3e4), rel=1e-9)
+
+
+@pytest.mark.parametrize("table, frequency", [
+    (np.array([[1e3, 1e-7], [1e5, 1e-8]]), 1e6),
+    (np.array([[1e5, 1e-8], [1e3, 1e-7]]), 1e4),
+    (np.array([[1e3, 1e-7]]), 1e3),
+    (np.array([[1e3, float("nan")], [1e5, 1e-8]]), 1e4),
+    (np.array([1e3, 1e-7, 1e5]), 1e4),
+])
+def test_spectrum_at_rejects_garbled_tables(table, frequency):
+    with pytest.raises(ValueError):
+        noise.spectrum_at(table, frequency)

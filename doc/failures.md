@@ -64,3 +64,20 @@ the fast NMOS fall of the other, so the NMOS stayed on 0.8 ns longer and a switc
 16 fC on 400 fF as it opened. Both outputs now follow the same latch node and land within 20 ps of
 each other, and the unit switch's PMOS went from 6 um to 7 um so that the two channel charges cancel
 at VCM. The residue range at tt (nominal) went from 1.07 V to 1.00 V above VREFL.
+
+## Noise of the OTA's bias lines
+
+The first noise estimate over the corners gave 185 to 206 uV at 85 C. Two causes were found. The
+flicker part was read from the summing node's input-referred spectrum at 1 kHz, where the junction
+leakage noise of the open switches and the bench's DC paths dominate and fall faster than 1/f, so
+the 1/f line drawn through it stood ten times too high. The bench now reads the summing node's own
+spectrum at 10 kHz. The OTA's bias lines (the 10 uA input diode and the top sources' gate line)
+also carried the bias generator's and the bias branch's thermal noise up to tens of MHz, where the
+mirror's phase shift lets it through to the output. 2 pF MIM capacitors on both lines put their
+poles at 8 MHz and 4 MHz. The estimate is now 142 to 154 uV over the corners, against 160 uV.
+
+## Operating point of the noise decks at ff, 85 C
+
+With the summing node held at DC by 1 TOhm from the output, the operating point of the transfer
+phase failed at ff, 85 C. The noise decks now use 10 GOhm, which is negligible against Cint above
+100 Hz, and a nodeset at VCM.
