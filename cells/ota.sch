@@ -147,13 +147,9 @@ C {lab_pin.sym} 360 -850 0 1 {name=l86 lab=vbpc}
 C {lab_pin.sym} 320 -880 0 0 {name=l87 lab=pd_b}
 C {lab_pin.sym} 360 -880 0 1 {name=l88 lab=vdda}
 T {1u/0.5u: PMOS cascodes off} 430 -890 0 0 0.2 0.2 {}
-T {Bias filters} -400 860 0 0 0.3 0.3 {}
-T {Filter the bias lines: their noise above a few MHz reaches the output through the mirror's phase shift and is held with the residue.} -400 900 0 0 0.2 0.2 {}
+T {Bias filter} -400 860 0 0 0.3 0.3 {}
+T {Filter the input diode's line: bias noise above a few MHz reaches the output through the mirror's phase shift and is held with the residue. The top sources' gate line gets no capacitor, because 5 uA slewed it for 0.6 us after power-down and it lowered the noise by under 1 uV.} -400 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CBN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 1 {name=l100 lab=ibias}
 C {lab_pin.sym} 100 1030 0 1 {name=l101 lab=vssa}
 T {2 pF: 8 MHz pole with the 10 uA diode} 140 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=CBP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 970 0 1 {name=l102 lab=vbp}
-C {lab_pin.sym} 500 1030 0 1 {name=l103 lab=vdda}
-T {2 pF: 4 MHz pole with the vbp diode} 540 1040 0 0 0.2 0.2 {}

@@ -26,27 +26,33 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 
 ## Results
 
-Figures from one `signoff sim` run of each bench at the typical corner (tt, 3.3 V and 1.2 V, 27 C)
-unless a corner is named. Every figure is from the schematic (transistors, with estimated wire loads),
-none yet from an extracted layout or from the model. The whole table over all corners comes from
-`signoff run`, in `build/signoff/gilfi/spec/table.md`.
+Worst figures over the four corners of the specification (tt; ss at 2.97 V and 1.08 V, -20 C and
+85 C; ff at 3.63 V and 1.32 V, 85 C), from `signoff run signoff/gilfi.toml` with the residue
+range over 12 fixed-seed mismatch samples at tt. The wake, noise and loop figures come from a later
+`signoff sim` of those benches over all corners, after the OTA's second bias capacitor was taken
+out. Every figure is from the schematic (transistors with estimated wire loads). None is from an
+extracted layout or from the model yet, and the noise figure is an estimate from .noise.
 
-| figure | limit | result | run |
+| figure | limit | result | where |
 |---|---|---|---|
-| CDS gain error, worse mode | 5 % | 0.40 % | `stage`, tt, schematic |
-| reconstruction error, M = 6 | 4 mV | 1.62 mV | `transfer`, tt, schematic |
-| reconstruction error, M = 1 | 4 mV | 0.38 mV | `transfer`, tt, schematic |
-| input-referred noise after CDS, M = 6 | 160 uV rms | 153 uV rms | `noise`, tt at 85 C, schematic, estimate from .noise |
-| wake-up to a conversion within 4 mV | 1 us | 0.50 us | `wake`, tt, schematic |
-| power-down current, 3.3 V supply | 0.2 uA | 0.018 uA | `sleep`, ff_hot, schematic |
-| power-down current, 1.2 V supply | reported | 0.049 uA | `sleep`, ff_hot, schematic |
-| active power at M = 6, both supplies | 0.7 mW | 0.47 mW | `power`, tt, schematic |
-| OTA phase margin, least of three phases | 60 deg | 75.5 deg | `loop`, tt, schematic |
-| bias start-up | 1 us | 0.20 us | `startup`, tt, schematic |
-| comparator preamplifier window | 0.25 to 1.1 V | 0.40 to 0.94 V | `comparator`, tt, schematic |
+| CDS gain error, worse mode, tt | 5 % | 0.42 % | `stage`, tt |
+| CDS gain error, worse mode, every corner | 5 % | 0.88 % | `stage`, ss_hot |
+| reconstruction error, M = 6 | 4 mV | 0.77 mV | `transfer`, ss_hot |
+| reconstruction error, M = 1 | 4 mV | 0.23 mV | `transfer`, ff_hot |
+| input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 154 uV rms (147 to 154) | `noise`, ff_hot |
+| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.008 to 1.036 V | `range`, tt, 12 samples |
+| wake-up to a conversion within 4 mV | 1 us | 0.50 us | `wake`, every corner |
+| power-down current, 3.3 V supply | 0.2 uA | 0.020 uA | `sleep`, ff_hot |
+| power-down current, 1.2 V supply | reported | 0.049 uA | `sleep`, ff_hot |
+| active power at M = 6, both supplies | 0.7 mW | 0.46 mW | `power`, tt |
+| OTA phase margin, least of INIT, integration and transfer | 60 deg | 73.8 deg | `loop`, ff_hot |
+| bias start-up after a supply ramp and after power-down | 1 us | 0.23 us | `startup`, ss_hot |
+| comparator preamplifier output, any input | 0.25 to 1.1 V | 0.36 to 0.95 V | `comparator`, ss_cold |
 
-The residue range under mismatch and the model rows are still open. `signoff/pending` lists every
-row that is not met and every part of the design that is not built yet, with its reason.
+The stretch rows stand at 0.77 mV and 0.23 mV for reconstruction (met) and 154 uV for noise
+(missed, against 110 uV). The model rows, the logic's bench, reset test and flow, and the drawn
+integrator are not built yet. `signoff/pending` lists every row that is not met and every part of
+the design that is not built yet, with its reason, so the run ends in SIGNOFF OPEN.
 
 Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The timing generator and
 the column logic run in the same simulation as Verilated code, so their power is not in this figure.

@@ -71,10 +71,12 @@ The first noise estimate over the corners gave 185 to 206 uV at 85 C. Two causes
 flicker part was read from the summing node's input-referred spectrum at 1 kHz, where the junction
 leakage noise of the open switches and the bench's DC paths dominate and fall faster than 1/f, so
 the 1/f line drawn through it stood ten times too high. The bench now reads the summing node's own
-spectrum at 10 kHz. The OTA's bias lines (the 10 uA input diode and the top sources' gate line)
-also carried the bias generator's and the bias branch's thermal noise up to tens of MHz, where the
-mirror's phase shift lets it through to the output. 2 pF MIM capacitors on both lines put their
-poles at 8 MHz and 4 MHz. The estimate is now 142 to 154 uV over the corners, against 160 uV.
+spectrum at 10 kHz. The OTA's bias lines also carried the bias generator's and the bias branch's
+thermal noise up to tens of MHz, where the mirror's phase shift lets it through to the output. A 2
+pF MIM capacitor on the 10 uA input diode's line puts its pole at 8 MHz. A second one on the top
+sources' gate line lowered the estimate by under 1 uV but was slewed by 5 uA for 0.6 us after power-
+down, so the conversion 0.5 us after release missed by 47 to 183 mV at tt and ss, and it was taken
+out again. The estimate is now 142 to 154 uV over the corners, against 160 uV.
 
 ## Operating point of the noise decks at ff, 85 C
 
