@@ -18,7 +18,8 @@ vstart start_a 0 pwl(0 0
 + {t3} 0 {t3 + 0.1n} {vddd} {t3 + 5n} {vddd} {t3 + 5.1n} 0
 + {t4} 0 {t4 + 0.1n} {vddd} {t4 + 5n} {vddd} {t4 + 5.1n} 0)
 
-.save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2)
+.save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2) v(xfer_h) v(xdut.fb_h)
+.csparam half_vdd={vdd / 2}
 
 .control
 tran 1n 4.1u 0 0.5n
@@ -54,6 +55,12 @@ while k <= 4
   echo conversion $&k column $&colv code $&code residue $&resv
   let k = k + 1
 end
+
+* the next stage lets go before fb opens, both seen at the switch gates
+meas tran xfer_off when v(xfer_h)=$&half_vdd fall=1
+meas tran fb_off when v(xdut.fb_h)=$&half_vdd fall=1
+let xfer_lead_ns = 1e9 * (fb_off - xfer_off)
+print xfer_lead_ns
 
 * digital CDS against the column-line step times the gain of (M+2)/2
 let error_low_noise = (recon1 - recon2) / (4 * (col1 - col2)) - 1

@@ -67,7 +67,9 @@ and the run that covers it.
      - The timing generator drives ``xfer``, high only during the transfer and falling two steps
        before fb opens. ``dout_valid`` is ``xfer``. The benches drive the next stage's switch
        from it.
-     - Every conversion bench samples Vres1 through the ``xfer`` switch.
+     - Every conversion bench samples Vres1 through the ``xfer`` switch, and the project row
+       ``transfer_strobe_lead`` of the ``stage`` bench holds ``xfer`` falling at least 1 ns
+       before fb opens, both at the switch gates, at every corner.
    * - S2
      - ``gilfi_column`` is clocked by ``cmp_clk``, a register output, which the stock flow's
        single clock leaves untimed, so the slack rows could pass with DOUT miscounting.

@@ -28,9 +28,9 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 
 Worst figures over the four corners of the specification (tt; ss at 2.97 V and 1.08 V, -20 C and
 85 C; ff at 3.63 V and 1.32 V, 85 C), from `signoff run signoff/gilfi.toml` with the residue
-range over 12 fixed-seed mismatch samples at tt. The wake, noise and loop figures come from a later
+range over 12 fixed-seed mismatch samples at tt. The wake, noise, loop and xfer figures come from a later
 `signoff sim` of those benches over all corners, after the OTA's second bias capacitor was taken
-out. Every figure is from the schematic (transistors with estimated wire loads). None is from an
+out and the xfer row was added. Every figure is from the schematic (transistors with estimated wire loads). None is from an
 extracted layout or from the model yet, and the noise figure is an estimate from .noise.
 
 | figure | limit | result | where |
@@ -48,6 +48,7 @@ extracted layout or from the model yet, and the noise figure is an estimate from
 | OTA phase margin, least of INIT, integration and transfer | 60 deg | 73.8 deg | `loop`, ff_hot |
 | bias start-up after a supply ramp and after power-down | 1 us | 0.23 us | `startup`, ss_hot |
 | comparator preamplifier output, any input | 0.25 to 1.1 V | 0.36 to 0.95 V | `comparator`, ss_cold |
+| xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | `stage`, every corner |
 
 The stretch rows stand at 0.77 mV and 0.23 mV for reconstruction (met) and 154 uV for noise
 (missed, against 110 uV). The model rows, the logic's bench, reset test and flow, and the drawn
