@@ -27,30 +27,29 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 ## Results
 
 Worst figures over the four corners of the specification (tt; ss at 2.97 V and 1.08 V, -20 C and
-85 C; ff at 3.63 V and 1.32 V, 85 C), from `signoff run signoff/gilfi.toml` with the residue
-range over 12 fixed-seed mismatch samples at tt. The wake, noise, loop and xfer figures come from a later
-`signoff sim` of those benches over all corners, after the OTA's second bias capacitor was taken
-out and the xfer row was added. Every figure is from the schematic (transistors with estimated wire loads). None is from an
-extracted layout or from the model yet, and the noise figure is an estimate from .noise.
+85 C; ff at 3.63 V and 1.32 V, 85 C), from the `signoff run signoff/gilfi.toml` that `.ci/run`
+made on a clean clone, with the residue range over 12 fixed-seed mismatch samples at tt. Every
+figure is from the schematic (transistors with estimated wire loads). None is from an extracted
+layout or from the model yet, and the noise figure is an estimate from .noise.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| CDS gain error, worse mode, tt | 5 % | 0.42 % | `stage`, tt |
-| CDS gain error, worse mode, every corner | 5 % | 0.88 % | `stage`, ss_hot |
-| reconstruction error, M = 6 | 4 mV | 0.77 mV | `transfer`, ss_hot |
-| reconstruction error, M = 1 | 4 mV | 0.23 mV | `transfer`, ff_hot |
-| input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 154 uV rms (147 to 154) | `noise`, ff_hot |
+| CDS gain error, worse mode, tt | 5 % | 0.43 % | `stage`, tt |
+| CDS gain error, worse mode, every corner | 5 % | 0.87 % | `stage`, ss_hot |
+| reconstruction error, M = 6 | 4 mV | 0.80 mV | `transfer`, ff_hot |
+| reconstruction error, M = 1 | 4 mV | 0.22 mV | `transfer`, ff_hot |
+| input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 154 uV rms | `noise`, ff_hot |
 | Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.008 to 1.036 V | `range`, tt, 12 samples |
 | wake-up to a conversion within 4 mV | 1 us | 0.50 us | `wake`, every corner |
 | power-down current, 3.3 V supply | 0.2 uA | 0.020 uA | `sleep`, ff_hot |
-| power-down current, 1.2 V supply | reported | 0.049 uA | `sleep`, ff_hot |
+| power-down current, 1.2 V supply | reported | 0.055 uA | `sleep`, ff_hot |
 | active power at M = 6, both supplies | 0.7 mW | 0.46 mW | `power`, tt |
 | OTA phase margin, least of INIT, integration and transfer | 60 deg | 73.8 deg | `loop`, ff_hot |
 | bias start-up after a supply ramp and after power-down | 1 us | 0.23 us | `startup`, ss_hot |
 | comparator preamplifier output, any input | 0.25 to 1.1 V | 0.36 to 0.95 V | `comparator`, ss_cold |
-| xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | `stage`, every corner |
+| xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | `stage`, ff_hot |
 
-The stretch rows stand at 0.77 mV and 0.23 mV for reconstruction (met) and 154 uV for noise
+The stretch rows stand at 0.80 mV and 0.22 mV for reconstruction (met) and 154 uV for noise
 (missed, against 110 uV). The model rows, the logic's bench, reset test and flow, and the drawn
 integrator are not built yet. `signoff/pending` lists every row that is not met and every part of
 the design that is not built yet, with its reason, so the run ends in SIGNOFF OPEN.
@@ -118,7 +117,8 @@ Run the unit tests and the whole sign-off, as CI does:
     make check
 
 The whole stage simulates at 44 s of CPU per simulated microsecond at tt (the `stage` bench, 4.1 us
-in 182 s on one core).
+in 182 s on one core). The longest run is `transfer`, about 12 minutes at each corner, and `.ci/run`
+took 1120 s on 8 cores.
 
 ## Documents
 
