@@ -52,7 +52,7 @@ def noise_deck(header, netlist, phase):
         "rrefl vrefl_s vrefl 100",
         "vin vin 0 {1.5 + 0}",
         # The summing node is the OTA's input here. 10 GOhm from the output holds it at DC and is
-        # negligible against Cint above 100 Hz; with 1 TOhm the operating point failed at ff, 85 C.
+        # negligible against Cint above 1 kHz; with 1 TOhm the operating point failed at ff, 85 C.
         f"xi x x out f csb cst {gates}",
         "+ vin vcm vrefl clk pd pd_b vdda vddd integrator_open",
         "rdc out x 1e10",

@@ -82,4 +82,4 @@ out again. The estimate is now 142 to 154 uV over the corners, against 160 uV.
 
 With the summing node held at DC by 1 TOhm from the output, the operating point of the transfer
 phase failed at ff, 85 C. The noise decks now use 10 GOhm, which is negligible against Cint above
-100 Hz, and a nodeset at VCM.
+1 kHz, and a nodeset at VCM.
