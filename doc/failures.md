@@ -13,7 +13,8 @@ rig uses 100 GOhm, which drains 15 pA (under 0.1 mV from a 400 fF node in 2 us).
 
 The first stage run took 193 s of CPU per simulated microsecond. The 400 MHz clock came from an
 analog pulse through an ADC bridge, which forced analog breakpoints at every edge. The clock is now
-an XSPICE digital oscillator that reaches no analog node, and the rate is 44 s/us at tt.
+an XSPICE digital oscillator that reaches no analog node, and the rate is 44 s/us at tt. Both rates
+are from `signoff sim` of the `stage` bench on the schematic.
 
 ## Timestep too small at a level-shifter flip
 
@@ -63,20 +64,22 @@ shifter drove a switch's NMOS gate from the slow PMOS rise of one latch node and
 the fast NMOS fall of the other, so the NMOS stayed on 0.8 ns longer and a switch of four units put
 16 fC on 400 fF as it opened. Both outputs now follow the same latch node and land within 20 ps of
 each other, and the unit switch's PMOS went from 6 um to 7 um so that the two channel charges cancel
-at VCM. The residue range at tt (nominal) went from 1.07 V to 1.00 V above VREFL.
+at VCM. The residue range at tt (nominal) went from 1.07 V to 1.00 V above VREFL (`signoff sim` of
+the `range` bench without mismatch, schematic).
 
 ## Noise of the OTA's bias lines
 
-The first noise estimate over the corners gave 185 to 206 uV at 85 C. Two causes were found. The
-flicker part was read from the summing node's input-referred spectrum at 1 kHz, where the junction
-leakage noise of the open switches and the bench's DC paths dominate and fall faster than 1/f, so
-the 1/f line drawn through it stood ten times too high. The bench now reads the summing node's own
-spectrum at 10 kHz. The OTA's bias lines also carried the bias generator's and the bias branch's
-thermal noise up to tens of MHz, where the mirror's phase shift lets it through to the output. A 2
-pF MIM capacitor on the 10 uA input diode's line puts its pole at 8 MHz. A second one on the top
-sources' gate line lowered the estimate by under 1 uV but was slewed by 5 uA for 0.6 us after power-
-down, so the conversion 0.5 us after release missed by 47 to 183 mV at tt and ss, and it was taken
-out again. The estimate is now 142 to 154 uV over the corners, against 160 uV.
+The first noise estimate over the corners gave 185 to 206 uV at 85 C (`signoff run`, schematic). Two
+causes were found. The flicker part was read from the summing node's input-referred spectrum at 1
+kHz, where the junction leakage noise of the open switches and the bench's DC paths dominate and
+fall faster than 1/f, so the 1/f line drawn through it stood ten times too high. The bench now reads
+the summing node's own spectrum at 10 kHz. The OTA's bias lines also carried the bias generator's
+and the bias branch's thermal noise up to tens of MHz, where the mirror's phase shift lets it
+through to the output. A 2 pF MIM capacitor on the 10 uA input diode's line puts its pole at 8 MHz.
+A second one on the top sources' gate line lowered the estimate by under 1 uV but was slewed by 5 uA
+for 0.6 us after power- down, so the conversion 0.5 us after release missed by 47 to 183 mV at tt
+and ss, and it was taken out again. The estimate is now 147 to 154 uV over the corners (the clean-
+clone `signoff run`, schematic), against 160 uV.
 
 ## Operating point of the noise decks at ff, 85 C
 
