@@ -77,9 +77,9 @@ the summing node's own spectrum at 10 kHz. The OTA's bias lines also carried the
 and the bias branch's thermal noise up to tens of MHz, where the mirror's phase shift lets it
 through to the output. A 2 pF MIM capacitor on the 10 uA input diode's line puts its pole at 8 MHz.
 A second one on the top sources' gate line lowered the estimate by under 1 uV but was slewed by 5 uA
-for 0.6 us after power- down, so the conversion 0.5 us after release missed by 47 to 183 mV at tt
-and ss, and it was taken out again. The estimate is now 147 to 154 uV over the corners (the clean-
-clone `signoff run`, schematic), against 160 uV.
+for 0.6 us after power-down, so the conversion 0.5 us after release missed by 47 to 183 mV at tt and
+ss, and it was taken out again. The estimate is now 147 to 154 uV over the corners (the clean-clone
+`signoff run`, schematic), against 160 uV.
 
 ## Operating point of the noise decks at ff, 85 C
 
