@@ -2,20 +2,28 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 CELLS := ota caparray tgate comparator bias lshift
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/gilfi_cosim.sv rtl/gilfi_timing.sv rtl/gilfi_column.sv
 COSIM := build/cosim/gilfi_cosim.so
+LAYOUT := build/layout/integrator.gds
 
-.PHONY: all netlists cosim test signoff check clean
+# Crossed corners, run outside CI
+CROSSED_BENCHES := loop comparator startup noise stage
+CROSSED_CORNERS := ss_cold_high ff_hot_low ff_cold ss_hot_bcs ff_hot_wcs
 
-all: netlists cosim
+.PHONY: all netlists cosim layout timing crossed plots test signoff check clean
+
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
 cosim: $(COSIM)
+
+layout: $(LAYOUT)
 
 # Netlist one leaf cell; xschem needs a .xschem folder in HOME
 build/netlist/%.spice: cells/%.sch
@@ -23,6 +31,14 @@ build/netlist/%.spice: cells/%.sch
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Draw one layout cell; each script defines its cell, and the driver writes it out as GDS
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	printf 'source %s\nload %s\nselect top cell\ngds write %s\nquit -noprompt\n' \
+	    $(abspath $<) $* $*.gds > $(@D)/$*.run.tcl
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $*.run.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
 
 # Build the d_cosim library; vlnggen names it after the first .v file, so the wrapper is linked in as one
 $(COSIM): $(RTL)
@@ -37,11 +53,29 @@ test: all
 
 signoff: all
 	signoff run signoff/gilfi.toml
+	signoff run signoff/integrator.toml
+
+# Time the timing generator alone at the slow Liberty corner
+timing:
+	bash flow/timing.sh
+
+# Draw the layout picture for the documents
+plots: $(LAYOUT)
+	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) -rd out=doc/integrator_layout.png
+
+# Run each block's shortest bench at the crossed corners
+crossed: all
+	@mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    signoff sim corners/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1; \
+	    grep '^row' build/crossed/$$bench.$$corner.log; \
+	done; done
 
 # The project's test command: build, unit tests, sign-off, and what is still open
 check: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/gilfi.toml
+	signoff run signoff/integrator.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

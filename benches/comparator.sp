@@ -1,4 +1,4 @@
-GILFI comparator: preamplifier output window over the whole input range
+GILFI comparator: preamplifier output window over the input range and through power-up
 
 .param vdd=3.3 vddd=1.2
 .option rshunt=1e11
@@ -25,6 +25,18 @@ rinp inp_s inp 1k
 xcmp inp vcm vcm icmp clk out pd pd_b vdda 0 vddd 0 comparator
 cout out 0 10f
 
+* power-up from pd with the input at each end, bias generator and comparator released together
+vpdr pd_r 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0)
+vpdbr pd_br 0 pwl(0 0 0.2u 0 0.2002u {vdd})
+vlow in_low 0 0
+vhigh in_high 0 {vdd}
+xbias_low pd_r pd_br iota_low icmp_low vdda 0 bias
+xmload_low iota_low iota_low 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+xcmp_low in_low vcm vcm icmp_low clk out_low pd_r pd_br vdda 0 vddd 0 comparator
+xbias_high pd_r pd_br iota_high icmp_high vdda 0 bias
+xmload_high iota_high iota_high 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+xcmp_high in_high vcm vcm icmp_high clk out_high pd_r pd_br vdda 0 vddd 0 comparator
+
 .control
 dc vinp 0 $&vtop 0.01
 let pre_low = vecmin(v(xcmp.pre_p))
@@ -37,7 +49,29 @@ end
 if pre_high_n gt pre_high
   let pre_high = pre_high_n
 end
-let pre_min_v = pre_low
-let pre_max_v = pre_high
-print pre_min_v pre_max_v
+let dc_min_v = pre_low
+let dc_max_v = pre_high
+
+* Take the highest output over the whole power-up, and the lowest from 0.5 us after release, when
+* the earliest conversion can strobe: before that the outputs still rise from 0 V in power-down.
+tran 1n 2.2u 0 2n
+meas tran peak_low_pre_p max v(xcmp_low.pre_p) from=0.2u to=2.2u
+meas tran floor_low_pre_p min v(xcmp_low.pre_p) from=0.7u to=2.2u
+meas tran peak_low_pre_n max v(xcmp_low.pre_n) from=0.2u to=2.2u
+meas tran floor_low_pre_n min v(xcmp_low.pre_n) from=0.7u to=2.2u
+meas tran peak_high_pre_p max v(xcmp_high.pre_p) from=0.2u to=2.2u
+meas tran floor_high_pre_p min v(xcmp_high.pre_p) from=0.7u to=2.2u
+meas tran peak_high_pre_n max v(xcmp_high.pre_n) from=0.2u to=2.2u
+meas tran floor_high_pre_n min v(xcmp_high.pre_n) from=0.7u to=2.2u
+let rise_max_v = max(max(peak_low_pre_p, peak_low_pre_n), max(peak_high_pre_p, peak_high_pre_n))
+let settled_min_v = min(min(floor_low_pre_p, floor_low_pre_n), min(floor_high_pre_p, floor_high_pre_n))
+let pre_min_v = dc1.dc_min_v
+if settled_min_v lt pre_min_v
+  let pre_min_v = settled_min_v
+end
+let pre_max_v = dc1.dc_max_v
+if rise_max_v gt pre_max_v
+  let pre_max_v = rise_max_v
+end
+print dc1.dc_min_v dc1.dc_max_v settled_min_v rise_max_v pre_min_v pre_max_v
 .endc

@@ -20,6 +20,13 @@ def signoff_paths():
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
 
 
+def integrator_source(netlist):
+    """Where the integrator in the netlist came from: the extracted layout or the schematic."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\*[^\n]*\n\.subckt integrator ", text, re.M | re.I)
+    return "extracted layout" if match and "extracted" in match[0].lower() else "schematic"
+
+
 def run_ngspice(deck, folder, name):
     """Run one deck; any ngspice error ends the bench."""
     path = folder / f"{name}.sp"

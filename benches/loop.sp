@@ -16,30 +16,30 @@ vvcm vcm 0 {1.5 + 0}
 vrefl vrefl 0 {1.0 + 0}
 vin vin 0 {1.5 + 0}
 
-* Each copy breaks the loop at the OTA's inverting input: the test signal reaches xt_* through 1 F,
-* and the loop returns on x_*. 1 GH from the output closes the loop at DC alone, so the OTA sits
+* Each copy breaks the loop between the summing node x_* and the OTA's inverting input xt_*: the
+* test signal reaches xt_* through 1 F, and the loop returns on x_*. 1 GH from the output closes the loop at DC alone, so the OTA sits
 * at its own operating point, and 1 TOhm holds the summing node.
-.include integrator_open.spice
+.include held.spice
 
 * switch states: smp rfl cmx sx az fin fb next-stage
 lb_init out_init xt_init 1e9
 cb_init xt_init ac_init 1
 vt_init ac_init vcm dc 0 ac 1
 rdc_init x_init vcm 1e12
-xinit xt_init x_init out_init f_init csb_init cst_init on off off on off on on off on off on off off on off on
-+ vin vcm vrefl clk pd pd_b vdda vddd integrator_open
+xinit xt_init x_init out_init f_init on off off on off on on off on off on off off on off on
++ vin vcm vrefl clk pd pd_b vdda vddd held
 lb_int out_int xt_int 1e9
 cb_int xt_int ac_int 1
 vt_int ac_int vcm dc 0 ac 1
 rdc_int x_int vcm 1e12
-xint xt_int x_int out_int f_int csb_int cst_int off on on off off on on off off on off on on off off on
-+ vin vcm vrefl clk pd pd_b vdda vddd integrator_open
+xint xt_int x_int out_int f_int off on on off off on on off off on off on on off off on
++ vin vcm vrefl clk pd pd_b vdda vddd held
 lb_xfer out_xfer xt_xfer 1e9
 cb_xfer xt_xfer ac_xfer 1
 vt_xfer ac_xfer vcm dc 0 ac 1
 rdc_xfer x_xfer vcm 1e12
-xxfer xt_xfer x_xfer out_xfer f_xfer csb_xfer cst_xfer off on off on off on off on off on off on on off on off
-+ vin vcm vrefl clk pd pd_b vdda vddd integrator_open
+xxfer xt_xfer x_xfer out_xfer f_xfer off on off on off on off on off on off on on off on off
++ vin vcm vrefl clk pd pd_b vdda vddd held
 
 .control
 ac dec 40 1 3g

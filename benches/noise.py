@@ -11,12 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import conversions  # noqa: E402
+import ota_devices  # noqa: E402
 from gilfi_model import noise  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES, PERIOD, CLOCK = 6, 40, 2.5e-9
 GAP = 372 - SAMPLES * PERIOD
-OWNERS = [".xota.", ".xbias."]
 
 # The summing node's spectrum at 10 kHz, where flicker noise dominates and the junction leakage
 # noise of the open switches, steeper than 1/f, has fallen away
@@ -38,7 +38,7 @@ def noise_deck(header, netlist, phase):
         f"GILFI noise held in {phase}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/benches/integrator_open.spice",
+        f".include {ROOT}/benches/held.spice",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
         "vpd pd 0 0",
@@ -53,8 +53,8 @@ def noise_deck(header, netlist, phase):
         "vin vin 0 {1.5 + 0}",
         # The summing node is the OTA's input here. 10 GOhm from the output holds it at DC and is
         # negligible against Cint above 1 kHz; with 1 TOhm the operating point failed at ff, 85 C.
-        f"xi x x out f csb cst {gates}",
-        "+ vin vcm vrefl clk pd pd_b vdda vddd integrator_open",
+        f"xi x x out f {gates}",
+        "+ vin vcm vrefl clk pd pd_b vdda vddd held",
         "rdc out x 1e10",
         ".nodeset v(x)=1.5 v(out)=1.5",
         ".control",
@@ -69,17 +69,25 @@ def noise_deck(header, netlist, phase):
 
 
 def capacitance_deck(header, netlist):
+    # Drive each capacitor's driven plate with every switch open and read the current into its
+    # floating plate, which is held at AC ground. The sources reach the inner nets cst and csb by name.
     return "\n".join([
-        "GILFI capacitor array at this corner",
+        "GILFI capacitors of the integrator at this corner",
         f".include {header}",
         f".include {netlist}",
-        "vcs csb 0 dc 0 ac 1",
-        "vci f 0 dc 0 ac 1",
-        "xcap 0 csb 0 f 0 caparray",
+        "vdda vdda 0 {vdd}",
+        "vcm vcm 0 {1.5 + 0}",
+        "vcs xint.csb 0 dc 1.5 ac 1",
+        "vct xint.cst 0 dc 1.5",
+        "vci f 0 dc 1.5 ac 1",
+        "vcx x 0 dc 1.5",
+        "xint vcm vcm vcm vcm vcm f x x",
+        "+ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda",
+        "+ 0 vdda 0 vdda 0 integrator",
         ".control",
         "ac lin 1 1meg 1meg",
-        "let sampling = abs(i(vcs)) / (2 * pi * 1e6)",
-        "let integrating = abs(i(vci)) / (2 * pi * 1e6)",
+        "let sampling = abs(i(vct)) / (2 * pi * 1e6)",
+        "let integrating = abs(i(vcx)) / (2 * pi * 1e6)",
         "print sampling integrating",
         ".endc",
         ".end",
@@ -99,6 +107,12 @@ def main():
     if temperature != temperature:
         raise SystemExit("SIGNOFF_TEMP is not set: run this bench through signoff")
 
+    # Pick the OTA's devices by their nets, which holds for the extracted netlist's renumbered names too
+    print(f"noise: integrator from the {conversions.integrator_source(netlist)}", flush=True)
+    ota = ota_devices.check_ota(Path(netlist).read_text())
+    owners = [f".xi.xint.{path}." for path in ota] + [".xi.xbias."]
+    print(f"noise: {len(ota)} OTA devices found by their nets", flush=True)
+
     # Measure the capacitors at this corner
     log = conversions.run_ngspice(capacitance_deck(header, netlist), folder, "capacitance")
     sampling, integrating = value(log, "sampling"), value(log, "integrating")
@@ -110,7 +124,7 @@ def main():
         phase_folder = folder / phase
         phase_folder.mkdir(exist_ok=True)
         log = conversions.run_ngspice(noise_deck(header, netlist, phase), phase_folder, "noise")
-        held[phase] = noise.white_contribution(log, OWNERS)
+        held[phase] = noise.white_contribution(log, owners)
         print(f"noise: {phase} held {held[phase] * 1e6:.1f} uV rms", flush=True)
         if phase == "integrate":
             flicker = (FLICKER_POINT, noise.spectrum_at(np.loadtxt(phase_folder / "spectrum.txt"), FLICKER_POINT) ** 2)

@@ -34,7 +34,8 @@ xdut col vrefl vrefh vcm vres smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp v
 
 * next stage: HV switch on xfer into a 500 fF MIM sampling capacitor
 xls_ns xfer xfer_h xfer_hb vdda 0 vddd 0 lshift
-xsw_ns vres vns xfer_h xfer_hb vdda 0 tgate m=2
+xsw_ns1 vres vns xfer_h xfer_hb vdda 0 tgate
+xsw_ns2 vres vns xfer_h xfer_hb vdda 0 tgate
 xcns vns 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1
 
 * Clock the logic from a digital oscillator: an analog clock through a bridge forced two analog

@@ -18,7 +18,8 @@ vstart start_a 0 pwl(0 0
 + {t3} 0 {t3 + 0.1n} {vddd} {t3 + 5n} {vddd} {t3 + 5.1n} 0
 + {t4} 0 {t4 + 0.1n} {vddd} {t4 + 5n} {vddd} {t4 + 5.1n} 0)
 
-.save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2) v(xfer_h) v(xdut.fb_h)
+.save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2) v(xfer_h) v(vdda)
++ v(xdut.smp_h) v(xdut.rfl_h) v(xdut.rfh_h) v(xdut.cmx_h) v(xdut.sx_h) v(xdut.az_h) v(xdut.fin_h) v(xdut.fb_h) v(xdut.prf_h)
 .csparam half_vdd={vdd / 2}
 
 .control
@@ -61,6 +62,9 @@ meas tran xfer_off when v(xfer_h)=$&half_vdd fall=1
 meas tran fb_off when v(xdut.fb_h)=$&half_vdd fall=1
 let xfer_lead_ns = 1e9 * (fb_off - xfer_off)
 print xfer_lead_ns
+
+* switch gates after level shifting, for the non-overlap gaps
+wrdata gates.txt v(xdut.smp_h) v(xdut.rfl_h) v(xdut.rfh_h) v(xdut.cmx_h) v(xdut.sx_h) v(xdut.az_h) v(xdut.fin_h) v(xdut.fb_h) v(xdut.prf_h) v(vdda)
 
 * digital CDS against the column-line step times the gain of (M+2)/2
 let error_low_noise = (recon1 - recon2) / (4 * (col1 - col2)) - 1

@@ -15,6 +15,7 @@ VREFL = 1.0
 def main():
     folder, header, netlist = conversions.signoff_paths()
     levels.check()
+    print(f"transfer: integrator from the {conversions.integrator_source(netlist)}", flush=True)
 
     # Convert the eight levels at M = 6, then at M = 1
     inputs = list(levels.TRANSFER) * 2

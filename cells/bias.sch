@@ -8,7 +8,7 @@ T {Constant-gm bias} -400 -520 0 0 0.5 0.5 {}
 T {Beta multiplier and output mirrors} 0 -440 0 0 0.3 0.3 {}
 T {Power-down} 2000 -440 0 0 0.3 0.3 {}
 T {Start-up} 2500 -440 0 0 0.3 0.3 {}
-T {Start-up draws no current once running. C1 holds kick near vdda at power-up and M9 recharges it during power-down, so the kick fires only on a supply ramp or a pd release. A core that drops out while running is not restarted.} 2500 320 0 0 0.2 0.2 {}
+T {C1 lifts kick on a supply ramp and M9 recharges it during power-down. M13 pulls kick up whenever the core carries no current, so a core that stops while vdda is steady starts again. Once running, M12 holds kick low against M13, which costs a few hundred nA.} 2500 320 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=pd}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=pd_b}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=iota}
@@ -77,12 +77,12 @@ C {sg13g2_pr/cap_cmim.sym} 3000 -300 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 3000 -330 0 1 {name=l39 lab=kick}
 C {lab_pin.sym} 3000 -270 0 1 {name=l40 lab=vdda}
 T {10u x 10u, 150 fF: lifts kick on a supply ramp} 3040 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=M10 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=M10 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l41 lab=pgate}
 C {lab_pin.sym} 2480 0 0 0 {name=l42 lab=kick}
 C {lab_pin.sym} 2520 30 0 1 {name=l43 lab=kick_src}
 C {lab_pin.sym} 2520 0 0 1 {name=l44 lab=vssa}
-T {0.5u/4u: weak, holds the kick peak near 200 uA} 2540 40 0 0 0.2 0.2 {}
+T {0.5u/20u: weak kick, so the outputs overshoot 2.5 times at most instead of 7 times} 2540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 170 0 1 {name=l45 lab=kick_src}
 C {lab_pin.sym} 2480 200 0 0 {name=l46 lab=pd_b}
@@ -95,3 +95,9 @@ C {lab_pin.sym} 2980 0 0 0 {name=l50 lab=ngate}
 C {lab_pin.sym} 3020 30 0 1 {name=l51 lab=vssa}
 C {lab_pin.sym} 3020 0 0 1 {name=l52 lab=vssa}
 T {1u/1u: drains kick, then idles at Vds = 0} 3040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -300 0 0 {name=M13 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -330 0 1 {name=l53 lab=vdda}
+C {lab_pin.sym} 3480 -300 0 0 {name=l54 lab=pd}
+C {lab_pin.sym} 3520 -270 0 1 {name=l55 lab=kick}
+C {lab_pin.sym} 3520 -300 0 1 {name=l56 lab=vdda}
+T {0.5u/20u: weak pull-up on kick, so a core that stops restarts; M12 overrides it while running} 3540 -260 0 0 0.2 0.2 {}

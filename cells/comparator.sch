@@ -113,6 +113,30 @@ C {lab_pin.sym} 2020 630 0 1 {name=l58 lab=pre_p}
 C {lab_pin.sym} 1980 600 0 0 {name=l59 lab=pre_n}
 C {lab_pin.sym} 2020 600 0 1 {name=l60 lab=vssa}
 T {1u/0.13u: clamps pre_n above pre_p} 2040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 600 0 0 {name=MH1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 570 0 1 {name=l61 lab=pre_p}
+C {lab_pin.sym} 2320 630 0 1 {name=l62 lab=hold_p}
+C {lab_pin.sym} 2280 600 0 0 {name=l63 lab=pre_p}
+C {lab_pin.sym} 2320 600 0 1 {name=l64 lab=vssa}
+T {8u/0.45u: with MH3, holds pre_p near 1 V while the tail overshoots at power-up} 2340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 760 0 0 {name=MH3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 730 0 1 {name=l65 lab=hold_p}
+C {lab_pin.sym} 2320 790 0 1 {name=l66 lab=vssa}
+C {lab_pin.sym} 2280 760 0 0 {name=l67 lab=hold_p}
+C {lab_pin.sym} 2320 760 0 1 {name=l68 lab=vssa}
+T {8u/0.13u: second diode of the pre_p hold} 2340 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 600 0 0 {name=MH2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 570 0 1 {name=l69 lab=pre_n}
+C {lab_pin.sym} 2720 630 0 1 {name=l70 lab=hold_n}
+C {lab_pin.sym} 2680 600 0 0 {name=l71 lab=pre_n}
+C {lab_pin.sym} 2720 600 0 1 {name=l72 lab=vssa}
+T {8u/0.45u: matched to MH1} 2740 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 760 0 0 {name=MH4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 730 0 1 {name=l73 lab=hold_n}
+C {lab_pin.sym} 2720 790 0 1 {name=l74 lab=vssa}
+C {lab_pin.sym} 2680 760 0 0 {name=l75 lab=hold_n}
+C {lab_pin.sym} 2720 760 0 1 {name=l76 lab=vssa}
+T {8u/0.13u: matched to MH3} 2740 800 0 0 0.2 0.2 {}
 T {StrongARM latch} 200 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MS0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l61 lab=sa_t}

@@ -51,24 +51,24 @@ C {sg13g2_pr/rppd.sym} 1360 -220 0 0 {name=Rbn w=0.5e-6 l=154e-6 model=rppd body
 C {lab_pin.sym} 1360 -250 0 1 {name=l23 lab=vbnc}
 C {lab_pin.sym} 1360 -190 0 1 {name=l24 lab=nbd}
 T {80k: MNbot about 0.1 V above Vdsat} 1450 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=MNrep l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=MNrep l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l25 lab=nbd}
 C {lab_pin.sym} 1380 30 0 1 {name=l26 lab=vssa}
 C {lab_pin.sym} 1340 0 0 0 {name=l27 lab=nbd}
 C {lab_pin.sym} 1380 0 0 1 {name=l28 lab=vssa}
-T {2u/2u: 1/3 of MNbot} 1450 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MNin1 l=2u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1u/2u: 1/3 of MNbot} 1450 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MNin1 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l29 lab=fold1}
 C {lab_pin.sym} 2060 30 0 1 {name=l30 lab=tail}
 C {lab_pin.sym} 2020 0 0 0 {name=l31 lab=inp}
 C {lab_pin.sym} 2060 0 0 1 {name=l32 lab=vssa}
-T {40u/2u: 80 um2 for offset, gm/Id 10} 2130 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 0 0 0 {name=MNin2 l=2u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {80u/1u: gm/Id about 16 against the current sources, for the held noise} 2130 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 0 0 0 {name=MNin2 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l33 lab=fold2}
 C {lab_pin.sym} 2400 30 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 2360 0 0 0 {name=l35 lab=inn}
 C {lab_pin.sym} 2400 0 0 1 {name=l36 lab=vssa}
-T {40u/2u: matches MNin1} 2470 -10 0 0 0.2 0.2 {}
+T {80u/1u: matches MNin1} 2470 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -660 0 0 {name=MPtop1 l=4u w=28u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -690 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 2060 -630 0 1 {name=l38 lab=fold1}
@@ -105,18 +105,18 @@ C {lab_pin.sym} 2400 470 0 1 {name=l58 lab=src2}
 C {lab_pin.sym} 2360 440 0 0 {name=l59 lab=vbnc}
 C {lab_pin.sym} 2400 440 0 1 {name=l60 lab=vssa}
 T {10u/1u: matches MNcas1} 2470 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 660 0 0 {name=MNbot1 l=2u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 660 0 0 {name=MNbot1 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 630 0 1 {name=l61 lab=src1}
 C {lab_pin.sym} 2060 690 0 1 {name=l62 lab=vssa}
 C {lab_pin.sym} 2020 660 0 0 {name=l63 lab=mir}
 C {lab_pin.sym} 2060 660 0 1 {name=l64 lab=vssa}
-T {6u/2u: 15 uA, short for the mirror pole} 2130 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 660 0 0 {name=MNbot2 l=2u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3u/2u: 15 uA at a high Vdsat for low gm, short for the mirror pole} 2130 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 660 0 0 {name=MNbot2 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 630 0 1 {name=l65 lab=src2}
 C {lab_pin.sym} 2400 690 0 1 {name=l66 lab=vssa}
 C {lab_pin.sym} 2360 660 0 0 {name=l67 lab=mir}
 C {lab_pin.sym} 2400 660 0 1 {name=l68 lab=vssa}
-T {6u/2u: matches MNbot1} 2470 650 0 0 0.2 0.2 {}
+T {3u/2u: matches MNbot1} 2470 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=MNoff1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l69 lab=ibias}
 C {lab_pin.sym} 20 470 0 1 {name=l70 lab=vssa}

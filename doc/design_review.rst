@@ -77,3 +77,68 @@ and the run that covers it.
      - Generated clocks on ``cmp_clk`` and every phase line used as a clock, ``dcmp``
        constrained by the comparator's delay, and a flow that fails on any unclocked register.
      - Not built yet: listed in ``signoff/pending`` with the flow.
+
+Drawn integrator
+----------------
+
+The plan for drawing and extracting the integrator was reviewed in the same way before it was
+drawn, and cases L1 to L4 came from that review. Cases B1 to B3 were open risks of the first cut
+that were closed with the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Command benches named only the leaf cells and their decks included the integrator's SPICE,
+       so the reconstruction and noise rows would have run on the schematic core.
+     - Breaks reconstruction and noise as specified
+     - ``integrator`` is a listed cell with its layout, ``spice/gilfi.spice`` no longer includes it,
+       and ``transfer`` and ``noise`` name it in ``cell``.
+     - Each command prints where its integrator came from; the logs of ``transfer`` and ``noise``
+       say "integrator from the extracted layout".
+   * - L2
+     - The noise bench picked OTA devices by instance name, which the flat extracted netlist
+       renumbers, so the estimate would have dropped the OTA's noise silently.
+     - Breaks noise silently
+     - OTA devices are picked by their terminals on the OTA's own nets, resistor chains are merged,
+       and the bench fails when the merged count differs from the OTA's.
+     - ``tests/cases/test_ota_devices.py`` (renumbered names, a bent resistor, a missing device);
+       ``noise`` at tt on the schematic (23 devices) and extracted (86 segments, 23 devices).
+   * - L3
+     - X was not a port of the integrator, so the noise bench could not hold it at DC.
+     - Breaks noise
+     - ``x`` is a port, labelled on its metal.
+     - ``noise`` at every corner.
+   * - L4
+     - In the drawn core the OTA's inverting input and X would be one net, so the loop bench could
+       not break the loop without changing the circuit.
+     - Breaks the phase margin row
+     - The OTA's inverting input is its own net and port ``xt``. ``spice/gilfi.spice`` joins ``x``
+       and ``xt``, ``benches/held.spice`` and ``loop.sp`` break the loop between them, and
+       ``integrator_open.spice`` is gone.
+     - ``loop`` on the extracted core at every corner.
+   * - B1
+     - The bias generator's start-up fired only on a supply ramp or a pd release, so a core that
+       stopped while running stayed off.
+     - Breaks start-up
+     - A weak pull-up on the kick node, overridden while the core carries current.
+     - ``startup`` with the core's gates clamped to zero current and released, at every corner.
+   * - B2
+     - During power-up the preamplifier outputs reached 2.7 to 3.3 V on the StrongARM's 1.2 V gates.
+     - Breaks function (gate overstress)
+     - A weaker bias kick and a diode pair on each output bring the peak to 1.08 to 1.34 V. Not yet
+       within 1.1 V at ss, listed in ``signoff/pending``.
+     - ``comparator`` with pd released at both input ends, rows ``comparator_window_low`` and
+       ``comparator_window_high``.
+   * - B3
+     - A slot that ended with no start behind it opened fb and closed az on the same clock step.
+     - Breaks the non-overlap rule
+     - In idle, az waits one step for fb.
+     - Row ``phase_gaps`` of ``stage`` (every pair of switches on csb, f, cst and vres), at every
+       corner.

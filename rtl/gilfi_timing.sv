@@ -36,28 +36,38 @@ module gilfi_timing (
     localparam int unsigned Cycle = 40;
     localparam int unsigned LaterCycles = 5;
 
-    logic [8:0] step;
+    localparam int unsigned FirstLength = 2 + Integrate;
+    localparam int unsigned TransferLowNoise = SlotLowNoise - (InitStart + InitLowNoise + FirstLength + LaterCycles * Cycle);
+    localparam int unsigned TransferFast = SlotFast - (InitStart + InitFast + FirstLength);
+
     logic       low_noise;
     logic       pending;
     logic       start_seen;
     logic       start_edge;
 
-    logic [8:0] slot_last;
-    logic [8:0] init_end;
-    logic [8:0] transfer;
+    // Segment flags (one-hot) and the step within the segment
+    logic       in_precharge;
+    logic       in_init;
+    logic       in_first;
+    logic       in_later;
+    logic       in_transfer;
+    logic [6:0] position;
+    logic [2:0] cycle;
 
-    assign slot_last = low_noise ? 9'(SlotLowNoise - 1) : 9'(SlotFast - 1);
-    assign init_end  = low_noise ? 9'(InitStart + InitLowNoise) : 9'(InitStart + InitFast);
-    assign transfer  = low_noise ? init_end + 9'(2 + Integrate + LaterCycles * Cycle) : init_end + 9'(2 + Integrate);
+    logic [6:0] init_length;
+    logic [6:0] transfer_length;
+    logic       slot_end;
+
+    assign init_length     = low_noise ? 7'(InitLowNoise) : 7'(InitFast);
+    assign transfer_length = low_noise ? 7'(TransferLowNoise) : 7'(TransferFast);
 
     // One conversion per start pulse, however long it is held
     assign start_edge = start && !start_seen;
 
-    // Slot counter and start handshake
+    // Start handshake
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_seen <= 1'b0;
-            step       <= '0;
             busy       <= 1'b0;
             low_noise  <= 1'b1;
             pending    <= 1'b0;
@@ -67,35 +77,83 @@ module gilfi_timing (
                 pending <= 1'b0;
                 if (start_edge && !sleep) begin
                     busy      <= 1'b1;
-                    step      <= '0;
                     low_noise <= mode;
                 end
-            end else if (step == slot_last) begin
+            end else if (slot_end) begin
                 pending <= 1'b0;
                 if ((start_edge || pending) && !sleep) begin
-                    step      <= '0;
                     low_noise <= mode;
                 end else begin
                     busy <= 1'b0;
                 end
-            end else begin
-                step <= step + 9'd1;
-                if (start_edge) pending <= 1'b1;
+            end else if (start_edge) begin
+                pending <= 1'b1;
+            end
+        end
+    end
+
+    // Segment sequencer
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            in_precharge <= 1'b1;
+            in_init      <= 1'b0;
+            in_first     <= 1'b0;
+            in_later     <= 1'b0;
+            in_transfer  <= 1'b0;
+            position     <= '0;
+            cycle        <= '0;
+            slot_end     <= 1'b0;
+        end else if (!busy || slot_end) begin
+            // Load the first step while idle and at every slot end, whether or not a slot follows.
+            // This keeps start, sleep and pending out of the counter paths.
+            in_precharge <= 1'b1;
+            in_init      <= 1'b0;
+            in_first     <= 1'b0;
+            in_later     <= 1'b0;
+            in_transfer  <= 1'b0;
+            position     <= '0;
+            cycle        <= '0;
+            slot_end     <= 1'b0;
+        end else begin
+            position <= position + 7'd1;
+
+            // Register the last step one step early, which keeps its compare out of the reload path
+            slot_end <= in_transfer && position == transfer_length - 7'd2;
+
+            if (in_precharge && position == 7'(InitStart - 1)) begin
+                in_precharge <= 1'b0;
+                in_init      <= 1'b1;
+                position     <= '0;
+            end
+
+            if (in_init && position == init_length - 7'd1) begin
+                in_init  <= 1'b0;
+                in_first <= 1'b1;
+                position <= '0;
+            end
+
+            if (in_first && position == 7'(FirstLength - 1)) begin
+                in_first    <= 1'b0;
+                in_later    <= low_noise;
+                in_transfer <= !low_noise;
+                position    <= '0;
+            end
+
+            if (in_later && position == 7'(Cycle - 1)) begin
+                position <= '0;
+                cycle    <= cycle + 3'd1;
+                if (cycle == 3'(LaterCycles - 1)) begin
+                    in_later    <= 1'b0;
+                    in_transfer <= 1'b1;
+                end
             end
         end
     end
 
     // Phase decode
-    logic       d_smp, d_cmx, d_sx, d_az, d_fin, d_fb, d_prf, d_ref_reset, d_integrate, d_cmp_clk, d_xfer;
-    logic [8:0] later;
-    logic [5:0] offset;
-    logic       in_later;
+    logic d_smp, d_cmx, d_sx, d_az, d_fin, d_fb, d_prf, d_ref_reset, d_integrate, d_cmp_clk, d_xfer;
 
     always_comb begin
-        later    = step - (init_end + 9'(2 + Integrate));
-        offset   = 6'(later % Cycle);
-        in_later = low_noise && step >= init_end + 9'(2 + Integrate) && step < transfer;
-
         d_smp = 1'b0;
         d_cmx = 1'b0;
         d_sx = 1'b0;
@@ -110,50 +168,47 @@ module gilfi_timing (
 
         if (!busy) begin
             // Idle: X side and output held at VCM
+            // az waits one step for fb to open, as it does before every conversion, because a slot
+            // that ends with no start behind it would otherwise open fb and close az together.
             d_cmx = 1'b1;
             d_sx  = 1'b1;
-            d_az  = 1'b1;
-        end else if (step < 9'(InitStart)) begin
+            d_az  = !fb;
+        end else if (in_precharge) begin
             // Reset of both capacitors after the fb gap
-            d_cmx       = step != 9'd0;
-            d_sx        = step != 9'd0;
-            d_az        = step != 9'd0;
-            d_ref_reset = step >= 9'd1 && step <= 9'd5;
-            d_prf       = step >= 9'd1 && step <= 9'd5;
-        end else if (step < init_end) begin
+            d_cmx       = position != 7'd0;
+            d_sx        = position != 7'd0;
+            d_az        = position != 7'd0;
+            d_ref_reset = position >= 7'd1 && position <= 7'd5;
+            d_prf       = position >= 7'd1 && position <= 7'd5;
+        end else if (in_init) begin
             // INIT: first sample on both capacitors
             d_smp     = 1'b1;
             d_fin     = 1'b1;
             d_sx      = 1'b1;
             d_az      = 1'b1;
-            d_cmx     = step < 9'(InitStart + CmxInit);
-            d_cmp_clk = step >= init_end - 9'(StrobeInit);
-        end else if (step == init_end) begin
-            // Bottom-plate order: az opens first
-            d_smp = 1'b1;
-            d_fin = 1'b1;
-            d_sx  = 1'b1;
-        end else if (step == init_end + 9'd1) begin
-            d_sx = 1'b1;
-        end else if (step < init_end + 9'(2 + Integrate)) begin
-            // First integration
+            d_cmx     = position < 7'(CmxInit);
+            d_cmp_clk = position >= init_length - 7'(StrobeInit);
+        end else if (in_first) begin
+            // Bottom-plate order: az opens first, then the first integration
+            d_smp       = position == 7'd0;
+            d_fin       = position == 7'd0;
             d_sx        = 1'b1;
-            d_fb        = 1'b1;
-            d_integrate = 1'b1;
+            d_fb        = position >= 7'd2;
+            d_integrate = position >= 7'd2;
         end else if (in_later) begin
             // Later cycle: strobe, reset Cs, sample, integrate
             d_fb        = 1'b1;
-            d_cmp_clk   = offset <= 6'd1;
-            d_integrate = offset == 6'd0 || offset >= 6'd22;
-            d_ref_reset = offset >= 6'd2 && offset <= 6'd4;
-            d_cmx       = offset >= 6'd2 && offset <= 6'd19;
-            d_smp       = offset >= 6'd6 && offset <= 6'd20;
-            d_sx        = offset >= 6'd22;
+            d_cmp_clk   = position <= 7'd1;
+            d_integrate = position == 7'd0 || position >= 7'd22;
+            d_ref_reset = position >= 7'd2 && position <= 7'd4;
+            d_cmx       = position >= 7'd2 && position <= 7'd19;
+            d_smp       = position >= 7'd6 && position <= 7'd20;
+            d_sx        = position >= 7'd22;
         end else begin
             // Transfer: the OTA holds the residue on fb
             d_fb        = 1'b1;
-            d_integrate = step == transfer;
-            d_xfer      = step >= transfer + 9'd2 && step <= slot_last - 9'd2;
+            d_integrate = position == 7'd0;
+            d_xfer      = position >= 7'd2 && position <= transfer_length - 7'd3;
         end
     end
 

@@ -1,13 +1,13 @@
 * GILFI column stage
 
-.include integrator.spice
+* The integrator is a cell of its own, drawn and extracted, so this level does not include it.
 
 .subckt gilfi vin vrefl vrefh vcm vres
 + smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp
 + vdda vssa vddd vssd
 
-* integrator
-xint vin vrefl vrefh vcm vres f
+* integrator, with its summing node and the OTA's inverting input joined here
+xint vin vrefl vrefh vcm vres f x x
 + smp_h smp_hb rfl_h rfl_hb rfh_h rfh_hb cmx_h cmx_hb sx_h sx_hb az_h az_hb fin_h fin_hb fb_h fb_hb prf_h prf_hb
 + iota pd_h pd_hb vdda vssa integrator
 

@@ -24,3 +24,6 @@ cw_prfb prf_hb vssa 10f
 cw_f f vssa 10f
 cw_iota iota vssa 20f
 cw_icmp icmp vssa 20f
+
+* strap joining the integrator's summing node x to the OTA's inverting input
+cw_x x vssa 2f

@@ -36,3 +36,45 @@ def worst(values):
     if len(vector) == 0:
         raise ValueError("no values to take the worst of")
     return float(np.max(np.abs(vector)))
+
+
+def crossings(time, wave, level, rising):
+    """Times at which a sampled waveform crosses level upward (rising) or downward, interpolated."""
+    time = _as_vector("time", time)
+    wave = _as_vector("wave", wave, len(time))
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("a waveform needs two or more samples in rising time")
+    above = wave > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - wave[edges]) / (wave[edges + 1] - wave[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def switch_gaps(time, gates, groups, level, window):
+    """Least time from one switch opening to another closing on the same node, over every event.
+
+    gates maps each switch to its gate waveform (high closes the switch); groups lists the sets of
+    switches that share a node. A switch that closes within window before or after another on its
+    node opens counts, so an overlap gives a negative gap. Returns (gap, opening switch, closing switch).
+    """
+    if not groups:
+        raise ValueError("no switch groups to measure")
+    falls = {name: crossings(time, wave, level, False) for name, wave in gates.items()}
+    rises = {name: crossings(time, wave, level, True) for name, wave in gates.items()}
+    least = None
+    for group in groups:
+        missing = [name for name in group if name not in gates]
+        if missing:
+            raise ValueError(f"no gate waveform for {missing}")
+        for opening in group:
+            for closing in group:
+                if opening == closing:
+                    continue
+                for fall in falls[opening]:
+                    near = rises[closing][np.abs(rises[closing] - fall) <= window]
+                    for rise in near:
+                        if least is None or rise - fall < least[0]:
+                            least = (float(rise - fall), opening, closing)
+    if least is None:
+        raise ValueError("no switch opened next to another closing on its node")
+    return least

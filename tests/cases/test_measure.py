@@ -90,3 +90,53 @@ def test_transfer_levels_reject_broken_rules(bad):
     from gilfi_model import levels
     with pytest.raises(ValueError):
         levels.check(bad)
+
+
+def _gate(time, closes, opens):
+    """A gate that is high from each close time to the open time after it, with 0.1 ns edges."""
+    points_t, points_v = [0.0], [0.0]
+    for start, stop in zip(closes, opens):
+        points_t += [start - 0.05e-9, start + 0.05e-9, stop - 0.05e-9, stop + 0.05e-9]
+        points_v += [0.0, 1.0, 1.0, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
+
+
+def test_switch_gaps_known_answer_and_names():
+    time = np.linspace(0, 100e-9, 20001)
+    gates = {"rfl": _gate(time, [10e-9], [30e-9]), "smp": _gate(time, [32.5e-9], [60e-9]),
+             "rfh": _gate(time, [61e-9], [80e-9])}
+    gap, opening, closing = measure.switch_gaps(time, gates, [["rfl", "smp", "rfh"]], 0.5, 20e-9)
+    assert gap == pytest.approx(1e-9, abs=1e-12)
+    assert (opening, closing) == ("smp", "rfh")
+
+
+def test_switch_gaps_sees_an_overlap_as_negative():
+    time = np.linspace(0, 100e-9, 20001)
+    gates = {"fin": _gate(time, [10e-9], [40e-9]), "fb": _gate(time, [38e-9], [70e-9])}
+    gap, opening, closing = measure.switch_gaps(time, gates, [["fb", "fin"]], 0.5, 20e-9)
+    assert gap == pytest.approx(-2e-9, abs=1e-12)
+    assert (opening, closing) == ("fin", "fb")
+
+
+def test_switch_gaps_ignores_other_nodes_and_far_events():
+    time = np.linspace(0, 100e-9, 20001)
+    gates = {"a": _gate(time, [10e-9], [40e-9]), "b": _gate(time, [40.5e-9], [70e-9]),
+             "c": _gate(time, [75e-9], [90e-9])}
+    gap, _, _ = measure.switch_gaps(time, gates, [["a", "c"], ["b", "c"]], 0.5, 20e-9)
+    assert gap == pytest.approx(5e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("groups", [[], [["a", "missing"]]])
+def test_switch_gaps_fails_on_missing_gates(groups):
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(ValueError):
+        measure.switch_gaps(time, {"a": _gate(time, [10e-9], [40e-9])}, groups, 0.5, 20e-9)
+
+
+def test_crossings_fail_on_garbled_time():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 0.0, 1.0], [0.0, 1.0, 0.0], 0.5, True)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0, float("nan")], 0.5, True)

@@ -61,16 +61,39 @@ the column logic run in the same simulation as Verilated code, so their power is
 
 | cell | source | contents |
 |---|---|---|
-| `ota` | `cells/ota.sch` | folded cascode, NMOS input pair, sg13_hv devices, power-down |
-| `caparray` | `cells/caparray.sch` | Cs of 4 and Cint of 8 cap_cmim units of 101 fF, 4 dummies |
-| `tgate` | `cells/tgate.sch` | HV transmission gate of one unit, used with m copies |
-| `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail and a clamp, StrongARM, SR latch |
-| `bias` | `cells/bias.sch` | constant-gm reference on rppd, start-up, power-down, 10 uA and 5 uA outputs |
+| `ota` | `cells/ota.sch`, `layout/ota.tcl` | folded cascode, NMOS input pair, sg13_hv devices, power-down |
+| `caparray` | `cells/caparray.sch`, `layout/caparray.tcl` | Cs of 4 and Cint of 8 cap_cmim units of 126 fF (9.13 um), 18 dummies |
+| `tgate` | `cells/tgate.sch`, `layout/tgate.tcl` | HV transmission gate of one unit, placed once for each unit of a switch |
+| `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail, a clamp and a diode hold on each output, StrongARM, SR latch |
+| `bias` | `cells/bias.sch` | constant-gm reference on rppd, start-up that restarts a stopped core, power-down, 10 uA and 5 uA outputs |
 | `lshift` | `cells/lshift.sch` | 1.2 V to 3.3 V cross-coupled level shifter with both output polarities |
-| `integrator` | `spice/integrator.spice` | OTA, capacitors, nine switches, estimated wire loads |
+| `integrator` | `spice/integrator.spice`, `layout/integrator.tcl` | OTA, capacitors and nine switches (27 units), drawn and extracted |
 | `gilfi` | `spice/gilfi.spice` | integrator, comparator, bias, ten level shifters |
-| `gilfi_timing` | `rtl/gilfi_timing.sv` | slot counter and registered phase lines on a 2.5 ns grid, mode and sleep, shared by the array |
+| `gilfi_timing` | `rtl/gilfi_timing.sv` | segment flags and small counters to registered phase lines on a 2.5 ns grid, mode and sleep, shared by the array |
 | `gilfi_column` | `rtl/gilfi_column.sv` | decision capture, reference select and DOUT counter, clocked by the strobe |
+
+## Drawn integrator
+
+The integrator is the only drawn part of the stage. `layout/integrator.tcl` places the OTA, a row of
+27 switch units and the capacitor array, draws their wiring and labels every port on metal. Each
+leaf has a script of its own, and `make layout` writes the GDS into `build/layout/`. The drawn core
+is 14,150 um2 (its bounding box, from `signoff run signoff/integrator.toml`).
+
+![Integrator layout](doc/integrator_layout.png)
+
+| part | arrangement |
+|---|---|
+| capacitor array | a 3 x 4 core of Cs and Cint units in common centroid inside a full ring of dummies, top plates on cst and x, bottom plates on csb and f |
+| OTA input pair | two rows of eight two-finger units, ABBA ABBA over BAAB BAAB, dummies at both ends |
+| OTA top sources and mirror | interdigitated, dummies at both ends, branches mirrored about the core's centre |
+| switches | one row of units, ordered so that neighbouring switches share a strap (cmx, sx, az, fb, prf, fin, smp, rfl, rfh) |
+| x and xt | two nets and two ports, joined by the instance line in `spice/gilfi.spice` |
+
+The summing node carries more wiring than its 5 fF estimate: 42 fF on x (15.6 fF of it inside the
+array) and 24 fF on the OTA's input xt, from the extracted netlist. Every row that uses the
+integrator runs on that netlist. `signoff/integrator.toml` checks the drawn core alone: DRC with the
+kit's KLayout deck, LVS against `spice/integrator.spice`, and the extracted Cint/Cs ratio over 12
+fixed-seed mismatch samples.
 
 ## Ports
 
@@ -102,19 +125,29 @@ through a kit buffer (sg13g2_buf_2).
 
 ## Running it
 
-You need the tools of this machine: ngspice 45, xschem, Verilator, Python 3 with numpy, scipy and
-pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
-run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the list in `signoff/pending`.
+You need the tools of this machine: ngspice 45, xschem, Verilator, Magic, KLayout, Yosys and
+OpenSTA, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the list in `signoff/pending`.
 
-Build the netlists and the Verilated logic, then run one bench at one corner while you work:
+Build the netlists, the layout and the Verilated logic, then run one bench at one corner while you
+work:
 
     make all
     signoff sim signoff/gilfi.toml stage --corner tt
 
-Run the unit tests and the whole sign-off, as CI does:
+Run the unit tests and the whole sign-off of both configurations (`signoff/gilfi.toml` for the
+stage, `signoff/integrator.toml` for the drawn core), as CI does:
 
     make check
+
+These targets are not part of CI, and their results are recorded in the documents:
+
+| target | what it runs |
+|---|---|
+| `make timing` | Yosys and OpenSTA on the timing generator alone, slow Liberty, 2.5 ns, 5% derate |
+| `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` (`doc/corners.md`) |
+| `make plots` | the layout picture in `doc/`, from `layout/plot.py` |
 
 The whole stage simulates at 44 s of CPU per simulated microsecond at tt (the `stage` bench, 4.1 us
 in 182 s on one core). The longest run is `transfer`, about 12 minutes at each corner, and `.ci/run`
@@ -124,6 +157,7 @@ took 1120 s on 8 cores.
 
 - `doc/design_review.rst`: the cases found in the plan and the run that covers each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
+- `doc/corners.md`: the crossed corners and what each block gave there.
 - References: "Noise Suppression Effect of Folding-Integration Applied to a column-parallel 3-stage
   pipeline ADC in a 2.1 um 33-megapixel CMOS Image sensor" for the residue recursion and the CMS
   noise transfer, and "Noise Analysis of a Serial Multiple Sampling in Back-Illuminated CMOS Image

@@ -86,3 +86,86 @@ ss, and it was taken out again. The estimate is now 147 to 154 uV over the corne
 With the summing node held at DC by 1 TOhm from the output, the operating point of the transfer
 phase failed at ff, 85 C. The noise decks now use 10 GOhm, which is negligible against Cint above
 1 kHz, and a nodeset at VCM.
+
+## Noise margin before drawing
+
+The noise estimate stood at 147 to 154 uV at 85 C against 160 uV, and the extracted core had to
+reach 144 uV or less. The OTA's held noise was 58% of the noise power at ff, 85 C, and its current
+sources' gm was 0.88 times that of the input pair. Each step below is a `signoff sim` of the `noise`
+bench at ff_hot on the schematic.
+
+| attempt | change | noise at ff_hot | phase margin |
+|---|---|---|---|
+| start | Cs 4 and Cint 8 units of 101 fF, input pair 40u/2u, mirror 6u/2u | 154.1 uV | 73.8 deg |
+| 1 | units of 126 fF (9.13 um) | 144.7 uV | not run |
+| 2 | input pair 80u/1u: gm/Id from 9.5 to 16 | 134.2 uV | 66.2 deg |
+| 3 | mirror 4u/4u for a higher Vdsat | 131.7 uV | 58.0 deg, missed |
+| 4 | mirror 3u/2u instead, and MNrep 1u/2u to keep the mirror 0.13 V out of triode at ss, cold | 133.1 uV | 68.1 deg |
+
+The longer mirror of attempt 3 put its pole too low, so attempt 4 kept L and raised Vdsat with a
+narrower device. The current sources' gm is now 0.45 times the input pair's. With the drawn core in
+place of the estimated wire loads, the extracted estimate is 127.8 uV at ff_hot (`signoff sim` of
+`noise`, extracted integrator), because the extracted load on vres and F lowers the held noise.
+
+## Bias generator that stays off
+
+A core that stopped while vdda was steady never started again, because the kick node was drained
+while running and only a supply ramp or a pd release lifted it. The `startup` bench now clamps the
+core's gates to their zero-current levels for 0.5 us and lets go. Without a fix the core stayed at
+zero current and the bench found no settling time. A weak pull-up on the kick node (M13, 0.5u/20u,
+off in power-down) lifts it whenever M12 sees no core current, and the core restarts in 0.20 to
+0.24 us (`signoff sim` of `startup`, schematic). Once running, M12 holds the kick low against M13.
+
+## Comparator output during power-up
+
+The `comparator` bench now releases pd with the input at 0 V and at vdda and includes the whole
+power-up in its highest output. The preamplifier outputs then peaked at 2.7 to 3.3 V, against the
+1.1 V that the StrongARM's 1.2 V gates allow, for about 0.3 us after each release. Two causes were
+found. The bias generator's kick (200 uA) pulled its core 7 times past its settled current, and the
+tail loop then overdrove the tail while its 1 pF settled. Each attempt is a `signoff sim` of
+`comparator` over the four corners, schematic.
+
+| attempt | change | highest output |
+|---|---|---|
+| 1 | kick device M10 from 0.5u/4u to 0.5u/20u and 0.5u/40u | 2.35 V and 2.04 V |
+| 2 | a diode pair (HV 0.45 um over LV 0.13 um) from each output to vssa, 2, 8 and 20 um wide, with M10 at 0.5u/20u | 1.42, 1.34 and 1.26 V; at 20 um the lowest output fell to 0.32 V at ff, hot |
+| 3 | tail loop pair at 10:1 instead of 3:1, for 1.1 times the tail current at start-up | 1.46 V, reverted |
+
+The design keeps M10 at 0.5u/20u (start-up in 0.34 us at worst) and the 8 um diode pairs. The highest
+output is 1.08 V at ff, hot and 1.34 V at ss, cold, where the diodes' knee sits highest. The row
+`comparator_window_high` stays open with that figure. A tail that cannot overshoot, such as one
+held off by a delayed release until the loop has settled, is the next step.
+
+## Integrator instances with m
+
+With the integrator as a listed cell, signoff writes the tgate subcircuit twice in a bench's cell
+file, and ngspice then refused every tgate instance that carried `m` ("0 formal but 1 actual
+params"). Each switch unit is now its own instance, which also gives each unit its own mismatch draw.
+
+## fb and az at the end of a conversion
+
+The `stage` bench's new non-overlap figure was 0.48 to 0.71 ns against 1 ns. When a slot ended with
+no start behind it, the timing generator opened fb and closed az on the same clock step, so the gap
+was only the level shifters' skew. In idle, az now waits one step for fb to open, and the least gap
+is 2.95 ns (`signoff sim` of `stage`, schematic).
+
+## Timing generator at 400 MHz
+
+A synthesis onto the slow Liberty (1.08 V, 125 C) with a 5% late derate gave -2.66 ns of setup slack.
+The path ran from the 9-bit step counter through a subtraction, a modulo 40 and the phase decode.
+The generator now keeps one-hot segment flags, a position within the segment and a cycle count, and
+each phase is decoded from one flag and one small compare. The slack is +0.66 ns (`make timing`).
+The phase lines were compared with the previous design over 2.26 million cycles of directed and
+random stimulus in Icarus, with no difference, before the idle change above was made.
+
+## OTA devices in the extracted netlist
+
+The noise bench picks the OTA's devices by their nets. On the extracted core it first found 25
+devices where the OTA has 23, because each bias resistor is drawn in bent segments that Magic
+extracts as a series chain. A chain of resistor segments now counts as one resistor, and the nets
+that only its segments reach count as the OTA's, so every segment's noise is kept.
+
+At tt and 85 C the bench gives 131.8 uV with `--schematic` (23 OTA devices, held noise 108, 138 and
+157 uV at INIT, integration and transfer) and 124.1 uV on the extracted core (86 device segments
+that merge to 23, held noise 95, 121 and 148 uV), both from `signoff sim` of `noise`. The held parts
+fall on the extracted core because its wiring loads vres and F more than the estimates did.
