@@ -41,7 +41,7 @@ def run_ngspice(deck, folder, name):
     return log
 
 
-def floating_diffusion(folder, header, targets):
+def floating_diffusion(folder, header, targets, name="calibration"):
     """Gate levels of the bench pixel that put the column at each target, from a DC sweep at this corner."""
     deck = "\n".join([
         "GILFI pixel calibration",
@@ -51,12 +51,12 @@ def floating_diffusion(folder, header, targets):
         f".include {ROOT}/benches/pixel.spice",
         ".control",
         "dc vfd 1.5 3.8 0.0005",
-        "wrdata calibration.txt v(col)",
+        f"wrdata {name}.txt v(col)",
         ".endc",
         ".end",
     ])
-    run_ngspice(deck, folder, "calibration")
-    table = np.loadtxt(folder / "calibration.txt")
+    run_ngspice(deck, folder, name)
+    table = np.loadtxt(folder / f"{name}.txt")
     gate, column = table[:, 0], table[:, 1]
     targets = np.asarray(targets, dtype=float)
     if np.any(np.diff(column) <= 0) or targets.min() < column[0] or targets.max() > column[-1]:
@@ -78,7 +78,7 @@ def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, n
     Every start follows the slot before it by 20 ns, and the pixel moves to its next level during the
     previous transfer, 200 ns before the start.
     """
-    gates = floating_diffusion(folder, header, columns)
+    gates = floating_diffusion(folder, header, columns, f"{name}_calibration")
     starts, time = [], lead
     for samples in modes:
         starts.append(time)
@@ -95,14 +95,14 @@ def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, n
             mode.append(f"{start - 50e-9:.9e} {level_before} {start - 49.9e-9:.9e} {level_after}")
 
     rig = (ROOT / "benches/rig.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "rig.spice").write_text(rig.replace(".include pixel.spice", f".include {ROOT}/benches/pixel.spice")
+    (folder / f"{name}_rig.spice").write_text(rig.replace(".include pixel.spice", f".include {ROOT}/benches/pixel.spice")
                                          .replace(".include ../spice/", f".include {ROOT}/spice/"))
     count = len(modes)
     deck = "\n".join([
         f"GILFI conversions: {count}",
         f".include {header}",
         f".include {netlist}",
-        ".include rig.spice",
+        f".include {name}_rig.spice",
         "vfd fd 0 pwl(" + " ".join(fd) + ")",
         "vmode mode_a 0 pwl(" + " ".join(mode) + ")",
         "vsleep sleep_a 0 0",

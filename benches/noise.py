@@ -109,7 +109,8 @@ def main():
 
     # Pick the OTA's devices by their nets, which holds for the extracted netlist's renumbered names too
     print(f"noise: integrator from the {conversions.integrator_source(netlist)}", flush=True)
-    ota = ota_devices.check_ota(Path(netlist).read_text())
+    # The OTA's own schematic netlist gives the device count to find
+    ota = ota_devices.check_ota(Path(netlist).read_text(), reference_text=(ROOT / "build/netlist/ota.spice").read_text())
     owners = [f".xi.xint.{path}." for path in ota] + [".xi.xbias."]
     print(f"noise: {len(ota)} OTA devices found by their nets", flush=True)
 

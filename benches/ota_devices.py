@@ -104,12 +104,13 @@ def merged_count(chosen):
     return len(transistors) + len(chains)
 
 
-def check_ota(text, top="integrator", reference="ota"):
-    """The OTA's device paths below top, after checking that they merge to as many devices as the OTA has."""
+def check_ota(text, top="integrator", reference="ota", reference_text=None):
+    """The OTA's device paths below top, after checking that they merge to as many devices as the OTA
+    has. The OTA's own netlist is read from reference_text, or from text where that is not given."""
     library = subcircuits(text)
     ports = set(library[top][0]) if top in library else set()
     chosen = _owned(devices(text, top), ports)
-    expected = merged_count(devices(text, reference))
+    expected = merged_count(devices(text if reference_text is None else reference_text, reference))
     if merged_count(chosen) != expected:
         raise ValueError(f"found {merged_count(chosen)} OTA devices below {top}, where {reference} has {expected}")
     return [path for path, _, _, _ in chosen]

@@ -34,8 +34,8 @@ xdut col vrefl vrefh vcm vres smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp v
 
 * next stage: HV switch on xfer into a 500 fF MIM sampling capacitor
 xls_ns xfer xfer_h xfer_hb vdda 0 vddd 0 lshift
-xsw_ns1 vres vns xfer_h xfer_hb vdda 0 tgate
-xsw_ns2 vres vns xfer_h xfer_hb vdda 0 tgate
+xns_n vres xfer_h vns 0 sg13_hv_nmos w=5u l=0.45u ng=2 m=1
+xns_p vns xfer_hb vres vdda sg13_hv_pmos w=14u l=0.45u ng=2 m=1
 xcns vns 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1
 
 * Clock the logic from a digital oscillator: an analog clock through a bridge forced two analog

@@ -1,6 +1,7 @@
 """GILFI transfer bench"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -17,14 +18,16 @@ def main():
     levels.check()
     print(f"transfer: integrator from the {conversions.integrator_source(netlist)}", flush=True)
 
-    # Convert the eight levels at M = 6, then at M = 1
-    inputs = list(levels.TRANSFER) * 2
-    modes = [6] * 8 + [1] * 8
-    print(f"transfer: converting {len(inputs)} levels", flush=True)
-    table = conversions.convert(folder, header, netlist, [VREFL + level for level in inputs], modes)
+    # Convert the eight levels at M = 6 and at M = 1, each mode in a run of its own, both at once
+    columns = [VREFL + level for level in levels.TRANSFER]
+    print(f"transfer: converting {len(columns)} levels in each mode", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(conversions.convert, folder, header, netlist, columns, [samples] * len(columns), name=name)
+                for name, samples in (("low_noise", 6), ("fast", 1))}
+        tables = {name: run.result() for name, run in runs.items()}
 
     # Report each level and the error left after a best-fit line
-    for name, part in (("low_noise", table[:8]), ("fast", table[8:])):
+    for name, part in tables.items():
         vin = [column - VREFL for column, _, _ in part]
         codes = [code for _, code, _ in part]
         vres = [residue for _, _, residue in part]

@@ -94,3 +94,10 @@ def test_a_resistor_chain_cut_in_two_fails_the_count():
     broken = EXTRACTED.replace("X14 net_n15_3 xota_vbpc", "X14 net_n16_3 xota_vbpc")
     with pytest.raises(ValueError, match="OTA devices"):
         ota_devices.check_ota(broken)
+
+
+def test_the_reference_can_come_from_its_own_netlist():
+    flat = EXTRACTED.replace(OTA, "")
+    assert len(ota_devices.check_ota(flat, reference_text=OTA)) == 12
+    with pytest.raises(ValueError, match="no .subckt ota"):
+        ota_devices.check_ota(flat)

@@ -27,32 +27,42 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 ## Results
 
 Worst figures over the four corners of the specification (tt; ss at 2.97 V and 1.08 V, -20 C and
-85 C; ff at 3.63 V and 1.32 V, 85 C), from the `signoff run signoff/gilfi.toml` that `.ci/run`
-made on a clean clone, with the residue range over 12 fixed-seed mismatch samples at tt. Every
-figure is from the schematic (transistors with estimated wire loads). None is from an extracted
-layout or from the model yet, and the noise figure is an estimate from .noise.
+85 C; ff at 3.63 V and 1.32 V, 85 C), from `signoff run signoff/gilfi.toml` and `signoff run
+signoff/integrator.toml` on this tree, with the residue range over 12 fixed-seed mismatch samples
+at tt. "Extracted" means that the bench ran the extracted integrator (OTA, capacitor array and
+switches from the drawn layout, capacitance only) with the comparator, bias generator and level
+shifters as schematics. "Schematic" means that the bench uses no integrator. No figure comes from
+the model yet, and the noise figure is an estimate from .noise.
 
-| figure | limit | result | where |
-|---|---|---|---|
-| CDS gain error, worse mode, tt | 5 % | 0.43 % | `stage`, tt |
-| CDS gain error, worse mode, every corner | 5 % | 0.87 % | `stage`, ss_hot |
-| reconstruction error, M = 6 | 4 mV | 0.80 mV | `transfer`, ff_hot |
-| reconstruction error, M = 1 | 4 mV | 0.22 mV | `transfer`, ff_hot |
-| input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 154 uV rms | `noise`, ff_hot |
-| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.008 to 1.036 V | `range`, tt, 12 samples |
-| wake-up to a conversion within 4 mV | 1 us | 0.50 us | `wake`, every corner |
-| power-down current, 3.3 V supply | 0.2 uA | 0.020 uA | `sleep`, ff_hot |
-| power-down current, 1.2 V supply | reported | 0.055 uA | `sleep`, ff_hot |
-| active power at M = 6, both supplies | 0.7 mW | 0.46 mW | `power`, tt |
-| OTA phase margin, least of INIT, integration and transfer | 60 deg | 73.8 deg | `loop`, ff_hot |
-| bias start-up after a supply ramp and after power-down | 1 us | 0.23 us | `startup`, ss_hot |
-| comparator preamplifier output, any input | 0.25 to 1.1 V | 0.36 to 0.95 V | `comparator`, ss_cold |
-| xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | `stage`, ff_hot |
+| figure | limit | result | source | where |
+|---|---|---|---|---|
+| CDS gain error, worse mode, tt | 5 % | 0.54 % | extracted | `stage`, tt |
+| CDS gain error, worse mode, every corner | 5 % | 1.04 % | extracted | `stage`, ss_hot |
+| reconstruction error, M = 6 | 4 mV | 1.38 mV | extracted | `transfer`, ss_hot |
+| reconstruction error, M = 1 | 4 mV | 0.67 mV | extracted | `transfer`, ff_hot |
+| input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 128 uV rms | extracted | `noise`, ff_hot |
+| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.030 V | extracted | `range`, tt, 12 samples |
+| wake-up to a conversion within 4 mV | 1 us | 0.50 us, an upper bound | extracted | `wake`, every corner |
+| power-down current, 3.3 V supply | 0.2 uA | 0.027 uA | extracted | `sleep`, ff_hot |
+| power-down current, 1.2 V supply | reported | 0.055 uA | extracted | `sleep`, ff_hot |
+| active power at M = 6, both supplies | 0.7 mW | 0.47 mW | extracted | `power`, tt |
+| OTA phase margin, least of INIT, integration and transfer | 60 deg | 63.5 deg | extracted | `loop`, ff_hot |
+| bias start-up after a supply ramp, a power-down release and a stopped core | 1 us | 0.34 us | schematic | `startup`, ss_hot |
+| comparator preamplifier output, any input, through power-up | 0.25 to 1.1 V | 0.35 to 1.35 V, missed | schematic | `comparator`, ss_cold |
+| xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | extracted | `stage`, ff_hot |
+| least non-overlap gap between switches on one node, at the gates | 1 ns | 2.96 ns | extracted | `stage`, ss_cold |
+| extracted Cint / (2 Cs) - 1, 12 mismatch samples | -0.4 to 0.4 % | -0.10 to 0.18 % | extracted | `ratio`, tt |
 
-The stretch rows stand at 0.80 mV and 0.22 mV for reconstruction (met) and 154 uV for noise
-(missed, against 110 uV). The model rows, the logic's bench, reset test and flow, and the drawn
-integrator are not built yet. `signoff/pending` lists every row that is not met and every part of
-the design that is not built yet, with its reason, so the run ends in SIGNOFF OPEN.
+The wake-up figure is read at two release times, 0.5 us and 1.0 us, and the conversion started
+0.5 us after release already meets the reconstruction limit, so 0.50 us is an upper bound. The
+drawn integrator passes the kit's DRC with no error and matches its schematic in LVS.
+
+The stretch rows stand at 1.38 mV and 0.67 mV for reconstruction (met, against 1.5 mV) and 128 uV
+for noise (missed, against 110 uV). The comparator's output through a power-up peaks above 1.1 V at
+three corners (up to 1.35 V at ss, cold, and 1.08 V at ff, hot), while its DC window alone is 0.35
+to 0.95 V. The model rows and the logic's bench, reset test and flow are not built yet.
+`signoff/pending` lists every row that is not met and every part of the design that is not built
+yet, with its reason, so the run ends in SIGNOFF OPEN.
 
 Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The timing generator and
 the column logic run in the same simulation as Verilated code, so their power is not in this figure.

@@ -1,0 +1,36 @@
+# Crossed corners
+
+The four locked corners pair slow devices with low supplies and fast devices with high ones. The
+specification's ranges also allow the crossings below, which you can run with `make crossed`. Each
+block's shortest bench was run once at each of them with `signoff sim corners/crossed.toml`, which
+adds these corners to the stage's own configuration. They are not part of CI.
+
+| corner | process | analog and logic supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_high | ss | 3.63 V, 1.32 V | -20 C | wcs |
+| ff_hot_low | ff | 2.97 V, 1.08 V | 85 C | bcs |
+| ff_cold | ff | 3.63 V, 1.32 V | -20 C | bcs |
+| ss_hot_bcs | ss | 2.97 V, 1.08 V | 85 C | bcs, crossed against the devices |
+| ff_hot_wcs | ff | 3.63 V, 1.32 V | 85 C | wcs, crossed against the devices |
+
+## Results
+
+The `loop`, `noise` and `stage` benches ran the extracted integrator. The `comparator` and `startup`
+benches hold no integrator, so they ran schematics. The noise row is read at 85 C at every corner.
+
+| bench and figure | limit | ss_cold_high | ff_hot_low | ff_cold | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| `loop`, phase margin | 60 deg | 70.0 | 66.4 | 65.6 | 67.8 | 70.3 |
+| `noise`, CDS noise at 85 C | 160 uV | 121.3 | 128.8 | 128.2 | 131.5 | 119.6 |
+| `stage`, CDS gain error | 5 % | 0.42 | 0.64 | 0.26 | 0.85 | 0.76 |
+| `stage`, least non-overlap gap | 1 ns | 2.95 | 3.18 | 2.91 | 3.18 | 3.08 |
+| `stage`, xfer ahead of fb | 1 ns | 5.02 | 5.03 | 5.02 | 5.04 | 5.02 |
+| `startup`, start-up time | 1 us | 0.26 | 0.28 | 0.22 | 0.29 | 0.31 |
+| `comparator`, lowest preamplifier output | 0.25 V | 0.36 | 0.36 | 0.38 | 0.38 | 0.35 |
+| `comparator`, highest output through power-up | 1.1 V | 1.43, missed | 1.02 | 1.20, missed | 1.25, missed | 1.09 |
+
+Every figure but one holds at the crossings. The comparator's output peak during a power-up misses
+1.1 V at three of them, as it does at the locked ss corners. It is the same failure, listed in
+`signoff/pending` with these figures, and the design failure notes ("Comparator output during
+power-up") record the attempts to mend it. No crossed case needed a row of its own, because the
+rows at the locked corners already cover every figure that missed.
