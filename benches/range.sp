@@ -5,7 +5,7 @@ GILFI residue range: both input ends and both sides of the first threshold
 
 * Floating-diffusion levels that put the column at 1.0, 2.0, 1.49 and 1.51 V at tt (DC sweep of
 * the bench pixel); the column is printed, so a shifted sample shows.
-.param t1=1.0u t2=2.0u t3=3.0u t4=4.0u
+.param t1=0.6u t2=1.55u t3=2.5u t4=3.45u
 vfd fd 0 pwl(0 1.984 {t2 - 150n} 1.984 {t2 - 130n} 3.171 {t3 - 150n} 3.171 {t3 - 130n} 2.564
 + {t4 - 150n} 2.564 {t4 - 130n} 2.588)
 vsleep sleep_a 0 0
@@ -19,7 +19,7 @@ vstart start_a 0 pwl(0 0
 .save v(vres) v(col) v(cmp_clk) v(fin) v(xfer)
 
 .control
-tran 1n 5.0u 0 0.5n
+tran 1n 4.45u 0 0.5n
 
 * the integrator output at every strobe and at every transfer
 let lowest = 10

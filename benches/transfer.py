@@ -1,7 +1,6 @@
 """GILFI transfer bench"""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -18,13 +17,13 @@ def main():
     levels.check()
     print(f"transfer: integrator from the {conversions.integrator_source(netlist)}", flush=True)
 
-    # Convert the eight levels at M = 6 and at M = 1, each mode in a run of its own, both at once
+    # Convert the eight levels at M = 6, then at M = 1, each mode in a run of its own
+    # Both runs share one worker: signoff already runs every corner's bench in parallel.
     columns = [VREFL + level for level in levels.TRANSFER]
-    print(f"transfer: converting {len(columns)} levels in each mode", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(conversions.convert, folder, header, netlist, columns, [samples] * len(columns), name=name)
-                for name, samples in (("low_noise", 6), ("fast", 1))}
-        tables = {name: run.result() for name, run in runs.items()}
+    tables = {}
+    for name, samples in (("low_noise", 6), ("fast", 1)):
+        print(f"transfer: converting {len(columns)} levels at M = {samples}", flush=True)
+        tables[name] = conversions.convert(folder, header, netlist, columns, [samples] * len(columns), name=name)
 
     # Report each level and the error left after a best-fit line
     for name, part in tables.items():

@@ -159,9 +159,11 @@ These targets are not part of CI, and their results are recorded in the document
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` (`doc/corners.md`) |
 | `make plots` | the layout picture in `doc/`, from `layout/plot.py` |
 
-The whole stage simulates at 44 s of CPU per simulated microsecond at tt (the `stage` bench, 4.1 us
-in 182 s on one core). The longest run is `transfer`, about 12 minutes at each corner, and `.ci/run`
-took 1120 s on 8 cores.
+With the extracted integrator the whole stage simulates at 70 s of CPU per simulated microsecond at
+tt (the `stage` bench, 4.1 us in 288 s on one core), against 44 s with the schematic core, because
+the extraction keeps every finger of the OTA as a device of its own. The longest run is `transfer`,
+about 16 minutes at each corner. A clean-clone `.ci/run` took 2182 s on 8 cores while each corner's
+`transfer` still ran its two modes in parallel processes, which crowded signoff's own eight workers.
 
 ## Documents
 
