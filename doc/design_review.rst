@@ -132,7 +132,7 @@ that were closed with the corners.
    * - B2
      - During power-up the preamplifier outputs reached 2.7 to 3.3 V on the StrongARM's 1.2 V gates.
      - Breaks function (gate overstress)
-     - A weaker bias kick and a diode pair on each output bring the peak to 1.08 to 1.34 V. Not yet
+     - A weaker bias kick and a diode pair on each output bring the peak to 1.08 to 1.35 V. Not yet
        within 1.1 V at ss, listed in ``signoff/pending``.
      - ``comparator`` with pd released at both input ends, rows ``comparator_window_low`` and
        ``comparator_window_high``.

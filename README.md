@@ -27,9 +27,9 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 ## Results
 
 Worst figures over the four corners of the specification (tt; ss at 2.97 V and 1.08 V, -20 C and
-85 C; ff at 3.63 V and 1.32 V, 85 C), from `signoff run signoff/gilfi.toml` and `signoff run
-signoff/integrator.toml` on this tree, with the residue range over 12 fixed-seed mismatch samples
-at tt. "Extracted" means that the bench ran the extracted integrator (OTA, capacitor array and
+85 C; ff at 3.63 V and 1.32 V, 85 C), from the `signoff run signoff/gilfi.toml` and `signoff run
+signoff/integrator.toml` that `.ci/run` made on a clean clone, with the residue range over 12
+fixed-seed mismatch samples at tt. "Extracted" means that the bench ran the extracted integrator (OTA, capacitor array and
 switches from the drawn layout, capacitance only) with the comparator, bias generator and level
 shifters as schematics. "Schematic" means that the bench uses no integrator. No figure comes from
 the model yet, and the noise figure is an estimate from .noise.
@@ -38,15 +38,15 @@ the model yet, and the noise figure is an estimate from .noise.
 |---|---|---|---|---|
 | CDS gain error, worse mode, tt | 5 % | 0.54 % | extracted | `stage`, tt |
 | CDS gain error, worse mode, every corner | 5 % | 1.04 % | extracted | `stage`, ss_hot |
-| reconstruction error, M = 6 | 4 mV | 1.38 mV | extracted | `transfer`, ss_hot |
-| reconstruction error, M = 1 | 4 mV | 0.67 mV | extracted | `transfer`, ff_hot |
+| reconstruction error, M = 6 | 4 mV | 1.31 mV | extracted | `transfer`, ss_hot |
+| reconstruction error, M = 1 | 4 mV | 0.66 mV | extracted | `transfer`, ff_hot |
 | input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 128 uV rms | extracted | `noise`, ff_hot |
 | Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.030 V | extracted | `range`, tt, 12 samples |
 | wake-up to a conversion within 4 mV | 1 us | 0.50 us, an upper bound | extracted | `wake`, every corner |
 | power-down current, 3.3 V supply | 0.2 uA | 0.027 uA | extracted | `sleep`, ff_hot |
 | power-down current, 1.2 V supply | reported | 0.055 uA | extracted | `sleep`, ff_hot |
 | active power at M = 6, both supplies | 0.7 mW | 0.47 mW | extracted | `power`, tt |
-| OTA phase margin, least of INIT, integration and transfer | 60 deg | 63.5 deg | extracted | `loop`, ff_hot |
+| OTA phase margin, least of INIT, integration and transfer | 60 deg | 66.0 deg | extracted | `loop`, ff_hot |
 | bias start-up after a supply ramp, a power-down release and a stopped core | 1 us | 0.34 us | schematic | `startup`, ss_hot |
 | comparator preamplifier output, any input, through power-up | 0.25 to 1.1 V | 0.35 to 1.35 V, missed | schematic | `comparator`, ss_cold |
 | xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | extracted | `stage`, ff_hot |
@@ -57,7 +57,7 @@ The wake-up figure is read at two release times, 0.5 us and 1.0 us, and the conv
 0.5 us after release already meets the reconstruction limit, so 0.50 us is an upper bound. The
 drawn integrator passes the kit's DRC with no error and matches its schematic in LVS.
 
-The stretch rows stand at 1.38 mV and 0.67 mV for reconstruction (met, against 1.5 mV) and 128 uV
+The stretch rows stand at 1.31 mV and 0.66 mV for reconstruction (met, against 1.5 mV) and 128 uV
 for noise (missed, against 110 uV). The comparator's output through a power-up peaks above 1.1 V at
 three corners (up to 1.35 V at ss, cold, and 1.08 V at ff, hot), while its DC window alone is 0.35
 to 0.95 V. The model rows and the logic's bench, reset test and flow are not built yet.
@@ -162,8 +162,7 @@ These targets are not part of CI, and their results are recorded in the document
 With the extracted integrator the whole stage simulates at 70 s of CPU per simulated microsecond at
 tt (the `stage` bench, 4.1 us in 288 s on one core), against 44 s with the schematic core, because
 the extraction keeps every finger of the OTA as a device of its own. The longest run is `transfer`,
-about 16 minutes at each corner. A clean-clone `.ci/run` took 2182 s on 8 cores while each corner's
-`transfer` still ran its two modes in parallel processes, which crowded signoff's own eight workers.
+about 16 minutes at each corner, and `.ci/run` took 1634 s on 8 cores on a clean clone.
 
 ## Documents
 

@@ -104,8 +104,9 @@ bench at ff_hot on the schematic.
 
 The longer mirror of attempt 3 put its pole too low, so attempt 4 kept L and raised Vdsat with a
 narrower device. The current sources' gm is now 0.45 times the input pair's. With the drawn core in
-place of the estimated wire loads, the extracted estimate is 127.8 uV at ff_hot (`signoff sim` of
-`noise`, extracted integrator), because the extracted load on vres and F lowers the held noise.
+place of the estimated wire loads, the extracted estimate is 128.2 uV at ff_hot and 122.8 to 128.2 uV
+over the corners (the clean-clone CI run, extracted integrator), because the extracted load on vres
+and F lowers the held noise.
 
 ## Bias generator that stays off
 
@@ -131,10 +132,11 @@ tail loop then overdrove the tail while its 1 pF settled. Each attempt is a `sig
 | 2 | a diode pair (HV 0.45 um over LV 0.13 um) from each output to vssa, 2, 8 and 20 um wide, with M10 at 0.5u/20u | 1.42, 1.34 and 1.26 V; at 20 um the lowest output fell to 0.32 V at ff, hot |
 | 3 | tail loop pair at 10:1 instead of 3:1, for 1.1 times the tail current at start-up | 1.46 V, reverted |
 
-The design keeps M10 at 0.5u/20u (start-up in 0.34 us at worst) and the 8 um diode pairs. The highest
-output is 1.08 V at ff, hot and 1.34 V at ss, cold, where the diodes' knee sits highest. The row
-`comparator_window_high` stays open with that figure. A tail that cannot overshoot, such as one
-held off by a delayed release until the loop has settled, is the next step.
+The design keeps M10 at 0.5u/20u (start-up in 0.34 us at worst) and the 8 um diode pairs. The
+highest output is 1.08 V at ff, hot and 1.35 V at ss, cold (the clean-clone CI run), where the
+diodes' knee sits highest. The row `comparator_window_high` stays open with that figure. A tail that
+cannot overshoot, such as one held off by a delayed release until the loop has settled, is the next
+step.
 
 ## Integrator instances with m
 
