@@ -1,12 +1,11 @@
 """OTA devices of an integrator netlist, schematic or extracted."""
 
-import re
-
-# Rails and the nets that the OTA shares with the switches never mark a device as the OTA's
+# Rails never mark a device as the OTA's
 RAILS = {"0", "vdda", "vssa", "vddd", "vssd"}
 
 # Noisy terminals of each kit device: drain, gate and source of a MOSFET, both ends of a resistor
-TERMINALS = {"sg13_hv_nmos": 3, "sg13_hv_pmos": 3, "sg13_lv_nmos": 3, "sg13_lv_pmos": 3, "rppd": 2, "rhigh": 2, "rsil": 2}
+RESISTORS = {"rppd", "rhigh", "rsil"}
+TERMINALS = {"sg13_hv_nmos": 3, "sg13_hv_pmos": 3, "sg13_lv_nmos": 3, "sg13_lv_pmos": 3} | dict.fromkeys(RESISTORS, 2)
 
 
 def _lines(text):
@@ -73,9 +72,6 @@ def devices(text, top):
 def is_ota_net(net, instance="xota", ports=("ibias", "xt")):
     """Whether a net belongs to the OTA alone: its inner nets and its bias and inverting inputs."""
     return net not in RAILS and (net in ports or net.startswith((instance + "/", instance + "_")))
-
-
-RESISTORS = {"rppd", "rhigh", "rsil"}
 
 
 def _owned(found, ports):

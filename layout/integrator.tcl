@@ -90,7 +90,7 @@ proc integrator::at {u kind} {
 
 proc integrator::draw_row {} {
     variable row
-    variable index
+    variable pitch
 
     # Place the units
     set u 0
@@ -98,7 +98,7 @@ proc integrator::draw_row {} {
     foreach {switch count anet bnet} $row {
         for {set k 1} {$k <= $count} {incr k} {
             box values 0 0 0 0
-            getcell tgate child 0 0 parent [format %.3fum [expr {$u * $integrator::pitch}]] 0um
+            getcell tgate child 0 0 parent [format %.3fum [expr {$u * $pitch}]] 0um
             identify x$switch$k
             lappend units [list $u $switch $anet $bnet]
             incr u
@@ -114,7 +114,7 @@ proc integrator::draw_row {} {
         }
     }
 
-    # Strap runs of units that share a net, and label the ones that are ports
+    # Strap runs of units that share a net
     foreach {kind column} {a 2 b 3} {
         set runs {}
         foreach unit $units {
@@ -144,7 +144,6 @@ proc integrator::draw_row {} {
             pin $switch$suffix m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
         }
     }
-    return $units
 }
 
 # Join the switch row to the capacitor array. Verticals run on Metal4 and the channel between
@@ -262,7 +261,7 @@ proc integrator::draw {} {
     delete
     select clear
 
-    set units [draw_row]
+    draw_row
     draw_array
     draw_ota
 
