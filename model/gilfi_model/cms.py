@@ -61,3 +61,21 @@ def input_referred_noise(psd, corner, samples, period, gap, clock, upper=None, n
 def source_follower_psd(thermal, flicker):
     """Equation (6) in compact form: white part in V^2/Hz plus flicker part in V^2 at 1 Hz."""
     return lambda f: thermal + flicker / np.asarray(f, dtype=float)
+
+
+# The sampling window of every M, divided into whole clocks for M = 1 to 8
+WINDOW, SLOT, DIVISIONS = 0.67e-6, 0.93e-6, 840
+
+
+def noise_against_samples(psd, bandwidth, samples=range(1, 9), window=WINDOW, slot=SLOT):
+    """{M: input-referred RMS noise} with the window divided equally by M and the two conversions
+    of the CDS one slot apart, as in the measurement of the folding-integration paper."""
+    clock = window / DIVISIONS
+    gap_total = int(round(slot / clock))
+    found = {}
+    for count in samples:
+        if DIVISIONS % count:
+            raise ValueError(f"the window does not divide into {count} equal parts")
+        period = DIVISIONS // count
+        found[count] = input_referred_noise(psd, bandwidth, count, period, gap_total - count * period, clock)
+    return found

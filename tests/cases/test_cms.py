@@ -60,3 +60,19 @@ def test_rejects_garbled_timing(bad):
         cms.cms_power_transfer(1e6, *bad, CLOCK)
     with pytest.raises(ValueError):
         cms.cms_transfer_z(1j, *bad)
+
+
+def test_noise_against_samples_falls_for_white_and_saturates_for_flicker():
+    white = cms.noise_against_samples(cms.source_follower_psd(1e-15, 0.0), 2e7)
+    flicker = cms.noise_against_samples(cms.source_follower_psd(0.0, 1e-9), 2e7)
+    assert list(white) == list(range(1, 9))
+    assert all(later < earlier for earlier, later in zip(list(white.values()), list(white.values())[1:]))
+    assert white[8] / white[1] < 0.6
+    # flicker noise falls far less from M = 4 to M = 8 than white noise does
+    assert flicker[8] / flicker[4] > 0.85
+    assert white[8] / white[4] < flicker[8] / flicker[4] - 0.1
+
+
+def test_noise_against_samples_rejects_a_window_that_does_not_divide():
+    with pytest.raises(ValueError):
+        cms.noise_against_samples(cms.source_follower_psd(1e-15, 0.0), 2e7, samples=[9])
