@@ -142,3 +142,36 @@ that were closed with the corners.
      - In idle, az waits one step for fb.
      - Row ``phase_gaps`` of ``stage`` (every pair of switches on csb, f, cst and vres), at every
        corner.
+
+Logic
+-----
+
+The plan for the error model, the logic's bench and flow, and the datasheet was reviewed in the same
+way. The cases below are the ones that the logic itself had to fix. The second was found outside
+the numbered cases and has no number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T4
+     - Nothing held a start while the stage woke. A start given at once after sleep fell, or after
+       a reset, began INIT 17.5 ns later, while the stage needs 0.5 us to meet 4 mV.
+     - Breaks wake-up in use
+     - Whenever pd falls the timing generator counts 200 steps (0.5 us) and holds a start given in
+       that time until the count ends. Sleep during the count raises pd and restarts it.
+     - ``sequencer`` cases: start at once after reset, start at once as sleep falls, sleep again
+       during the count, reset in the middle of a conversion then a start. Each checks that busy
+       rises exactly 200 steps after pd falls.
+   * - Held mode
+     - A start held over during a conversion took the mode on the pin at the slot end, so a mode
+       change after the pulse changed the held conversion.
+     - Breaks function (wrong M)
+     - The mode is stored at the pulse and a held start begins in that mode.
+     - ``sequencer`` cases: held starts in the random conversions and in the start cases, with the
+       mode pin changed after each pulse, every phase edge checked in the mode of the pulse.

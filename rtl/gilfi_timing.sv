@@ -36,14 +36,21 @@ module gilfi_timing (
     localparam int unsigned Cycle = 40;
     localparam int unsigned LaterCycles = 5;
 
+    // Wake time after pd falls: 200 steps, 0.5 us
+    localparam int unsigned WakeSteps = 200;
+
     localparam int unsigned FirstLength = 2 + Integrate;
     localparam int unsigned TransferLowNoise = SlotLowNoise - (InitStart + InitLowNoise + FirstLength + LaterCycles * Cycle);
     localparam int unsigned TransferFast = SlotFast - (InitStart + InitFast + FirstLength);
 
     logic       low_noise;
     logic       pending;
+    logic       pending_mode;
     logic       start_seen;
     logic       start_edge;
+    logic       next_mode;
+    logic [8:0] wake_count;
+    logic       awake;
 
     // Segment flags (one-hot) and the step within the segment
     logic       in_precharge;
@@ -64,25 +71,54 @@ module gilfi_timing (
     // One conversion per start pulse, however long it is held
     assign start_edge = start && !start_seen;
 
+    // A held start keeps the mode of its own pulse; a later pulse before it begins replaces it
+    assign next_mode = start_edge ? mode : pending_mode;
+
+    // Wake count: runs while pd is low and restarts whenever pd is high. It counts down through
+    // zero, and the borrow into its top bit marks the stage awake without a compare. It loads two
+    // short of the wake time, because pd is registered and the borrow takes a step, so a held start
+    // begins (busy rises) exactly WakeSteps edges after pd falls.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wake_count <= 9'(WakeSteps - 2);
+        end else if (pd) begin
+            wake_count <= 9'(WakeSteps - 2);
+        end else if (!awake) begin
+            wake_count <= wake_count - 9'd1;
+        end
+    end
+
+    assign awake = wake_count[8];
+
     // Start handshake
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_seen <= 1'b0;
-            busy       <= 1'b0;
-            low_noise  <= 1'b1;
-            pending    <= 1'b0;
+            start_seen   <= 1'b0;
+            busy         <= 1'b0;
+            low_noise    <= 1'b1;
+            pending      <= 1'b0;
+            pending_mode <= 1'b1;
         end else begin
             start_seen <= start;
+            if (start_edge) begin
+                pending_mode <= mode;
+            end
+
+            // Sleep while idle drops a start held over the wake count, as it drops one at a slot end
             if (!busy) begin
-                pending <= 1'b0;
-                if (start_edge && !sleep) begin
+                if (sleep) begin
+                    pending <= 1'b0;
+                end else if ((start_edge || pending) && awake) begin
                     busy      <= 1'b1;
-                    low_noise <= mode;
+                    low_noise <= next_mode;
+                    pending   <= 1'b0;
+                end else if (start_edge) begin
+                    pending <= 1'b1;
                 end
             end else if (slot_end) begin
                 pending <= 1'b0;
                 if ((start_edge || pending) && !sleep) begin
-                    low_noise <= mode;
+                    low_noise <= next_mode;
                 end else begin
                     busy <= 1'b0;
                 end

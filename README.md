@@ -60,7 +60,7 @@ drawn integrator passes the kit's DRC with no error and matches its schematic in
 The stretch rows stand at 1.31 mV and 0.66 mV for reconstruction (met, against 1.5 mV) and 128 uV
 for noise (missed, against 110 uV). The comparator's output through a power-up peaks above 1.1 V at
 three corners (up to 1.35 V at ss, cold, and 1.08 V at ff, hot), while its DC window alone is 0.35
-to 0.95 V. The model rows and the logic's bench, reset test and flow are not built yet.
+to 0.95 V. The model rows and the logic's flow are not built yet.
 `signoff/pending` lists every row that is not met and every part of the design that is not built
 yet, with its reason, so the run ends in SIGNOFF OPEN.
 
@@ -118,10 +118,13 @@ fixed-seed mismatch samples.
 | dcmp | out | 1.2 V | decision to the column logic |
 | vdda, vssa, vddd, vssd | supply | | 3.3 V and 1.2 V, each within 10 % |
 
-The logic takes clk (400 MHz), rst_n, start, mode (1 for M = 6, sampled at start), sleep and dcmp.
-A start pulse begins one conversion, however long it is held, and a start during a conversion is
-held over to the next slot. Sleep takes effect once no conversion runs, and no conversion starts
-while it is high. The logic drives the phase lines, cmp_clk, pd, dout[2:0], busy and `xfer`.
+The logic takes clk (400 MHz), rst_n, start, mode (1 for M = 6), sleep and dcmp. A start pulse
+begins one conversion, however long it is held, in the mode on the mode pin at the pulse. A start
+during a conversion is held over to the next slot and keeps the mode of its own pulse. Sleep takes
+effect once no conversion runs, and no conversion starts while it is high. Whenever pd falls (sleep
+released, or the first clock after a reset) the logic counts 200 steps (0.5 us) before a conversion
+may begin, so a start given at once after a wake-up is held over and begins exactly 0.5 us after pd
+falls. A start held over the wake count is dropped if sleep rises again before it begins. The logic drives the phase lines, cmp_clk, pd, dout[2:0], busy and `xfer`.
 `xfer` is high only while the residue is valid and falls two clock steps before fb opens for the
 next conversion. The next stage must sample vres while `xfer` is high, and `dout_valid` is `xfer`.
 
@@ -150,6 +153,21 @@ Run the unit tests and the whole sign-off of both configurations (`signoff/gilfi
 stage, `signoff/integrator.toml` for the drawn core), as CI does:
 
     make check
+
+The logic has a bench of its own, `sequencer`, which runs cocotb on Icarus around both logic
+blocks as the stage wires them and has no corners:
+
+    signoff sim signoff/gilfi.toml sequencer --corner tt
+
+It converts 32 random levels (fixed seed, each at least 5 mV from a decision threshold) and a set of
+start, sleep, mode and reset cases, with dcmp driven 3 ns after each strobe rises from the model's
+comparator input (`model/gilfi_model/residue.py`). It checks every phase line of every slot step
+by step against its own schedule table in `benches/sequencer_checks.py`, written from the table
+"Phases" of "GILFI architecture". It also checks DOUT against the model's code while `xfer` is
+high, the one-step gap between switches on one node, and the lead of `xfer` on fb. A second Icarus
+run starts with every input unknown until rst_n is asserted and counts the output bits of both
+blocks that are not 0 or 1 afterwards. It prints `failures` and `unknown_outputs`, and takes about
+10 s of CPU.
 
 These targets are not part of CI, and their results are recorded in the documents:
 
