@@ -74,8 +74,8 @@ crossed: all
 # The project's test command: build, unit tests, sign-off, and what is still open
 check: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/gilfi.toml
-	signoff run signoff/integrator.toml
+	@bash -c 'TIMEFORMAT="sign-off time: %R s wall, %U s user and %S s system CPU"; \
+	    time { signoff run signoff/gilfi.toml && signoff run signoff/integrator.toml; }'
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -4,7 +4,7 @@ GILFI active power at M = 6 over two back-to-back slots
 .include rig.spice
 
 * mid-scale input; the second start is held over and runs directly after the first slot
-.param t1=1.0u
+.param t1=0.6u
 vfd fd 0 {2.55 + 0}
 vsleep sleep_a 0 0
 vmode mode_a 0 {vddd}
@@ -14,7 +14,7 @@ vstart start_a 0 pwl(0 0 {t1} 0 {t1 + 0.1n} {vddd} {t1 + 5n} {vddd} {t1 + 5.1n} 
 .save v(busy) i(vdut_a) i(vdut_d)
 
 .control
-tran 1n 3.0u 0 0.5n
+tran 1n 2.55u 0 0.5n
 meas tran slot_start when v(busy)=0.6 rise=1
 meas tran slot_end when v(busy)=0.6 fall=1
 meas tran analog_ua avg i(vdut_a) from=$&slot_start to=$&slot_end

@@ -143,12 +143,12 @@ that were closed with the corners.
      - Row ``phase_gaps`` of ``stage`` (every pair of switches on csb, f, cst and vres), at every
        corner.
 
-Logic
------
+Error model, logic and datasheet
+--------------------------------
 
-The plan for the error model, the logic's bench and flow, and the datasheet was reviewed in the same
-way. The cases below are the ones that the logic itself had to fix. The second was found outside
-the numbered cases and has no number.
+The plan for the error model, the logic's bench, reset test and flow, and the datasheet was reviewed
+in the same way after the drawn core was measured. Cases T1 to T5 came from that review, and the held
+mode was found beside them.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,33 @@ the numbered cases and has no number.
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - The sampling deficit was sized from ideal 35 ns windows at two levels. A later sample settles
+       with a time constant of about 13 ns, so each nanosecond of window moves Vres1 by about 3 mV,
+       and the deficit bows between two levels.
+     - Breaks the model rows at ss
+     - The sampling run drives the sampling path through the stage's own gate path (kit buffer,
+       level shifter, switch units) on the 2.5 ns grid, each window ending where the X-side switch
+       opens, and takes the deficit of every sample at each of the 8 levels.
+     - Rows ``model_low_noise`` and ``model_fast`` of ``transfer`` at every corner, each level's
+       model and transistor Vres1 printed.
+   * - T2
+     - The fast mode's INIT lasts 135 ns, and the column read at the end of INIT already carries
+       INIT's deficit, so a model fed with it would count INIT twice.
+     - Breaks the model rows
+     - The sampling run uses a 135 ns INIT window at M = 1. The model's input is the settled
+       column of the pixel calibration, and ``transfer`` prints the column just before each INIT.
+     - Rows ``model_low_noise`` and ``model_fast`` at every corner.
+   * - T3
+     - The column registers are clocked by a register output of the timing generator through an
+       inverter of synthesis' own, which a generated clock cannot time, and both Liberty corners in
+       one session mix a generated clock's latency.
+     - The flow stops or prints slack that cannot be trusted
+     - Two blocks, each with one clock port: ``gilfi_timing`` on clk, ``gilfi_column`` on cmp_clk
+       with dcmp delayed by the comparator's decision time. Slack from OpenSTA on each routed
+       netlist with its parasitics, one corner at a time with a 5 % derate. The script fails on any
+       unclocked register or unconstrained endpoint.
+     - Rows ``sequencer_setup_slack``, ``sequencer_hold_slack`` and ``sequencer_route`` of ``flow``.
    * - T4
      - Nothing held a start while the stage woke. A start given at once after sleep fell, or after
        a reset, began INIT 17.5 ns later, while the stage needs 0.5 us to meet 4 mV.
@@ -168,6 +195,12 @@ the numbered cases and has no number.
      - ``sequencer`` cases: start at once after reset, start at once as sleep falls, sleep again
        during the count, reset in the middle of a conversion then a start. Each checks that busy
        rises exactly 200 steps after pd falls.
+   * - T5
+     - The added model runs would take CI past 180 CPU minutes, too long for a 2-core machine.
+     - Breaks CI on a smaller machine
+     - Both transfer modes in one run, the first conversion of every bench at 0.6 us, one release
+       in ``wake``, the model's rows and faults at tt alone.
+     - ``.ci/run`` prints its wall time and the CPU time of the sign-off.
    * - Held mode
      - A start held over during a conversion took the mode on the pin at the slot end, so a mode
        change after the pulse changed the held conversion.
