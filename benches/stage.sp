@@ -4,7 +4,7 @@ GILFI stage: reset and signal levels in both modes, digital CDS
 .include rig.spice
 
 * conversion starts: low-noise reset, low-noise signal, fast reset, fast signal
-.param t1=1.0u t2=2.0u t3=3.0u t4=3.55u tend=4.1u
+.param t1=0.6u t2=1.6u t3=2.6u t4=3.15u tend=3.7u
 
 * floating diffusion: reset level, then the signal level after transfer
 vfd fd 0 pwl(0 3.02 {t2 - 150n} 3.02 {t2 - 130n} 2.44 {t3 - 150n} 2.44 {t3 - 130n} 3.02
@@ -23,7 +23,7 @@ vstart start_a 0 pwl(0 0
 .csparam half_vdd={vdd / 2}
 
 .control
-tran 1n 4.1u 0 0.5n
+tran 1n 3.7u 0 0.5n
 
 * sample the column at the end of INIT and the residue when the next stage lets go
 let k = 1
