@@ -15,7 +15,7 @@ LAYOUT := build/layout/integrator.gds
 CROSSED_BENCHES := loop comparator startup noise stage
 CROSSED_CORNERS := ss_cold_high ff_hot_low ff_cold ss_hot_bcs ff_hot_wcs
 
-.PHONY: all netlists cosim layout timing crossed plots test signoff check clean
+.PHONY: all netlists cosim layout timing flow crossed plots test signoff check clean
 
 all: netlists cosim layout
 
@@ -58,6 +58,10 @@ signoff: all
 # Time the timing generator alone at the slow Liberty corner
 timing:
 	bash flow/timing.sh
+
+# Place and route both logic blocks, then time them at the slow and fast Liberty corners
+flow:
+	$(PYTHON) flow/flow.py
 
 # Draw the layout picture for the documents
 plots: $(LAYOUT)

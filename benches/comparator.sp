@@ -37,6 +37,18 @@ xbias_high pd_r pd_br iota_high icmp_high vdda 0 bias
 xmload_high iota_high iota_high 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 xcmp_high in_high vcm vcm icmp_high clk out_high pd_r pd_br vdda 0 vddd 0 comparator
 
+* decision time: a powered copy strobed by a kit buffer, with its input 1 mV either side of VCM
+.csparam half={vddd/2}
+xbias_dec 0 pd_b iota_dec icmp_dec vdda 0 bias
+xmload_dec iota_dec iota_dec 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+vdec dec_s 0 pwl(0 1.499 155n 1.499 156n 1.501 255n 1.501 256n 1.499 355n 1.499 356n 1.501
++ 455n 1.501 456n 1.499)
+rdec dec_s dec 1k
+vstrobe strobe_l 0 pulse(0 {vddd} 100n 100p 100p 4.9n 100n)
+xb_strobe strobe strobe_l vddd 0 sg13g2_buf_2
+xcmp_dec dec vcm vcm icmp_dec strobe out_dec 0 pd_b vdda 0 vddd 0 comparator
+cout_dec out_dec 0 10f
+
 .control
 dc vinp 0 $&vtop 0.01
 let pre_low = vecmin(v(xcmp.pre_p))
@@ -74,4 +86,22 @@ if rise_max_v gt pre_max_v
   let pre_max_v = rise_max_v
 end
 print dc1.dc_min_v dc1.dc_max_v settled_min_v rise_max_v pre_min_v pre_max_v
+
+* The first strobe at 100 ns only sets the latch low. The input then moves 45 ns ahead of each
+* later strobe, and each must flip dcmp within its 5 ns high time, so a wrong or missing decision
+* fails its measure.
+* A 1 ns step limit reads the delay within 0.03 ns of a 20 ps limit at tt, in a fifth of the time.
+tran 10p 0.52u 0 1n
+meas tran strobe1 when v(strobe)=$&half rise=1 from=198n to=203n
+meas tran strobe2 when v(strobe)=$&half rise=1 from=298n to=303n
+meas tran strobe3 when v(strobe)=$&half rise=1 from=398n to=403n
+meas tran strobe4 when v(strobe)=$&half rise=1 from=498n to=503n
+meas tran high1 when v(out_dec)=$&half rise=1 from=198n to=205n
+meas tran low2 when v(out_dec)=$&half fall=1 from=298n to=305n
+meas tran high3 when v(out_dec)=$&half rise=1 from=398n to=405n
+meas tran low4 when v(out_dec)=$&half fall=1 from=498n to=505n
+let above_ns = 1e9 * max(high1 - strobe1, high3 - strobe3)
+let below_ns = 1e9 * max(low2 - strobe2, low4 - strobe4)
+let decision_ns = max(above_ns, below_ns)
+print above_ns below_ns decision_ns
 .endc

@@ -41,7 +41,8 @@ and the run that covers it.
      - Breaks active power
      - Logic split into ``gilfi_timing``, shared by the array, and ``gilfi_column``, clocked by
        the strobe at decision rate.
-     - Flow power report per module: not run yet, the flow is not built.
+     - ``flow`` bench: OpenSTA's power at the typical corner for each block (1.65 mW for the
+       shared generator, 4.75 uW a column).
    * - R5
      - The model missed the sampling gain of INIT and of the later samples, 2.5 to 12 mV of
        Vres1 at 0.9 V.
@@ -74,9 +75,12 @@ and the run that covers it.
      - ``gilfi_column`` is clocked by ``cmp_clk``, a register output, which the stock flow's
        single clock leaves untimed, so the slack rows could pass with DOUT miscounting.
      - Breaks the slack rows
-     - Generated clocks on ``cmp_clk`` and every phase line used as a clock, ``dcmp``
-       constrained by the comparator's delay, and a flow that fails on any unclocked register.
-     - Not built yet: listed in ``signoff/pending`` with the flow.
+     - Two blocks, each with one clock port and no generated clock: ``gilfi_column`` on its own
+       ``cmp_clk`` port, ``dcmp`` constrained by twice the comparator's decision time, the
+       generator's lines against a virtual copy of clk, and a flow that fails on any unclocked
+       register or unconstrained endpoint.
+     - ``flow`` bench, rows ``sequencer_setup_slack``, ``sequencer_hold_slack`` and
+       ``sequencer_route``; ``decision_ns`` of the ``comparator`` bench at every corner.
 
 Drawn integrator
 ----------------

@@ -60,7 +60,7 @@ drawn integrator passes the kit's DRC with no error and matches its schematic in
 The stretch rows stand at 1.31 mV and 0.66 mV for reconstruction (met, against 1.5 mV) and 128 uV
 for noise (missed, against 110 uV). The comparator's output through a power-up peaks above 1.1 V at
 three corners (up to 1.35 V at ss, cold, and 1.08 V at ff, hot), while its DC window alone is 0.35
-to 0.95 V. The model rows and the logic's bench, reset test and flow are not built yet.
+to 0.95 V. The model rows and the logic's bench and reset test are not built yet.
 `signoff/pending` lists every row that is not met and every part of the design that is not built
 yet, with its reason, so the run ends in SIGNOFF OPEN.
 
@@ -132,6 +132,45 @@ whose gate is a boosted 3.6 V line, with a 20 uA column sink and 1.5 pF of colum
 resistance is about 4 kOhm. The references come through 100 Ohm. The next stage is a 500 fF
 cap_cmim behind a transmission gate driven from `xfer`. Each 1.2 V control line reaches the stage
 through a kit buffer (sg13g2_buf_2).
+
+## Logic flow
+
+The logic is placed and routed as two blocks by the PDK's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2), each with one clock port and no generated clock. `gilfi_timing` runs on clk.
+`gilfi_column` runs on its own cmp_clk port, as the array delivers the strobe, and its registers
+capture on the falling edge through an inverter that synthesis adds, because the kit has no
+falling-edge flip-flop. The generator's lines reach the column against a virtual copy of clk, whose
+edges coincide with cmp_clk's. The constraints are in `flow/gilfi_timing.sdc` and
+`flow/gilfi_column.sdc`, both with a 5 % derate (late 1.05, early 0.95).
+
+| block | clock | inputs | outputs |
+|---|---|---|---|
+| `gilfi_timing` | clk, 2.5 ns | 0 to 0.5 ns after a clk edge | settled 1.0 ns before the next edge |
+| `gilfi_column` | cmp_clk, 5 ns high (10 ns at the end of INIT) | dcmp 0.25 to 1.5 ns after cmp_clk rises; fin, ref_reset, integrate and rst_n 0 to 0.5 ns after a clk edge | rfl, rfh and dout settled within 1.25 ns of a clk edge |
+
+The dcmp budget of 1.5 ns is about twice the comparator's decision time for an input 1 mV from VCM,
+which the `comparator` bench prints as `decision_ns`: 0.41 ns at tt, 0.73 ns at ss_cold, 0.67 ns at
+ss_hot and 0.30 ns at ff_hot.
+
+`flow/flow.py` runs the flow on both blocks on one thread, then runs OpenSTA on each routed netlist
+with its SPEF, one Liberty corner at a time (slow_1p08V_125C and fast_1p32V_m40C). It fails on any
+unclocked register or unconstrained endpoint (check_setup), on a net without parasitics, on a
+failed step and on a missing report or figure. Power is OpenSTA's report at typ_1p20V_25C with clk
+at 400 MHz, cmp_clk at 6 strobes in 930 ns, the column's data inputs at one transition a strobe and
+the generator's at two a slot. Everything it writes stays in `build/flow/`. The `flow` bench of
+`signoff/gilfi.toml` runs it, and `make flow` runs it alone. The flow's `make lvs` is not used,
+because it fails as installed.
+
+| figure | `gilfi_timing` | `gilfi_column` |
+|---|---|---|
+| setup slack, slow / fast | 0.392 / 1.066 ns | 0.292 / 0.575 ns |
+| hold slack, slow / fast | 0.317 / 0.131 ns | 0.296 / 0.125 ns |
+| detailed routing violations | 0 | 0 |
+| cell area | 3,373 um2 | 455 um2 |
+| power at typical | 1,650 uW (0.21 uW a column over 7,680) | 4.75 uW |
+| leakage at typical | 40.6 nW | 5.8 nW |
+
+The run took 3 minutes of wall time and of CPU time on one core, most of it in detailed routing.
 
 ## Running it
 
