@@ -29,6 +29,11 @@ export CORE_MARGIN = 4
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Build the tree without dummy loads: their outputs drive no net, so they carry no parasitics and
+# the annotation check of the slack runs stops on them. The list repeats the flow's own arguments.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
+
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
