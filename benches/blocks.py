@@ -1,0 +1,817 @@
+"""GILFI block runs for the error model"""
+
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np  # noqa: E402
+
+import conversions  # noqa: E402
+from gilfi_model import levels  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+VREFL, VCM = 1.0, 1.5
+
+# The rig's logic: a 400 MHz clock rising first at 0.9375 ns, d_cosim outputs 1 ns after the edge
+# and 100 ps bridge edges, so a phase line changes at 1.9375 ns + k x 2.5 ns
+STEP = 2.5e-9
+CLOCK_PHASE = 0.9375e-9
+OUTPUT_DELAY = 1e-9
+EDGE = 0.1e-9
+
+# Segment lengths of the timing generator, in steps
+PRECHARGE, FIRST, CYCLE, LATER = 7, 20, 40, 5
+INIT = {6: 40, 1: 54}
+SLOT = {6: 372, 1: 186}
+CMX_INIT, STROBE_INIT = 32, 4
+
+LINES = ("smp", "rfl", "rfh", "cmx", "sx", "az", "fin", "fb", "prf", "cmp_clk", "xfer")
+
+# Read each instant to 0.1 mV or better: at reltol = 1e-3, as in the conversion runs, csb read where
+# cmx opens came out 9 mV away from reltol = 1e-4 and 1e-5, which agree within 0.1 mV.
+OPTIONS = [".option rshunt=1e11", ".option reltol=1e-4"]
+TRAN_STEP = 2.5e-9
+
+# Starts as the conversion runs place them: a lead, and each slot followed by 20 ns
+LEAD, SPACING, SETTLE = 0.5e-6, 20e-9, 200e-9
+
+# A gate after level shifting must reach mid-swing within one step of its logic edge
+GATE_WINDOW = STEP
+
+# A measure keeps 7 digits, so past 10 us it finds an instant only to 10 ps, and a node read there
+# moved by 0.35 mV at the end of INIT. Every instant is kept below 10 us, where it resolves 1 ps.
+MEASURE_LIMIT = 10e-6
+
+# Held conversions: vin above VREFL and the forced decisions
+HELD_RUNS = ((0.5, (1, 0, 1, 0, 1, 0)), (0.5, (0, 1, 0, 1, 0, 1)))
+
+# Output levels of the OTA error table and the sweeps that find them
+OTA_LEVELS = np.round(np.arange(0.8, 2.2001, 0.1), 3)
+COARSE_SPAN, COARSE_STEP, FINE_MARGIN, FINE_STEP = 0.05, 1e-4, 2e-4, 1e-6
+
+# Comparator: strobes every 100 ns on a ramp up and down, then a finer ramp about the first estimate
+STROBE_PERIOD, STROBE_WIDTH, RAMP_TIME, RAMP_SPAN = 100e-9, 5e-9, 3e-6, (15e-3, 1.5e-3)
+
+# Pixel noise: the 1/f part reaches past 1 MHz at tt, so the white level is solved from two points
+PIXEL_COLUMN, WHITE_POINT, FLICKER_POINT = 1.5, 1e6, 100.0
+
+
+def transfer_length(samples):
+    return SLOT[samples] - (PRECHARGE + INIT[samples] + FIRST + (LATER * CYCLE if samples == 6 else 0))
+
+
+def schedule(samples, decisions):
+    """Phase lines of one slot, one set for each step from the clock edge that takes the start.
+
+    Entry s holds what the registers put out one step after state s, as the timing generator and the
+    column logic decode it. decisions[k] picks rfh (1) or rfl (0) in integration k + 1.
+    """
+    if samples not in INIT:
+        raise ValueError(f"the timing generator runs M = 6 or M = 1, not {samples}")
+    if len(decisions) != samples or any(decision not in (0, 1) for decision in decisions):
+        raise ValueError(f"{samples} decisions of 0 or 1 are needed, not {decisions!r}")
+    init, transfer = INIT[samples], transfer_length(samples)
+    steps = []
+
+    def put(integration=None, ref_reset=False, **high):
+        integrate = integration is not None
+        decision = decisions[integration - 1] if integrate else 0
+        line = dict.fromkeys(LINES, 0)
+        line.update({name: int(bool(value)) for name, value in high.items()})
+        line["rfl"] = int(ref_reset or (integrate and not decision))
+        line["rfh"] = int(integrate and decision)
+        steps.append(line)
+
+    # Reset both capacitors after the fb gap
+    for position in range(PRECHARGE):
+        held = position != 0
+        put(ref_reset=1 <= position <= 5, cmx=held, sx=held, az=held, prf=1 <= position <= 5)
+
+    # Sample on both capacitors, the X side on VCM for the first 80 ns
+    for position in range(init):
+        put(smp=1, fin=1, sx=1, az=1, cmx=position < CMX_INIT, cmp_clk=position >= init - STROBE_INIT)
+
+    # Open az, then integrate the first sample
+    for position in range(FIRST):
+        put(integration=1 if position >= 2 else None, smp=position == 0, fin=position == 0, sx=1, fb=position >= 2)
+
+    # Strobe, reset Cs, sample, integrate
+    for cycle in range(LATER if samples == 6 else 0):
+        for position in range(CYCLE):
+            integration = cycle + 1 if position == 0 else cycle + 2 if position >= 22 else None
+            put(integration=integration, ref_reset=2 <= position <= 4, fb=1, cmp_clk=position <= 1,
+                cmx=2 <= position <= 19, smp=6 <= position <= 20, sx=position >= 22)
+
+    # Hold the residue for the next stage
+    for position in range(transfer):
+        put(integration=samples if position == 0 else None, fb=1, xfer=2 <= position <= transfer - 3)
+    return steps
+
+
+def step_index(samples, segment, position=0, cycle=0):
+    """Index into schedule() of a position in a segment (precharge, init, first, later, transfer)."""
+    offsets = {"precharge": 0, "init": PRECHARGE, "first": PRECHARGE + INIT[samples],
+               "later": PRECHARGE + INIT[samples] + FIRST + CYCLE * cycle,
+               "transfer": PRECHARGE + INIT[samples] + FIRST + (LATER * CYCLE if samples == 6 else 0)}
+    return offsets[segment] + position
+
+
+def idle(fb_before):
+    """Lines while no conversion runs: the X side on VCM, and az one step after fb opens."""
+    line = dict.fromkeys(LINES, 0)
+    line.update(cmx=1, sx=1, az=int(not fb_before))
+    return line
+
+
+def clock_edge(start):
+    """The clock edge that takes a start pulse rising at start (mid-swing 50 ps later, bridge 10 ps)."""
+    seen = start + 0.06e-9
+    return CLOCK_PHASE + STEP * math.ceil((seen - CLOCK_PHASE) / STEP)
+
+
+def slot_starts(modes, lead=LEAD):
+    """Start times of conversions placed one after another, as the conversion runs place them."""
+    starts, time = [], lead
+    for samples in modes:
+        starts.append(time)
+        time += (conversions.LOW_NOISE_SLOT if samples == 6 else conversions.FAST_SLOT) + SPACING
+    return starts, time + SPACING
+
+
+def phase_lines(starts, plan, stop):
+    """PWL points (time, 0 or 1) of every phase line for conversions taken at the given starts.
+
+    plan holds (samples, decisions) for each start. Also returns, for each conversion, the time at
+    which each step of schedule() appears on the logic lines.
+    """
+    changes = {name: [] for name in LINES}
+    current = idle(0)
+    times = []
+    for index, (start, (samples, decisions)) in enumerate(zip(starts, plan)):
+        edge = clock_edge(start)
+        if times and edge < times[-1][-1] + 3 * STEP:
+            raise ValueError(f"start {index + 1} at {start:.4e} s comes before the slot before it has ended")
+        steps = schedule(samples, decisions)
+        out = edge + OUTPUT_DELAY + STEP * np.arange(1, len(steps) + 1)
+        times.append(out)
+        tail = out[-1] + STEP * np.arange(1, 3)
+        for when, line in zip(np.concatenate([out, tail]), steps + [idle(1), idle(0)]):
+            for name in LINES:
+                if line[name] != current[name]:
+                    changes[name].append((float(when), line[name]))
+            current = line
+    if not times or times[-1][-1] + 3 * STEP > stop:
+        raise ValueError("the run must hold at least one whole slot")
+    points = {}
+    for name in LINES:
+        level = idle(0)[name]
+        points[name] = [(0.0, level)]
+        for when, new in changes[name]:
+            points[name] += [(when, level), (when + EDGE, new)]
+            level = new
+    return points, times
+
+
+def gate_path(points, static=("pd", "cmp_clk")):
+    """Phase lines from PWL sources through kit buffers, as the rig drives them from its logic."""
+    text = []
+    for name in [name for name in points if name not in static] + list(static):
+        pairs = points[name] if name not in static else [(0.0, 0)]
+        pwl = " ".join(f"{when:.9e} {'{vddd}' if level else 0}" for when, level in pairs)
+        text.append(f"v_{name} {name}_l 0 pwl({pwl})")
+        text.append(f"xb_{name} {name} {name}_l vddd 0 sg13g2_buf_2")
+    return text
+
+
+def instant(tag, gate, edge, rising, reads, before=0.0, level="$&half_vdd"):
+    """Control lines that find where gate crosses level after edge, and read nodes there or before."""
+    lines = [f"meas tran t_{tag} when v({gate})={level} {'rise' if rising else 'fall'}=1 td={edge:.9e}"]
+    at = f"t_{tag}"
+    if before:
+        lines.append(f"let r_{tag} = t_{tag} - {before:.4e}")
+        at = f"r_{tag}"
+    for key, node in reads.items():
+        lines.append(f"meas tran {key}_{tag} find v({node}) at=$&{at}")
+    lines.append("print " + " ".join([f"t_{tag}"] + [f"{key}_{tag}" for key in reads]))
+    return lines
+
+
+def read_values(log, names):
+    """The values ngspice printed as 'name = number' for each of names; missing or garbled ones end the bench.
+
+    A measure prints its result to 7 digits and print repeats it to 11, so a name may come twice: both
+    must agree, and the longer one is taken.
+    """
+    found = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M):
+        found.setdefault(match[1].lower(), []).append(match[2])
+    values = {}
+    for name in names:
+        printed = found.get(name.lower(), [])
+        if not 1 <= len(printed) <= 2:
+            raise SystemExit(f"the log printed {name} {len(printed)} times, not once or twice")
+        try:
+            numbers = [float(text) for text in printed]
+        except ValueError:
+            raise SystemExit(f"the log printed {name} as {' and '.join(printed)}") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise SystemExit(f"the log printed {name} as {' and '.join(printed)}")
+        if len(numbers) == 2 and not math.isclose(numbers[0], numbers[1], rel_tol=1e-5, abs_tol=1e-15):
+            raise SystemExit(f"the log printed {name} as {printed[0]} and as {printed[1]}")
+        values[name] = max(zip(printed, numbers), key=lambda pair: len(pair[0]))[1]
+    return values
+
+
+def check_instants(instants):
+    """Refuse a run whose instants a measure cannot resolve."""
+    late = [tag for tag, edge, _ in instants if edge + GATE_WINDOW >= MEASURE_LIMIT]
+    if late:
+        raise ValueError(f"instants {', '.join(late)} lie past {MEASURE_LIMIT * 1e6:g} us")
+
+
+def read_instants(log, instants):
+    """{tag: {key: value}} for instants of (tag, logic edge, keys); each gate must switch within GATE_WINDOW."""
+    check_instants(instants)
+    table = {}
+    for tag, edge, keys in instants:
+        values = read_values(log, [f"t_{tag}"] + [f"{key}_{tag}" for key in keys])
+        found = values[f"t_{tag}"]
+        if not edge <= found <= edge + GATE_WINDOW:
+            raise SystemExit(f"{tag}: the gate crossed mid-swing at {found:.4e} s, not within a step of {edge:.4e} s")
+        table[tag] = {"time": found, **{key: values[f"{key}_{tag}"] for key in keys}}
+    return table
+
+
+def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, next_stage=False):
+    """A deck of the stage with its phase lines from PWL sources and the strobe idle."""
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/gilfi.spice",
+        *OPTIONS,
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vrefl_src vrefl_s 0 {1.0 + 0}",
+        "vrefh_src vrefh_s 0 {2.0 + 0}",
+        "vvcm_src vcm_s 0 {1.5 + 0}",
+        "rrefl vrefl_s vrefl 100",
+        "rrefh vrefh_s vrefh 100",
+        "rvcm vcm_s vcm 100",
+        *stimulus,
+        "xdut col vrefl vrefh vcm vres smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp vdda 0 vddd 0 gilfi",
+    ]
+    if next_stage:
+        lines += [
+            "xls_ns xfer xfer_h xfer_hb vdda 0 vddd 0 lshift",
+            "xns_n vres xfer_h vns 0 sg13_hv_nmos w=5u l=0.45u ng=2 m=1",
+            "xns_p vns xfer_hb vres vdda sg13_hv_pmos w=14u l=0.45u ng=2 m=1",
+            "xcns vns 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1",
+        ]
+    else:
+        points = {name: pairs for name, pairs in points.items() if name != "xfer"}
+    lines += gate_path(points)
+    lines += [
+        ".csparam half_vdd={vdd / 2}",
+        ".save " + " ".join(f"v({node})" for node in saves),
+        ".control",
+        "set numdgt=10",
+        f"tran {TRAN_STEP:.4e} {stop:.6e} 0 {TRAN_STEP:.4e}",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def pixel_steps(gates, starts):
+    """PWL of the pixel's gate: each level 200 ns before its start, over 20 ns, as the conversion runs move it."""
+    fd = [f"0 {gates[0]:.6f}"]
+    for start, gate, before in zip(starts[1:], gates[1:], gates[:-1]):
+        fd.append(f"{start - SETTLE:.9e} {before:.6f} {start - SETTLE + 20e-9:.9e} {gate:.6f}")
+    return " ".join(fd)
+
+
+def cpu_seconds():
+    """CPU time of the finished child processes (the simulations) so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def sampling_instants(modes, times, first=1):
+    """Where each conversion's sampling ends: az opening after INIT, cmx opening after each later sample.
+
+    Returns the control lines and the instants as (tag, logic edge, keys read), the conversions
+    numbered from first.
+    """
+    control, instants = [], []
+    for index, samples in enumerate(modes):
+        conversion = first + index
+        edge = times[index][step_index(samples, "first")]
+        tag = f"c{conversion}_init"
+        control += instant(tag, "xdut.az_h", edge, False, {"csb": "xdut.xint.csb", "f": "xdut.f", "col": "col"})
+        instants.append((tag, edge, ("csb", "f", "col")))
+        for cycle in range(LATER if samples == 6 else 0):
+            edge = times[index][step_index(samples, "later", 20, cycle)]
+            tag = f"c{conversion}_later{cycle + 1}"
+            control += instant(tag, "xdut.cmx_h", edge, False, {"csb": "xdut.xint.csb", "col": "col"})
+            instants.append((tag, edge, ("csb", "col")))
+    return control, instants
+
+
+def sampling_result(columns, modes, table):
+    """Deficits (settled column minus the node) of every conversion, by mode, from the instants read."""
+    result = {"columns": list(columns), "low_noise": {"init_csb": [], "init_f": [], "later": []},
+              "fast": {"init_csb": [], "init_f": []}, "column_deficit": {"low_noise": [], "fast": []}}
+    if len(modes) != 2 * len(columns) or modes != [6] * len(columns) + [1] * len(columns):
+        raise ValueError("the sampling run converts every level at M = 6, then every level at M = 1")
+    for index, samples in enumerate(modes):
+        column = columns[index % len(columns)]
+        mode = "low_noise" if samples == 6 else "fast"
+        init = table[f"c{index + 1}_init"]
+        result[mode]["init_csb"].append(column - init["csb"])
+        result[mode]["init_f"].append(column - init["f"])
+        own = [column - init["col"]]
+        if samples == 6:
+            later = [table[f"c{index + 1}_later{cycle + 1}"] for cycle in range(LATER)]
+            result[mode]["later"].append([column - point["csb"] for point in later])
+            own += [column - point["col"] for point in later]
+        result["column_deficit"][mode].append(own)
+    return result
+
+
+def sampling(folder, header, netlist, levels):
+    """Sampling deficits of INIT and of each later sample through the bench pixel, at each level, in volts.
+
+    Each deficit is the settled column minus the node where its X-side switch opens. The result also
+    holds the column's own deficit at the same instants. Each mode runs on its own, which keeps every
+    instant below MEASURE_LIMIT.
+    """
+    columns = [VREFL + float(level) for level in levels]
+    gates = conversions.floating_diffusion(folder, header, columns, "sampling_calibration")
+    table = {}
+    for name, samples, first in (("low_noise", 6, 1), ("fast", 1, len(columns) + 1)):
+        modes = [samples] * len(columns)
+        starts, stop = slot_starts(modes)
+        # The reference choice does not reach the column, so every integration takes rfl
+        points, times = phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
+        control, instants = sampling_instants(modes, times, first)
+        check_instants(instants)
+        stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(gates, starts)})"]
+        saves = ["col", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
+        deck = stage_deck(f"GILFI sampling path: {len(modes)} conversions at M = {samples}", header, netlist,
+                          points, stimulus, saves, control, stop)
+        table.update(read_instants(conversions.run_ngspice(deck, folder, f"sampling_{name}"), instants))
+    return sampling_result(columns, [6] * len(columns) + [1] * len(columns), table)
+
+
+def held_instants(times):
+    """Instants of each held M = 6 conversion: the samples' ends, each residue before the next step uses it, Vres1."""
+    control, instants = [], []
+
+    def add(tag, gate, edge, rising, reads, **options):
+        control.extend(instant(tag, gate, edge, rising, reads, **options))
+        instants.append((tag, edge, tuple(reads)))
+
+    for index, steps in enumerate(times):
+        conversion = index + 1
+        add(f"c{conversion}_init", "xdut.az_h", steps[step_index(6, "first")], False,
+            {"csb": "xdut.xint.csb", "f": "xdut.f"})
+        for cycle in range(LATER):
+            add(f"c{conversion}_later{cycle + 1}", "xdut.cmx_h", steps[step_index(6, "later", 20, cycle)], False,
+                {"csb": "xdut.xint.csb"})
+        # Read each residue 1 ns before the gate that ends its hold reaches mid-swing
+        for cycle in range(LATER):
+            add(f"c{conversion}_vout{cycle + 1}", "xdut.sx_h", steps[step_index(6, "later", 22, cycle)], True,
+                {"vres": "vres"}, before=1e-9)
+        add(f"c{conversion}_vout{LATER + 1}", "xfer_h", steps[step_index(6, "transfer", 2)], True,
+            {"vres": "vres"}, before=1e-9)
+        # Read Vres1 where the logic's xfer line falls, as the conversion runs do
+        add(f"c{conversion}_vres1", "xfer", steps[step_index(6, "transfer", transfer_length(6) - 2)], False,
+            {"vns": "vns"}, level="0.6")
+    return control, instants
+
+
+def held_records(runs, table):
+    """One record of each held conversion, in volts above VREFL, from the instants read."""
+    records = []
+    for index, (level, decisions) in enumerate(runs):
+        conversion = index + 1
+        init = table[f"c{conversion}_init"]
+        records.append({
+            "vin": level,
+            "decisions": list(decisions),
+            "init_csb": init["csb"] - VREFL,
+            "init_f": init["f"] - VREFL,
+            "later_csb": [table[f"c{conversion}_later{cycle + 1}"]["csb"] - VREFL for cycle in range(LATER)],
+            "vout": [table[f"c{conversion}_vout{step + 1}"]["vres"] - VREFL for step in range(LATER + 1)],
+            "vres1": table[f"c{conversion}_vres1"]["vns"] - VREFL,
+        })
+    return records
+
+
+def held_conversions(folder, header, netlist, runs=HELD_RUNS):
+    """M = 6 conversions of the held integrator from a stiff source with forced decisions."""
+    runs = [(float(vin), tuple(int(decision) for decision in decisions)) for vin, decisions in runs]
+    starts, stop = slot_starts([6] * len(runs))
+    points, times = phase_lines(starts, [(6, list(decisions)) for _, decisions in runs], stop)
+    control, instants = held_instants(times)
+    check_instants(instants)
+
+    # Move vin 200 ns before each start, as the pixel moves
+    vin = [f"0 {VREFL + runs[0][0]:.6f}"]
+    for start, (level, _), (before, _) in zip(starts[1:], runs[1:], runs[:-1]):
+        vin.append(f"{start - SETTLE:.9e} {VREFL + before:.6f} {start - SETTLE + 20e-9:.9e} {VREFL + level:.6f}")
+    stimulus = ["vin_src col_s 0 pwl(" + " ".join(vin) + ")", "rin col_s col 100"]
+    saves = ["xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h", "xdut.sx_h", "vres", "vns", "xfer", "xfer_h"]
+    deck = stage_deck(f"GILFI held conversions: {len(runs)}", header, netlist, points, stimulus, saves, control,
+                      stop, next_stage=True)
+    table = read_instants(conversions.run_ngspice(deck, folder, "held"), instants)
+    return held_records(runs, table)
+
+
+# Switch gates of the held integrator in each state: smp rfl cmx sx az fin fb next-stage
+HELD_STATES = {
+    "init": "on off off on on on off off",
+    "integrate": "off on off on off off on off",
+}
+
+
+def held_lines(state, xt="xt"):
+    """Supplies, references and the held integrator's instance line, its OTA input on node xt."""
+    gates = " ".join("on off" if switch == "on" else "off on" for switch in HELD_STATES[state].split())
+    return [
+        f".include {ROOT}/benches/held.spice",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vpd pd 0 0",
+        "vpdb pd_b 0 {vdd}",
+        "von on 0 {vdd}",
+        "voff off 0 0",
+        "vclk clk 0 0",
+        "vcm vcm_s 0 {1.5 + 0}",
+        "rvcm vcm_s vcm 100",
+        "vrefl vrefl_s 0 {1.0 + 0}",
+        "rrefl vrefl_s vrefl 100",
+        "vin vin 0 {1.5 + 0}",
+        f"xi {xt} x out f {gates} vin vcm vrefl clk pd pd_b vdda vddd held",
+    ]
+
+
+def ota_sweep(folder, header, netlist, low, high, step, name):
+    """Output of the held integrator in integration against xt - vcm, the loop broken between x and xt."""
+    deck = "\n".join([
+        f"GILFI OTA error in integration: {name}",
+        f".include {header}",
+        f".include {netlist}",
+        *held_lines("integrate"),
+        f"vxt xt 0 {VCM}",
+        # Only 10 GOhm holds the floating summing node, as in the loop bench
+        "rdc x vcm 1e10",
+        ".control",
+        "set numdgt=10",
+        f"dc vxt {VCM + low:.7f} {VCM + high:.7f} {step:.3e}",
+        f"wrdata {name}.txt v(out) v(vcm)",
+        ".endc",
+        ".end",
+    ])
+    conversions.run_ngspice(deck, folder, name)
+    table = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    if table.shape[1] != 4 or len(table) < 3:
+        raise SystemExit(f"{name}.txt holds no sweep of the OTA's output")
+    return table[:, 0] - table[:, 3], table[:, 1]
+
+
+def invert_sweep(error, vout, targets):
+    """xt - vcm at each output level, by interpolation; the output must fall steadily through them all."""
+    targets = np.asarray(targets, dtype=float)
+    inside = (vout >= targets.min()) & (vout <= targets.max())
+    if not inside.any() or vout.max() < targets.max() or vout.min() > targets.min():
+        raise SystemExit(f"the OTA's output does not cover {targets.min():.2f} to {targets.max():.2f} V in the sweep")
+    first, last = np.flatnonzero(vout <= targets.max())[0], np.flatnonzero(vout >= targets.min())[-1]
+    part = slice(max(first - 1, 0), min(last + 2, len(vout)))
+    if np.any(np.diff(vout[part]) >= 0):
+        raise SystemExit("the OTA's output does not fall steadily with xt over the table's range")
+    return np.interp(targets, vout[part][::-1], error[part][::-1])
+
+
+def ota_table(error, vout):
+    """xt - vcm at each of OTA_LEVELS, and dVout/dVxt at VCM from the points 50 mV either side."""
+    table = invert_sweep(error, vout, OTA_LEVELS)
+    around = invert_sweep(error, vout, [VCM - 0.05, VCM + 0.05])
+    return table, 0.1 / (around[1] - around[0])
+
+
+def ota_error(folder, header, netlist):
+    """The OTA's input error (xt - vcm) holding each output level in integration, its gain at 1.5 V, its offset."""
+    error, vout = ota_sweep(folder, header, netlist, -COARSE_SPAN, COARSE_SPAN, COARSE_STEP, "ota_coarse")
+    bracket = invert_sweep(error, vout, [OTA_LEVELS.max(), OTA_LEVELS.min()])
+    error, vout = ota_sweep(folder, header, netlist, bracket[0] - FINE_MARGIN, bracket[1] + FINE_MARGIN, FINE_STEP,
+                            "ota_fine")
+    table, gain = ota_table(error, vout)
+
+    deck = "\n".join([
+        "GILFI OTA offset in unity gain",
+        f".include {header}",
+        f".include {netlist}",
+        *held_lines("init", xt="x"),
+        ".control",
+        "set numdgt=10",
+        "op",
+        "let offset = v(x) - v(vcm)",
+        "print offset",
+        ".endc",
+        ".end",
+    ])
+    offset = read_values(conversions.run_ngspice(deck, folder, "ota_offset"), ["offset"])["offset"]
+    return {"vout": [float(level) for level in OTA_LEVELS], "error": [float(value) for value in table],
+            "gain": float(gain), "offset": offset}
+
+
+def capacitances(folder, header, netlist):
+    """Cs, Cint and the rest of the summing node's capacitance (Cx) in farads, the node as in an integration.
+
+    The summing node (x, xt and cst through sx) is driven through 1 uF, csb and f are held by sources,
+    and the OTA runs as a follower through 1 MH with its output held at AC ground. Every current is
+    read against the summing node's own voltage.
+    """
+    deck = "\n".join([
+        "GILFI summing node capacitances",
+        f".include {header}",
+        f".include {netlist}",
+        "vdda vdda 0 {vdd}",
+        "vvcm vcm 0 {1.5 + 0}",
+        "vrefl vrefl 0 {1.0 + 0}",
+        "vrefh vrefh 0 {2.0 + 0}",
+        "vin vin 0 {1.5 + 0}",
+        "xbias 0 vdda iota icmp vdda 0 bias",
+        "rcmp icmp 0 100k",
+        "vcsb xint.csb 0 dc 1.0",
+        "vf f 0 dc 1.5",
+        "vdrive drive 0 dc 0 ac 1",
+        "cdrive drive node 1u",
+        "vnode node x 0",
+        "lfollow out x 1e6",
+        "cout out 0 1u",
+        # switches: smp rfl rfh cmx sx az fin fb prf, only sx closed
+        "xint vin vrefl vrefh vcm out f x x",
+        "+ 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda 0 vdda 0 vdda",
+        "+ iota 0 vdda vdda 0 integrator",
+        ".control",
+        "set numdgt=10",
+        "ac lin 1 1meg 1meg",
+        "let omega = 2 * pi * 1e6",
+        "let cs = imag(i(vcsb) / v(x)) / omega",
+        "let cint = imag(i(vf) / v(x)) / omega",
+        "let total = imag(i(vnode) / v(x)) / omega",
+        "let cx = total - cs - cint",
+        "print cs cint total cx",
+        ".endc",
+        ".end",
+    ])
+    values = read_values(conversions.run_ngspice(deck, folder, "capacitances"), ["cs", "cint", "total", "cx"])
+    if min(values.values()) <= 0:
+        raise SystemExit(f"the summing node's capacitances came out {values}, not all positive")
+    return {name: values[name] for name in ("cs", "cint", "cx")}
+
+
+def comparator_ramp(folder, header, netlist, center, span, name):
+    """Input level at each strobe and the decision it gave, on a ramp from center - span to center + span and back."""
+    strobes = int(round(2 * RAMP_TIME / STROBE_PERIOD))
+    first = STROBE_PERIOD / 2
+    stop = 2 * RAMP_TIME + STROBE_PERIOD
+    ramp = (f"0 {center - span:.7f} {first:.4e} {center - span:.7f} {first + RAMP_TIME:.6e} {center + span:.7f} "
+            f"{first + 2 * RAMP_TIME:.6e} {center - span:.7f}")
+    control = []
+    for strobe in range(1, strobes + 1):
+        control += [f"meas tran t_s{strobe} when v(clk)=$&half_vddd rise={strobe}",
+                    f"meas tran f_s{strobe} when v(clk)=$&half_vddd fall={strobe}",
+                    f"meas tran inp_s{strobe} find v(inp) at=$&t_s{strobe}",
+                    f"meas tran out_s{strobe} find v(out) at=$&f_s{strobe}",
+                    f"print inp_s{strobe} out_s{strobe}"]
+    deck = "\n".join([
+        f"GILFI comparator offset: {name}",
+        f".include {header}",
+        f".include {netlist}",
+        *OPTIONS,
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vpd pd 0 0",
+        "vpdb pd_b 0 {vdd}",
+        # bias generator with the OTA's diode on its other output, as in the comparator bench
+        "xbias pd pd_b iota icmp vdda 0 bias",
+        "xmload iota iota 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1",
+        "vvcm vcm_s 0 {1.5 + 0}",
+        "rvcm vcm_s vcm 100",
+        f"vinp inp 0 pwl({ramp})",
+        f"vclk clk_l 0 pulse(0 {{vddd}} {first - STROBE_WIDTH:.4e} 0.1n 0.1n {STROBE_WIDTH:.4e} {STROBE_PERIOD:.4e})",
+        "xb_clk clk clk_l vddd 0 sg13g2_buf_2",
+        "xcmp inp vcm vcm icmp clk out pd pd_b vdda 0 vddd 0 comparator",
+        ".csparam half_vddd={vddd / 2}",
+        ".save v(inp) v(out) v(clk) v(vddd)",
+        ".control",
+        "set numdgt=10",
+        f"tran 1n {stop:.4e} 0 1n",
+        *control,
+        "let supply = vecmax(v(vddd))",
+        "print supply",
+        ".endc",
+        ".end",
+    ])
+    log = conversions.run_ngspice(deck, folder, name)
+    names = [f"{kind}_s{strobe}" for strobe in range(1, strobes + 1) for kind in ("inp", "out")]
+    values = read_values(log, names + ["supply"])
+    level = np.array([values[f"inp_s{strobe}"] for strobe in range(1, strobes + 1)])
+    decision = np.array([values[f"out_s{strobe}"] for strobe in range(1, strobes + 1)])
+    return level, decision, values["supply"]
+
+
+def flip_levels(level, decision, high):
+    """Input levels (midway between strobes) where the decision flips on the way up and on the way down.
+
+    decision holds the comparator's output at each strobe, and above high / 2 counts as a one.
+    Exactly one flip each way is allowed.
+    """
+    level, decision = np.asarray(level, dtype=float), np.asarray(decision, dtype=float)
+    if len(level) != len(decision) or len(level) < 4:
+        raise ValueError("a ramp needs matching levels and decisions at four or more strobes")
+    bits = decision > high / 2
+    if np.any(np.abs(decision - high / 2) < 0.25 * high):
+        raise ValueError("a decision stood between the logic levels")
+    flips = np.flatnonzero(bits[1:] != bits[:-1])
+    if len(flips) != 2 or bits[flips[0]] == bits[flips[1]]:
+        raise ValueError(f"the decision flipped {len(flips)} times on the ramp, not once up and once down")
+    up, down = flips
+    if not (level[up + 1] > level[up] and level[down + 1] < level[down]):
+        raise ValueError("the flips do not fall on the rising and the falling part of the ramp")
+    return (level[up] + level[up + 1]) / 2, (level[down] + level[down + 1]) / 2
+
+
+def comparator_offset(folder, header, netlist):
+    """The input level about VCM at which the comparator's decision flips, mean of up and down, in volts."""
+    center = VCM
+    for index, span in enumerate(RAMP_SPAN):
+        level, decision, supply = comparator_ramp(folder, header, netlist, center, span, f"comparator_ramp{index + 1}")
+        try:
+            up, down = flip_levels(level, decision, supply)
+        except ValueError as problem:
+            raise SystemExit(f"comparator ramp {index + 1}: {problem}") from None
+        center = (up + down) / 2
+        print(f"blocks: comparator ramp {index + 1} flips at {(up - VCM) * 1e3:+.3f} mV up and "
+              f"{(down - VCM) * 1e3:+.3f} mV down", flush=True)
+    return center - VCM
+
+
+def pixel_noise(folder, header, netlist):
+    """The bench pixel's noise at the column (white V^2/Hz, flicker V^2 at 1 Hz) and the column's bandwidth in Hz.
+
+    The bandwidth is the -3 dB point of the column loaded, as in INIT, by Cs and Cint of the extracted
+    integrator through its smp and fin switches, with the X side held on the VCM line.
+    """
+    gate = conversions.floating_diffusion(folder, header, [PIXEL_COLUMN], "pixel_calibration")[0]
+    # .noise runs on the default solver: KLU breaks it
+    deck = "\n".join([
+        "GILFI bench pixel noise",
+        f".include {header}",
+        "vdda vdda 0 {vdd}",
+        f"vfd fd 0 dc {gate:.6f} ac 1",
+        f".include {ROOT}/benches/pixel.spice",
+        ".control",
+        "set numdgt=10",
+        "noise v(col) vfd dec 20 10 1g 1",
+        "setplot noise1",
+        "wrdata pixel_spectrum.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ])
+    conversions.run_ngspice(deck, folder, "pixel_noise")
+    table = np.loadtxt(folder / "pixel_spectrum.txt", ndmin=2)
+    white, flicker = spectrum_parts(table[:, 0], table[:, 1] ** 2)
+
+    deck = "\n".join([
+        "GILFI column bandwidth with the sampling capacitors",
+        f".include {header}",
+        f".include {netlist}",
+        OPTIONS[0],
+        "vdda vdda 0 {vdd}",
+        f"vfd fd 0 dc {gate:.6f} ac 1",
+        f".include {ROOT}/benches/pixel.spice",
+        "vvcm vcm_s 0 {1.5 + 0}",
+        "rvcm vcm_s vcm 100",
+        "vrefl vrefl 0 {1.0 + 0}",
+        "vrefh vrefh 0 {2.0 + 0}",
+        # switches: smp rfl rfh cmx sx az fin fb prf, with smp, cmx, sx and fin closed and the OTA off
+        "xint col vrefl vrefh vcm vres f x x",
+        "+ vdda 0 0 vdda 0 vdda vdda 0 vdda 0 0 vdda vdda 0 0 vdda 0 vdda",
+        "+ 0 vdda 0 vdda 0 integrator",
+        "rres vres vcm 1e9",
+        ".control",
+        "set numdgt=10",
+        "ac dec 50 1k 1g",
+        "let gain = vdb(col)",
+        "let target = gain[0] - 3",
+        "meas ac bandwidth when gain=$&target fall=1",
+        "print bandwidth",
+        ".endc",
+        ".end",
+    ])
+    bandwidth = read_values(conversions.run_ngspice(deck, folder, "pixel_bandwidth"), ["bandwidth"])["bandwidth"]
+    return {"thermal": white, "flicker": flicker, "bandwidth": bandwidth}
+
+
+def spectrum_parts(frequency, density):
+    """White density (V^2/Hz) and 1/f part (V^2 at 1 Hz) of a noise spectrum, from its values at two points.
+
+    Solves S = W + K/f at FLICKER_POINT and WHITE_POINT, where the column's pole is still far.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if (frequency.ndim != 1 or len(frequency) != len(density) or len(frequency) < 2
+            or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density <= 0)):
+        raise ValueError("a noise spectrum needs positive densities at rising frequencies")
+    if frequency[0] > FLICKER_POINT or frequency[-1] < WHITE_POINT:
+        raise ValueError(f"the spectrum must span {FLICKER_POINT:g} Hz to {WHITE_POINT:g} Hz")
+    low, high = (float(np.exp(np.interp(np.log(point), np.log(frequency), np.log(density))))
+                 for point in (FLICKER_POINT, WHITE_POINT))
+    flicker = (low - high) / (1 / FLICKER_POINT - 1 / WHITE_POINT)
+    white = high - flicker / WHITE_POINT
+    if flicker <= 0 or white <= 0:
+        raise ValueError("the spectrum does not part into a white level and a 1/f part")
+    return white, flicker
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def timed(name, run, *args):
+    """Run one block run and report the CPU time its simulations took."""
+    print(f"blocks: {name}", flush=True)
+    before = cpu_seconds()
+    result = run(*args)
+    print(f"blocks: {name} took {cpu_seconds() - before:.1f} s of CPU", flush=True)
+    return result
+
+
+def main():
+    folder, header, netlist = conversions.signoff_paths()
+    levels.check()
+    print(f"blocks: integrator from the {conversions.integrator_source(netlist)}", flush=True)
+
+    # Report the capacitors and the summing node
+    part = timed("capacitances", capacitances, folder, header, netlist)
+    for name in ("cs", "cint", "cx"):
+        figure(f"{name}_ff", part[name] * 1e15)
+
+    # Report the OTA's error table, gain and offset
+    part = timed("OTA error", ota_error, folder, header, netlist)
+    for level, error in zip(part["vout"], part["error"]):
+        figure(f"ota_error_at_{round(level * 1e3)}mv_uv", error * 1e6)
+    figure("ota_gain", part["gain"])
+    figure("ota_offset_mv", part["offset"] * 1e3)
+
+    # Report the comparator's offset
+    figure("comparator_offset_mv", timed("comparator offset", comparator_offset, folder, header, netlist) * 1e3)
+
+    # Report the pixel's noise and the column's bandwidth
+    part = timed("pixel noise", pixel_noise, folder, header, netlist)
+    figure("pixel_thermal_v2_per_hz", part["thermal"])
+    figure("pixel_flicker_v2", part["flicker"])
+    figure("pixel_bandwidth_mhz", part["bandwidth"] * 1e-6)
+
+    # Report the held conversions
+    records = timed("held conversions", held_conversions, folder, header, netlist)
+    for index, record in enumerate(records, 1):
+        print(f"blocks: held conversion {index} at vin {record['vin']:.4f} V, decisions "
+              + " ".join(str(decision) for decision in record["decisions"]), flush=True)
+        figure(f"held_{index}_vin_v", record["vin"])
+        figure(f"held_{index}_init_csb_v", record["init_csb"])
+        figure(f"held_{index}_init_f_v", record["init_f"])
+        for cycle, value in enumerate(record["later_csb"], 1):
+            figure(f"held_{index}_later_{cycle}_csb_v", value)
+        for step, value in enumerate(record["vout"], 1):
+            figure(f"held_{index}_vout_{step}_v", value)
+        figure(f"held_{index}_vres1_v", record["vres1"])
+
+    # Report the sampling deficits at each level
+    part = timed("sampling path", sampling, folder, header, netlist, levels.TRANSFER)
+    for index, column in enumerate(part["columns"], 1):
+        figure(f"column_{index}_v", column)
+    for mode in ("low_noise", "fast"):
+        for index, (csb, f) in enumerate(zip(part[mode]["init_csb"], part[mode]["init_f"]), 1):
+            figure(f"{mode}_{index}_init_csb_mv", csb * 1e3)
+            figure(f"{mode}_{index}_init_f_mv", f * 1e3)
+            if mode == "low_noise":
+                for cycle, value in enumerate(part[mode]["later"][index - 1], 1):
+                    figure(f"{mode}_{index}_later_{cycle}_mv", value * 1e3)
+            column = " ".join(f"{value * 1e3:.3f}" for value in part["column_deficit"][mode][index - 1])
+            print(f"blocks: {mode} level {index}, the column's own deficit at the same instants (mV): {column}",
+                  flush=True)
+
+
+if __name__ == "__main__":
+    main()
