@@ -43,10 +43,6 @@ LEAD, SPACING, SETTLE = 0.5e-6, 20e-9, 200e-9
 # A gate after level shifting must reach mid-swing within one step of its logic edge
 GATE_WINDOW = STEP
 
-# A measure keeps 7 digits, so past 10 us it finds an instant only to 10 ps, and a node read there
-# moved by 0.35 mV at the end of INIT. Every instant is kept below 10 us, where it resolves 1 ps.
-MEASURE_LIMIT = 10e-6
-
 # Held conversions: vin above VREFL and the forced decisions
 HELD_RUNS = ((0.5, (1, 0, 1, 0, 1, 0)), (0.5, (0, 1, 0, 1, 0, 1)))
 
@@ -166,7 +162,7 @@ def phase_lines(starts, plan, stop):
                     changes[name].append((float(when), line[name]))
             current = line
     if not times or times[-1][-1] + 3 * STEP > stop:
-        raise ValueError("the run must hold at least one whole slot")
+        raise ValueError("the run must hold every slot to its end")
     points = {}
     for name in LINES:
         level = idle(0)[name]
@@ -189,14 +185,19 @@ def gate_path(points, static=("pd", "cmp_clk")):
 
 
 def instant(tag, gate, edge, rising, reads, before=0.0, level="$&half_vdd"):
-    """Control lines that find where gate crosses level after edge, and read nodes there or before."""
-    lines = [f"meas tran t_{tag} when v({gate})={level} {'rise' if rising else 'fall'}=1 td={edge:.9e}"]
-    at = f"t_{tag}"
+    """Control lines that find where gate crosses level after edge, and read nodes there or before.
+
+    A measure keeps 7 digits, so a time it finds past 10 us is good to 10 ps only, and a node read at
+    that time moved by 0.35 mV at the end of INIT. Nodes at the crossing itself are therefore read by
+    find ... when, which takes them at the exact crossing; reads before it take still nodes.
+    """
+    crossing = f"when v({gate})={level} {'rise' if rising else 'fall'}=1 td={edge:.9e}"
+    lines = [f"meas tran t_{tag} {crossing}"]
     if before:
         lines.append(f"let r_{tag} = t_{tag} - {before:.4e}")
-        at = f"r_{tag}"
     for key, node in reads.items():
-        lines.append(f"meas tran {key}_{tag} find v({node}) at=$&{at}")
+        where = f"at=$&r_{tag}" if before else crossing
+        lines.append(f"meas tran {key}_{tag} find v({node}) {where}")
     lines.append("print " + " ".join([f"t_{tag}"] + [f"{key}_{tag}" for key in reads]))
     return lines
 
@@ -227,16 +228,8 @@ def read_values(log, names):
     return values
 
 
-def check_instants(instants):
-    """Refuse a run whose instants a measure cannot resolve."""
-    late = [tag for tag, edge, _ in instants if edge + GATE_WINDOW >= MEASURE_LIMIT]
-    if late:
-        raise ValueError(f"instants {', '.join(late)} lie past {MEASURE_LIMIT * 1e6:g} us")
-
-
 def read_instants(log, instants):
     """{tag: {key: value}} for instants of (tag, logic edge, keys); each gate must switch within GATE_WINDOW."""
-    check_instants(instants)
     table = {}
     for tag, edge, keys in instants:
         values = read_values(log, [f"t_{tag}"] + [f"{key}_{tag}" for key in keys])
@@ -303,15 +296,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def sampling_instants(modes, times, first=1):
+def sampling_instants(modes, times):
     """Where each conversion's sampling ends: az opening after INIT, cmx opening after each later sample.
 
-    Returns the control lines and the instants as (tag, logic edge, keys read), the conversions
-    numbered from first.
+    Returns the control lines and the instants as (tag, logic edge, keys read).
     """
     control, instants = [], []
     for index, samples in enumerate(modes):
-        conversion = first + index
+        conversion = index + 1
         edge = times[index][step_index(samples, "first")]
         tag = f"c{conversion}_init"
         control += instant(tag, "xdut.az_h", edge, False, {"csb": "xdut.xint.csb", "f": "xdut.f", "col": "col"})
@@ -349,25 +341,22 @@ def sampling(folder, header, netlist, levels):
     """Sampling deficits of INIT and of each later sample through the bench pixel, at each level, in volts.
 
     Each deficit is the settled column minus the node where its X-side switch opens. The result also
-    holds the column's own deficit at the same instants. Each mode runs on its own, which keeps every
-    instant below MEASURE_LIMIT.
+    holds the column's own deficit at the same instants.
     """
     columns = [VREFL + float(level) for level in levels]
     gates = conversions.floating_diffusion(folder, header, columns, "sampling_calibration")
-    table = {}
-    for name, samples, first in (("low_noise", 6, 1), ("fast", 1, len(columns) + 1)):
-        modes = [samples] * len(columns)
-        starts, stop = slot_starts(modes)
-        # The reference choice does not reach the column, so every integration takes rfl
-        points, times = phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
-        control, instants = sampling_instants(modes, times, first)
-        check_instants(instants)
-        stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(gates, starts)})"]
-        saves = ["col", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
-        deck = stage_deck(f"GILFI sampling path: {len(modes)} conversions at M = {samples}", header, netlist,
-                          points, stimulus, saves, control, stop)
-        table.update(read_instants(conversions.run_ngspice(deck, folder, f"sampling_{name}"), instants))
-    return sampling_result(columns, [6] * len(columns) + [1] * len(columns), table)
+    modes = [6] * len(columns) + [1] * len(columns)
+    starts, stop = slot_starts(modes)
+    # The reference choice does not reach the column, so every integration takes rfl
+    points, times = phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
+    control, instants = sampling_instants(modes, times)
+
+    stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(list(gates) * 2, starts)})"]
+    saves = ["col", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
+    deck = stage_deck(f"GILFI sampling path: {len(modes)} conversions", header, netlist, points, stimulus,
+                      saves, control, stop)
+    table = read_instants(conversions.run_ngspice(deck, folder, "sampling"), instants)
+    return sampling_result(columns, modes, table)
 
 
 def held_instants(times):
@@ -421,7 +410,6 @@ def held_conversions(folder, header, netlist, runs=HELD_RUNS):
     starts, stop = slot_starts([6] * len(runs))
     points, times = phase_lines(starts, [(6, list(decisions)) for _, decisions in runs], stop)
     control, instants = held_instants(times)
-    check_instants(instants)
 
     # Move vin 200 ns before each start, as the pixel moves
     vin = [f"0 {VREFL + runs[0][0]:.6f}"]

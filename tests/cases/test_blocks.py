@@ -157,7 +157,9 @@ def test_gate_path_scales_lines_and_holds_the_strobe_idle():
 def test_instant_lines():
     lines = blocks.instant("c1_init", "xdut.az_h", 1.2e-6, False, {"csb": "xdut.xint.csb"})
     assert lines[0] == "meas tran t_c1_init when v(xdut.az_h)=$&half_vdd fall=1 td=1.200000000e-06"
-    assert lines[1] == "meas tran csb_c1_init find v(xdut.xint.csb) at=$&t_c1_init"
+    # read at the crossing itself, not at the 7-digit time the first measure kept
+    assert lines[1] == ("meas tran csb_c1_init find v(xdut.xint.csb) "
+                        "when v(xdut.az_h)=$&half_vdd fall=1 td=1.200000000e-06")
     assert lines[-1] == "print t_c1_init csb_c1_init"
     lines = blocks.instant("c1_vout1", "xdut.sx_h", 1e-6, True, {"vres": "vres"}, before=1e-9)
     assert "rise=1" in lines[0]
@@ -217,33 +219,9 @@ def test_sampling_instants_cover_every_sample():
     tags = [tag for tag, _, _ in instants]
     assert tags[:7] == ["c1_init"] + [f"c1_later{k}" for k in range(1, 6)] + ["c2_init"]
     assert tags[-2:] == ["c3_init", "c4_init"]
-    assert sum("xdut.cmx_h" in line and "fall=1" in line for line in control) == 10
-    assert sum("xdut.az_h" in line and "fall=1" in line for line in control) == 4
-
-
-def test_sampling_instants_number_from_first():
-    starts, stop = blocks.slot_starts([1, 1])
-    _, times = blocks.phase_lines(starts, [(1, [0]), (1, [0])], stop)
-    _, instants = blocks.sampling_instants([1, 1], times, first=9)
-    assert [tag for tag, _, _ in instants] == ["c9_init", "c10_init"]
-
-
-def test_instants_past_ten_microseconds_are_refused():
-    # A measure keeps 7 digits: past 10 us it resolves only 10 ps
-    with pytest.raises(ValueError):
-        blocks.check_instants([("c1_init", 9.9999e-6, ("csb",))])
-    blocks.check_instants([("c1_init", 9.99e-6, ("csb",))])
-    late = LOG.replace("6.2248250000e-07", "1.0224825000e-05").replace("6.224825e-07", "1.022483e-05")
-    with pytest.raises(ValueError):
-        blocks.read_instants(late, [("c1_init", 1.0222e-5, ("csb",))])
-
-
-def test_both_sampling_runs_stay_below_ten_microseconds():
-    for samples in (6, 1):
-        modes = [samples] * 8
-        starts, stop = blocks.slot_starts(modes)
-        _, times = blocks.phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
-        blocks.check_instants(blocks.sampling_instants(modes, times)[1])
+    crossings = [line for line in control if line.startswith("meas tran t_")]
+    assert sum("v(xdut.cmx_h)=$&half_vdd fall=1" in line for line in crossings) == 10
+    assert sum("v(xdut.az_h)=$&half_vdd fall=1" in line for line in crossings) == 4
 
 
 def test_sampling_result_known_answer():
