@@ -67,6 +67,16 @@ flow:
 plots: $(LAYOUT)
 	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) -rd out=doc/integrator_layout.png
 
+# Draw the datasheet's curves and write the datasheet from a whole sign-off run
+RUN ?= build/signoff/gilfi
+INTEGRATOR_RUN ?= build/signoff/integrator
+
+curves:
+	$(PYTHON) doc/curves.py $(RUN)
+
+datasheet: curves
+	$(PYTHON) doc/datasheet.py $(RUN) $(INTEGRATOR_RUN)
+
 # Run each block's shortest bench at the crossed corners
 crossed: all
 	@mkdir -p build/crossed
@@ -78,8 +88,12 @@ crossed: all
 # The project's test command: build, unit tests, sign-off, and what is still open
 check: all
 	$(PYTHON) -m pytest -q tests
-	@bash -c 'TIMEFORMAT="sign-off time: %R s wall, %U s user and %S s system CPU"; \
-	    time { signoff run signoff/gilfi.toml && signoff run signoff/integrator.toml; }'
+	@mkdir -p build
+	@# The drawn core's configuration runs beside the stage's, on cores that the stage's leaves idle
+	@bash -c 'TIMEFORMAT="sign-off time: %R s wall, %U s user and %S s system CPU"; time { \
+	    signoff run signoff/integrator.toml > build/integrator.signoff.log 2>&1 & drawn=$$!; \
+	    signoff run signoff/gilfi.toml; stage=$$?; wait $$drawn; drawn=$$?; \
+	    cat build/integrator.signoff.log; exit $$(( stage || drawn )); }'
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -32,9 +32,10 @@ CMX_INIT, STROBE_INIT = 32, 4
 
 LINES = ("smp", "rfl", "rfh", "cmx", "sx", "az", "fin", "fb", "prf", "cmp_clk", "xfer")
 
-# Read each instant to 0.1 mV or better: at reltol = 1e-3, as in the conversion runs, csb read where
-# cmx opens came out 9 mV away from reltol = 1e-4 and 1e-5, which agree within 0.1 mV.
-OPTIONS = [".option rshunt=1e11", ".option reltol=1e-4"]
+# Read each plate to 0.1 mV or better. reltol = 1e-3 alone left the held conversions' Vres1 5 mV low
+# at ss, hot against 1e-4 and 1e-5; with trtol = 1 it comes within 0.1 mV of them, 18 % faster
+# than 1e-4 in the sampling run.
+OPTIONS = [".option rshunt=1e11", ".option reltol=1e-3 trtol=1"]
 TRAN_STEP = 2.5e-9
 
 # Starts as the conversion runs place them: a lead, and each slot followed by 20 ns
@@ -43,8 +44,16 @@ LEAD, SPACING, SETTLE = 0.5e-6, 20e-9, 200e-9
 # A gate after level shifting must reach mid-swing within one step of its logic edge
 GATE_WINDOW = STEP
 
-# Held conversions: vin above VREFL and the forced decisions
-HELD_RUNS = ((0.5, (1, 0, 1, 0, 1, 0)), (0.5, (0, 1, 0, 1, 0, 1)))
+# Held conversions: vin above VREFL and the forced decisions. The first decision agrees with the
+# comparator's own, whose reset kickback at the end of INIT follows it, and the residues stay
+# between 0.25 and 0.9 V. Two output levels with each first decision separate the level and the
+# decision in INIT's shift.
+HELD_RUNS = (
+    (0.25, (0, 0, 0, 1, 0, 0)),
+    (0.75, (1, 1, 0, 1, 1, 1)),
+    (0.45, (0, 1, 0, 1, 0, 1)),
+    (0.55, (1, 0, 1, 0, 1, 0)),
+)
 
 # Output levels of the OTA error table and the sweeps that find them
 OTA_LEVELS = np.round(np.arange(0.8, 2.2001, 0.1), 3)
@@ -173,7 +182,7 @@ def phase_lines(starts, plan, stop):
     return points, times
 
 
-def gate_path(points, static=("pd", "cmp_clk")):
+def gate_path(points, static=("pd",)):
     """Phase lines from PWL sources through kit buffers, as the rig drives them from its logic."""
     text = []
     for name in [name for name in points if name not in static] + list(static):
@@ -241,7 +250,11 @@ def read_instants(log, instants):
 
 
 def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, next_stage=False):
-    """A deck of the stage with its phase lines from PWL sources and the strobe idle."""
+    """A deck of the stage with its phase lines, the strobe among them, from PWL sources.
+
+    The strobe runs as in a conversion: the comparator's kickback at the end of INIT reaches the
+    column through fin, and moved the conversions' Vres1 by about 2 mV with the decision.
+    """
     lines = [
         title,
         f".include {header}",
@@ -271,6 +284,7 @@ def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, n
     lines += gate_path(points)
     lines += [
         ".csparam half_vdd={vdd / 2}",
+        ".csparam half_vddd={vddd / 2}",
         ".save " + " ".join(f"v({node})" for node in saves),
         ".control",
         "set numdgt=10",
@@ -296,53 +310,71 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def sampling_instants(modes, times):
-    """Where each conversion's sampling ends: az opening after INIT, cmx opening after each later sample.
+# Each sample is read where its X-side switch opens (mid-swing of its gate after level shifting), by
+# extrapolating the plates from 2 ns and 1 ns before that instant. At the crossing itself the
+# opening's charge injection has already kicked the plates, and the kick decays with the source's
+# impedance, which differs between the pixel and a stiff source; the injection is left to the shifts
+# of the held conversions. Over the last nanosecond the plates still settle with the column's time
+# constant of 10 ns or more, which a straight line follows to better than 1 % of the deficit.
+INIT_READS = {"x": "xdut.x", "csb": "xdut.xint.csb", "f": "xdut.f"}
+LATER_READS = {"cst": "xdut.xint.cst", "csb": "xdut.xint.csb"}
+EARLY, LATE = 2e-9, 1e-9
 
-    Returns the control lines and the instants as (tag, logic edge, keys read).
-    """
+
+def sample_instants(samples, steps, conversion, extra=None):
+    """Instants before each of one conversion's X-side openings, as (tag, gate, logic edge, reads, before)."""
+    extra = extra or {}
+    openings = [(f"c{conversion}_init", "xdut.az_h", steps[step_index(samples, "first")], {**INIT_READS, **extra})]
+    for cycle in range(LATER if samples == 6 else 0):
+        openings.append((f"c{conversion}_later{cycle + 1}", "xdut.cmx_h", steps[step_index(samples, "later", 20, cycle)],
+                         {**LATER_READS, **extra}))
+    return [(f"{tag}_{name}", gate, edge, reads, before)
+            for tag, gate, edge, reads in openings for name, before in (("early", EARLY), ("late", LATE))]
+
+
+def extrapolate(table, tag, keys):
+    """{key: value} at the opening from the readings 2 ns and 1 ns before it."""
+    early, late = table[f"{tag}_early"], table[f"{tag}_late"]
+    return {key: late[key] + (late[key] - early[key]) * LATE / (EARLY - LATE) for key in keys}
+
+
+def sampling_instants(modes, times):
+    """The instants before each conversion's X-side openings, as control lines and (tag, logic edge, keys read)."""
     control, instants = [], []
     for index, samples in enumerate(modes):
-        conversion = index + 1
-        edge = times[index][step_index(samples, "first")]
-        tag = f"c{conversion}_init"
-        control += instant(tag, "xdut.az_h", edge, False, {"csb": "xdut.xint.csb", "f": "xdut.f", "col": "col"})
-        instants.append((tag, edge, ("csb", "f", "col")))
-        for cycle in range(LATER if samples == 6 else 0):
-            edge = times[index][step_index(samples, "later", 20, cycle)]
-            tag = f"c{conversion}_later{cycle + 1}"
-            control += instant(tag, "xdut.cmx_h", edge, False, {"csb": "xdut.xint.csb", "col": "col"})
-            instants.append((tag, edge, ("csb", "col")))
+        for tag, gate, edge, reads, before in sample_instants(samples, times[index], index + 1, {"col": "col"}):
+            control += instant(tag, gate, edge, False, reads, before=before)
+            instants.append((tag, edge, tuple(reads)))
     return control, instants
 
 
 def sampling_result(columns, modes, table):
-    """Deficits (settled column minus the node) of every conversion, by mode, from the instants read."""
-    result = {"columns": list(columns), "low_noise": {"init_csb": [], "init_f": [], "later": []},
-              "fast": {"init_csb": [], "init_f": []}, "column_deficit": {"low_noise": [], "fast": []}}
+    """The held plates of every conversion above VREFL, by mode, from the instants read, and the
+    column's own deficit (settled column minus the column) at the same instants."""
+    result = {"columns": list(columns), "column_deficit": {"low_noise": [], "fast": []},
+              "low_noise": {"init_x": [], "init_csb": [], "init_f": [], "later_cst": [], "later_csb": []},
+              "fast": {"init_x": [], "init_csb": [], "init_f": []}}
     if len(modes) != 2 * len(columns) or modes != [6] * len(columns) + [1] * len(columns):
         raise ValueError("the sampling run converts every level at M = 6, then every level at M = 1")
     for index, samples in enumerate(modes):
         column = columns[index % len(columns)]
         mode = "low_noise" if samples == 6 else "fast"
-        init = table[f"c{index + 1}_init"]
-        result[mode]["init_csb"].append(column - init["csb"])
-        result[mode]["init_f"].append(column - init["f"])
+        init = extrapolate(table, f"c{index + 1}_init", ("x", "csb", "f", "col"))
+        for key in ("x", "csb", "f"):
+            result[mode][f"init_{key}"].append(init[key] - VREFL)
         own = [column - init["col"]]
         if samples == 6:
-            later = [table[f"c{index + 1}_later{cycle + 1}"] for cycle in range(LATER)]
-            result[mode]["later"].append([column - point["csb"] for point in later])
+            later = [extrapolate(table, f"c{index + 1}_later{cycle + 1}", ("cst", "csb", "col")) for cycle in range(LATER)]
+            result[mode]["later_cst"].append([point["cst"] - VREFL for point in later])
+            result[mode]["later_csb"].append([point["csb"] - VREFL for point in later])
             own += [column - point["col"] for point in later]
         result["column_deficit"][mode].append(own)
     return result
 
 
 def sampling(folder, header, netlist, levels):
-    """Sampling deficits of INIT and of each later sample through the bench pixel, at each level, in volts.
-
-    Each deficit is the settled column minus the node where its X-side switch opens. The result also
-    holds the column's own deficit at the same instants.
-    """
+    """The held plates of INIT and of each later sample through the bench pixel, at each level, in volts
+    above VREFL, with the column's own deficit at the same instants."""
     columns = [VREFL + float(level) for level in levels]
     gates = conversions.floating_diffusion(folder, header, columns, "sampling_calibration")
     modes = [6] * len(columns) + [1] * len(columns)
@@ -352,7 +384,7 @@ def sampling(folder, header, netlist, levels):
     control, instants = sampling_instants(modes, times)
 
     stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(list(gates) * 2, starts)})"]
-    saves = ["col", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
+    saves = ["col", "xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
     deck = stage_deck(f"GILFI sampling path: {len(modes)} conversions", header, netlist, points, stimulus,
                       saves, control, stop)
     table = read_instants(conversions.run_ngspice(deck, folder, "sampling"), instants)
@@ -369,11 +401,8 @@ def held_instants(times):
 
     for index, steps in enumerate(times):
         conversion = index + 1
-        add(f"c{conversion}_init", "xdut.az_h", steps[step_index(6, "first")], False,
-            {"csb": "xdut.xint.csb", "f": "xdut.f"})
-        for cycle in range(LATER):
-            add(f"c{conversion}_later{cycle + 1}", "xdut.cmx_h", steps[step_index(6, "later", 20, cycle)], False,
-                {"csb": "xdut.xint.csb"})
+        for tag, gate, edge, reads, before in sample_instants(6, steps, conversion):
+            add(tag, gate, edge, False, reads, before=before)
         # Read each residue 1 ns before the gate that ends its hold reaches mid-swing
         for cycle in range(LATER):
             add(f"c{conversion}_vout{cycle + 1}", "xdut.sx_h", steps[step_index(6, "later", 22, cycle)], True,
@@ -391,13 +420,16 @@ def held_records(runs, table):
     records = []
     for index, (level, decisions) in enumerate(runs):
         conversion = index + 1
-        init = table[f"c{conversion}_init"]
+        init = extrapolate(table, f"c{conversion}_init", ("x", "csb", "f"))
+        later = [extrapolate(table, f"c{conversion}_later{cycle + 1}", ("cst", "csb")) for cycle in range(LATER)]
         records.append({
             "vin": level,
             "decisions": list(decisions),
+            "init_x": init["x"] - VREFL,
             "init_csb": init["csb"] - VREFL,
             "init_f": init["f"] - VREFL,
-            "later_csb": [table[f"c{conversion}_later{cycle + 1}"]["csb"] - VREFL for cycle in range(LATER)],
+            "later_cst": [point["cst"] - VREFL for point in later],
+            "later_csb": [point["csb"] - VREFL for point in later],
             "vout": [table[f"c{conversion}_vout{step + 1}"]["vres"] - VREFL for step in range(LATER + 1)],
             "vres1": table[f"c{conversion}_vres1"]["vns"] - VREFL,
         })
@@ -416,7 +448,8 @@ def held_conversions(folder, header, netlist, runs=HELD_RUNS):
     for start, (level, _), (before, _) in zip(starts[1:], runs[1:], runs[:-1]):
         vin.append(f"{start - SETTLE:.9e} {VREFL + before:.6f} {start - SETTLE + 20e-9:.9e} {VREFL + level:.6f}")
     stimulus = ["vin_src col_s 0 pwl(" + " ".join(vin) + ")", "rin col_s col 100"]
-    saves = ["xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h", "xdut.sx_h", "vres", "vns", "xfer", "xfer_h"]
+    saves = ["xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h", "xdut.sx_h", "vres",
+             "vns", "xfer", "xfer_h"]
     deck = stage_deck(f"GILFI held conversions: {len(runs)}", header, netlist, points, stimulus, saves, control,
                       stop, next_stage=True)
     table = read_instants(conversions.run_ngspice(deck, folder, "held"), instants)
@@ -777,10 +810,11 @@ def main():
         print(f"blocks: held conversion {index} at vin {record['vin']:.4f} V, decisions "
               + " ".join(str(decision) for decision in record["decisions"]), flush=True)
         figure(f"held_{index}_vin_v", record["vin"])
-        figure(f"held_{index}_init_csb_v", record["init_csb"])
-        figure(f"held_{index}_init_f_v", record["init_f"])
-        for cycle, value in enumerate(record["later_csb"], 1):
-            figure(f"held_{index}_later_{cycle}_csb_v", value)
+        for key in ("x", "csb", "f"):
+            figure(f"held_{index}_init_{key}_v", record[f"init_{key}"])
+        for cycle, (cst, csb) in enumerate(zip(record["later_cst"], record["later_csb"]), 1):
+            figure(f"held_{index}_later_{cycle}_cst_v", cst)
+            figure(f"held_{index}_later_{cycle}_csb_v", csb)
         for step, value in enumerate(record["vout"], 1):
             figure(f"held_{index}_vout_{step}_v", value)
         figure(f"held_{index}_vres1_v", record["vres1"])
@@ -790,12 +824,13 @@ def main():
     for index, column in enumerate(part["columns"], 1):
         figure(f"column_{index}_v", column)
     for mode in ("low_noise", "fast"):
-        for index, (csb, f) in enumerate(zip(part[mode]["init_csb"], part[mode]["init_f"]), 1):
-            figure(f"{mode}_{index}_init_csb_mv", csb * 1e3)
-            figure(f"{mode}_{index}_init_f_mv", f * 1e3)
+        for index in range(1, len(part["columns"]) + 1):
+            for key in ("x", "csb", "f"):
+                figure(f"{mode}_{index}_init_{key}_v", part[mode][f"init_{key}"][index - 1])
             if mode == "low_noise":
-                for cycle, value in enumerate(part[mode]["later"][index - 1], 1):
-                    figure(f"{mode}_{index}_later_{cycle}_mv", value * 1e3)
+                for cycle in range(LATER):
+                    figure(f"{mode}_{index}_later_{cycle + 1}_cst_v", part[mode]["later_cst"][index - 1][cycle])
+                    figure(f"{mode}_{index}_later_{cycle + 1}_csb_v", part[mode]["later_csb"][index - 1][cycle])
             column = " ".join(f"{value * 1e3:.3f}" for value in part["column_deficit"][mode][index - 1])
             print(f"blocks: {mode} level {index}, the column's own deficit at the same instants (mV): {column}",
                   flush=True)

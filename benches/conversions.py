@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW_NOISE_SLOT, FAST_SLOT = 0.93e-6, 0.465e-6
-LINE = re.compile(r"^conversion (\d+) column (\S+) code (\S+) residue (\S+)$", re.M)
+LINE = re.compile(r"^conversion (\d+) before (\S+) column (\S+) code (\S+) residue (\S+)$", re.M)
 
 
 def signoff_paths():
@@ -72,10 +72,11 @@ def pulses(times, width=5e-9):
     return " ".join(points)
 
 
-def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, name="conversions"):
+def convert(folder, header, netlist, columns, modes, lead=0.6e-6, settle=0.2e-6, name="conversions"):
     """Convert column levels (V) one after another, each in its mode (6 or 1); return the measured table.
 
-    Every start follows the slot before it by 20 ns, and the pixel moves to its next level during the
+    The first start comes after the timing generator's wake count of 0.5 us from reset. Every later
+    start follows the slot before it by 20 ns, and the pixel moves to its next level during the
     previous transfer, 200 ns before the start.
     """
     gates = floating_diffusion(folder, header, columns, f"{name}_calibration")
@@ -112,6 +113,8 @@ def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, n
         f"tran 1n {stop:.4e} 0 0.5n",
         "let k = 1",
         f"while k le {count}",
+        "  meas tran tinit when v(fin)=0.6 rise=$&k",
+        "  meas tran before find v(col) at=$&tinit",
         "  meas tran tfin when v(fin)=0.6 fall=$&k",
         "  meas tran txfer when v(xfer)=0.6 fall=$&k",
         "  meas tran colv find v(col) at=$&tfin",
@@ -120,7 +123,7 @@ def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, n
         "  meas tran b1 find v(dout1) at=$&txfer",
         "  meas tran b2 find v(dout2) at=$&txfer",
         "  let code = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6)",
-        "  echo conversion $&k column $&colv code $&code residue $&resv",
+        "  echo conversion $&k before $&before column $&colv code $&code residue $&resv",
         "  let k = k + 1",
         "end",
         ".endc",
@@ -131,8 +134,14 @@ def convert(folder, header, netlist, columns, modes, lead=1e-6, settle=0.2e-6, n
 
 
 def read_conversions(log, count):
-    """(column, code, residue) of each conversion, in order; anything missing or garbled ends the bench."""
-    rows = {int(match[1]): (float(match[2]), int(float(match[3])), float(match[4])) for match in LINE.finditer(log)}
+    """(column before INIT, column at the end of INIT, code, residue) of each conversion, in order;
+    anything missing or garbled ends the bench."""
+    rows = {}
+    for match in LINE.finditer(log):
+        try:
+            rows[int(match[1])] = (float(match[2]), float(match[3]), int(float(match[4])), float(match[5]))
+        except ValueError:
+            raise SystemExit(f"garbled conversion line: {match[0]}") from None
     if sorted(rows) != list(range(1, count + 1)):
         raise SystemExit(f"the run reported conversions {sorted(rows)}, not 1 to {count}")
     return [rows[k] for k in range(1, count + 1)]

@@ -9,7 +9,10 @@
 .option rshunt=1e11
 
 * Run with a transient step of at most 0.5 ns: longer steps end in "timestep too small" where a
-* level shifter flips. reltol = 1e-3 moved the residue by 35 uV against 1e-4 at half the time.
+* level shifter flips. reltol = 1e-3 halves the run time. In decks whose phase lines are PWL sources
+* it left Vres1 5 mV low (held conversions at ss, hot, against 1e-4 and 1e-5), but here the logic's
+* 400 MHz events and the step limit set the steps: with trtol = 1 added, the transfer bench's 16
+* residues at tt came out the same to six digits.
 .option reltol=1e-3
 
 * supplies, with the stage's own supply currents through vdut_a and vdut_d

@@ -5,9 +5,11 @@ cst while sx is closed) so that each non-ideality enters where it acts. Voltages
 VREFL, so VCM is 0.5 and the references are 0 and 1.
 
 INIT leaves Cs (X0 - vcsb) + Cint (X0 - vf) + Cx X0 on the node. Integration k leaves
-Cs (Xk - Dk) + Cint (Xk - Vk) + Cx Xk, and each later sample adds Cs (VCM - vcsb), where the OTA holds
-Xk = VCM + e(Vk), its input error at the output level Vk (offset and finite gain together). Charge
-injection and settling at each X-side opening are taken as a shift of the output, linear in its level.
+Cs (Xk - Dk) + Cint (Xk - Vk) + Cx Xk, and each later sample adds Cs (vcst - vcsb), where the OTA holds
+Xk = VCM + e(Vk), its input error at the output level Vk (offset and finite gain together). The
+sampled plates are those at the instant the X-side switch opens, so they carry the sampling deficit.
+The charge injected at each X-side opening, and what each integration adds, are taken as a shift of
+the output, linear in its level.
 """
 
 from dataclasses import dataclass, field
@@ -43,22 +45,32 @@ def _vector(name, values, size=None):
 
 @dataclass(frozen=True)
 class Shift:
-    """Output shift a + b (V - VCM) at one kind of X-side opening."""
+    """Output shift a + b (V - VCM) + c D at one kind of X-side opening, D the step's decision."""
 
     a: float = 0.0
     b: float = 0.0
+    c: float = 0.0
 
-    def __call__(self, level):
-        return self.a + self.b * (level - VCM)
+    def __call__(self, level, decision=0):
+        return self.a + self.b * (level - VCM) + self.c * decision
 
     @classmethod
-    def fit(cls, levels, shifts):
+    def fit(cls, levels, shifts, decisions=None):
+        """Least-squares shift; the decision term only where decisions are given and both occur."""
         levels = _vector("levels", levels)
         shifts = _vector("shifts", shifts, len(levels))
-        if np.ptp(levels) < 0.05:
-            return cls(float(np.mean(shifts)), 0.0)
-        slope, intercept = np.polyfit(levels - VCM, shifts, 1)
-        return cls(float(intercept), float(slope))
+        columns = [np.ones(len(levels))]
+        if np.ptp(levels) >= 0.05:
+            columns.append(levels - VCM)
+        if decisions is not None:
+            decisions = _vector("decisions", decisions, len(levels))
+            if np.ptp(decisions) > 0:
+                columns.append(decisions)
+        if len(levels) < len(columns):
+            raise ValueError(f"{len(levels)} steps cannot fix {len(columns)} shift terms")
+        solution = np.linalg.lstsq(np.column_stack(columns), shifts, rcond=None)[0]
+        terms = dict(zip(("a", "b", "c") if np.ptp(levels) >= 0.05 else ("a", "c"), solution))
+        return cls(float(terms.get("a", 0.0)), float(terms.get("b", 0.0)), float(terms.get("c", 0.0)))
 
 
 @dataclass(frozen=True)
@@ -91,8 +103,8 @@ class Parameters:
             shift = getattr(self, name)
             if not isinstance(shift, Shift):
                 raise ValueError(f"{name} must be a Shift, not {shift!r}")
-            _finite(f"{name}.a", shift.a)
-            _finite(f"{name}.b", shift.b)
+            for term in ("a", "b", "c"):
+                _finite(f"{name}.{term}", getattr(shift, term))
 
     def error(self, level):
         """OTA input error at an output level, held flat beyond the table."""
@@ -101,17 +113,37 @@ class Parameters:
 
 @dataclass(frozen=True)
 class Sampling:
-    """What each sample of one conversion leaves short of the settled column, in volts."""
+    """The plates of one conversion's samples once their switches have opened, above VREFL.
 
-    init_csb: float = 0.0
-    init_f: float = 0.0
-    later: tuple = ()
+    INIT leaves x, csb and f; each later sample leaves cst and csb. Without values the samples are
+    ideal: the column on the input plates and VCM plus the OTA's error on the summing node.
+    """
+
+    init_x: float = None
+    init_csb: float = None
+    init_f: float = None
+    later_cst: tuple = ()
+    later_csb: tuple = ()
 
     def __post_init__(self):
-        _finite("init_csb", self.init_csb)
-        _finite("init_f", self.init_f)
-        if len(self.later):
-            _vector("later", self.later)
+        for name in ("init_x", "init_csb", "init_f"):
+            if getattr(self, name) is not None:
+                _finite(name, getattr(self, name))
+        if len(self.later_cst) or len(self.later_csb):
+            cst = _vector("later_cst", self.later_cst)
+            _vector("later_csb", self.later_csb, len(cst))
+
+    def plates(self, vin, samples, parameters):
+        """(x, csb, f) of INIT and [(cst, csb)] of the later samples, ideal where not given."""
+        x = VCM + parameters.error(VCM)
+        x = VCM + parameters.error(x)
+        init = tuple(vin if value is None else value for value in (None, self.init_csb, self.init_f))
+        init = (x if self.init_x is None else self.init_x,) + init[1:]
+        if not len(self.later_cst):
+            return init, [(VCM, vin)] * (samples - 1)
+        if len(self.later_cst) < samples - 1:
+            raise ValueError(f"{samples - 1} later samples need their plates, {len(self.later_cst)} given")
+        return init, list(zip(self.later_cst, self.later_csb))
 
 
 def _integrate(parameters, held, csb):
@@ -132,27 +164,23 @@ def convert(vin, samples, parameters=Parameters(), sampling=Sampling()):
     vin = _finite("vin", vin)
     if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or samples < 1:
         raise ValueError(f"samples must be a whole number of at least 1, not {samples!r}")
-    later = np.asarray(sampling.later, dtype=float)
-    if samples > 1 and len(later) < samples - 1:
-        raise ValueError(f"{samples - 1} later samples need their deficits, {len(later)} given")
     p = parameters
     threshold = residue.THRESHOLD + p.comparator_offset
+    (x, csb, f), later = sampling.plates(vin, samples, p)
 
     # INIT, then the first integration
-    csb, f = vin - sampling.init_csb, vin - sampling.init_f
-    x = VCM + p.error(VCM)
-    x = VCM + p.error(x)
     held = p.cs * (x - csb) + p.cint * (x - f) + p.cx * x
     decision = int(f > threshold)
     level = _integrate(p, held, decision)
-    level += p.init_shift(level)
+    level += p.init_shift(level, decision)
     trace, code = [level], decision
 
     # later cycles: decide on the output, sample Cs against VCM, integrate
     for k in range(samples - 1):
         decision = int(level > threshold)
         x = VCM + p.error(level)
-        held = p.cint * (x - level) + p.cx * x + p.cs * (VCM - (vin - later[k]))
+        cst, csb = later[k]
+        held = p.cint * (x - level) + p.cx * x + p.cs * (cst - csb)
         level = _integrate(p, held, decision)
         level += p.later_shift(level)
         trace.append(level)
@@ -164,12 +192,12 @@ def convert(vin, samples, parameters=Parameters(), sampling=Sampling()):
 def shifts_from_held(runs, parameters):
     """Init, later and transfer shifts that make the recursion meet the held-integrator conversions.
 
-    Each run gives the sampled plates (init_csb, init_f, later_csb), the forced decisions, the output
-    read after every integration (vout) and at the end of the transfer (vres1). The recursion without
-    shifts, restarted from each measured output, leaves the shift of that step.
+    Each run gives the sampled plates (init_x, init_csb, init_f, later_cst, later_csb), the forced
+    decisions, the output read after every integration (vout) and at the end of the transfer (vres1).
+    The recursion without shifts, restarted from each measured output, leaves the shift of that step.
     """
     p = Parameters(parameters.cs, parameters.cint, parameters.cx, parameters.ota_level, parameters.ota_error)
-    found = {"init": ([], []), "later": ([], []), "transfer": ([], [])}
+    found = {"init": ([], [], []), "later": ([], [], []), "transfer": ([], [], [])}
     if not runs:
         raise ValueError("no held conversions to take the shifts from")
     for run in runs:
@@ -177,30 +205,36 @@ def shifts_from_held(runs, parameters):
             decisions = [int(d) for d in run["decisions"]]
             vout = _vector("vout", run["vout"], len(decisions))
             later_csb = _vector("later_csb", run["later_csb"], len(decisions) - 1)
-            init_csb, init_f = _finite("init_csb", run["init_csb"]), _finite("init_f", run["init_f"])
+            later_cst = _vector("later_cst", run["later_cst"], len(decisions) - 1)
+            init_x, init_csb = _finite("init_x", run["init_x"]), _finite("init_csb", run["init_csb"])
+            init_f = _finite("init_f", run["init_f"])
             vres1 = _finite("vres1", run["vres1"])
         except KeyError as missing:
             raise ValueError(f"a held conversion has no {missing}") from None
         if any(d not in (0, 1) for d in decisions):
             raise ValueError(f"decisions must be 0 or 1, not {decisions}")
 
-        x = VCM + p.error(VCM)
-        x = VCM + p.error(x)
-        held = p.cs * (x - init_csb) + p.cint * (x - init_f) + p.cx * x
+        held = p.cs * (init_x - init_csb) + p.cint * (init_x - init_f) + p.cx * init_x
         predicted = _integrate(p, held, decisions[0])
         found["init"][0].append(predicted)
         found["init"][1].append(vout[0] - predicted)
+        found["init"][2].append(decisions[0])
 
         for k in range(1, len(decisions)):
             x = VCM + p.error(vout[k - 1])
-            held = p.cint * (x - vout[k - 1]) + p.cx * x + p.cs * (VCM - later_csb[k - 1])
+            held = p.cint * (x - vout[k - 1]) + p.cx * x + p.cs * (later_cst[k - 1] - later_csb[k - 1])
             predicted = _integrate(p, held, decisions[k])
             found["later"][0].append(predicted)
             found["later"][1].append(vout[k] - predicted)
+            found["later"][2].append(decisions[k])
 
         found["transfer"][0].append(vout[-1])
         found["transfer"][1].append(vres1 - vout[-1])
-    return {name: Shift.fit(*pair) for name, pair in found.items()}
+        found["transfer"][2].append(0)
+    # Only INIT's shift takes the decision: the strobe's reset kicks the column through fin just
+    # before az opens, and that kick follows the decision. Later strobes act on F while the loop holds X.
+    return {"init": Shift.fit(*found["init"]), "later": Shift.fit(*found["later"][:2]),
+            "transfer": Shift.fit(*found["transfer"][:2])}
 
 
 def deficits_at(vin, levels, table):
@@ -234,10 +268,13 @@ def from_blocks(capacitance, ota, held_runs, comparator_offset, vrefl=1.0):
                       shifts["transfer"], base.comparator_offset)
 
 
-def sampling_of(deficits, index):
-    """Sampling of the level at index from a mode's deficit table (init_csb, init_f and later lists)."""
+def sampling_of(plates, index):
+    """Sampling of the level at index from a mode's table of plates (init_x, init_csb, init_f, and
+    later_cst and later_csb lists at M = 6), above VREFL."""
     try:
-        later = deficits.get("later", [[]] * (index + 1))[index]
-        return Sampling(deficits["init_csb"][index], deficits["init_f"][index], tuple(later))
-    except (KeyError, IndexError, TypeError):
-        raise ValueError(f"no deficits for level {index} in {deficits!r}") from None
+        later_cst = plates.get("later_cst", [[]] * (index + 1))[index]
+        later_csb = plates.get("later_csb", [[]] * (index + 1))[index]
+        return Sampling(plates["init_x"][index], plates["init_csb"][index], plates["init_f"][index],
+                        tuple(later_cst), tuple(later_csb))
+    except (KeyError, IndexError, TypeError, AttributeError):
+        raise ValueError(f"no plates for level {index} in {plates!r}") from None

@@ -144,12 +144,12 @@ def test_phase_lines_match_the_timing_generator(tmp_path, dcmp):
 
 # Control lines and logs
 
-def test_gate_path_scales_lines_and_holds_the_strobe_idle():
-    points = {"smp": [(0.0, 0), (1e-9, 0), (1.1e-9, 1)], "cmp_clk": [(0.0, 0), (1e-9, 0), (1.1e-9, 1)]}
+def test_gate_path_drives_the_strobe_and_holds_pd():
+    points = {"smp": [(0.0, 0), (1e-9, 0), (1.1e-9, 1)], "cmp_clk": [(0.0, 0), (2e-9, 0), (2.1e-9, 1)]}
     text = blocks.gate_path(points)
     assert text[0] == "v_smp smp_l 0 pwl(0.000000000e+00 0 1.000000000e-09 0 1.100000000e-09 {vddd})"
     assert text[1] == "xb_smp smp smp_l vddd 0 sg13g2_buf_2"
-    assert "v_cmp_clk cmp_clk_l 0 pwl(0.000000000e+00 0)" in text
+    assert "v_cmp_clk cmp_clk_l 0 pwl(0.000000000e+00 0 2.000000000e-09 0 2.100000000e-09 {vddd})" in text
     assert "v_pd pd_l 0 pwl(0.000000000e+00 0)" in text
     assert len(text) == 6
 
@@ -217,11 +217,33 @@ def test_sampling_instants_cover_every_sample():
     _, times = blocks.phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
     control, instants = blocks.sampling_instants(modes, times)
     tags = [tag for tag, _, _ in instants]
-    assert tags[:7] == ["c1_init"] + [f"c1_later{k}" for k in range(1, 6)] + ["c2_init"]
-    assert tags[-2:] == ["c3_init", "c4_init"]
+    assert tags[:4] == ["c1_init_early", "c1_init_late", "c1_later1_early", "c1_later1_late"]
+    assert tags[-4:] == ["c3_init_early", "c3_init_late", "c4_init_early", "c4_init_late"]
+    assert len(tags) == 2 * (2 * 6 + 2)
     crossings = [line for line in control if line.startswith("meas tran t_")]
-    assert sum("v(xdut.cmx_h)=$&half_vdd fall=1" in line for line in crossings) == 10
-    assert sum("v(xdut.az_h)=$&half_vdd fall=1" in line for line in crossings) == 4
+    assert sum("v(xdut.cmx_h)=$&half_vdd fall=1" in line for line in crossings) == 20
+    assert sum("v(xdut.az_h)=$&half_vdd fall=1" in line for line in crossings) == 8
+    # each pair reads 2 ns and 1 ns before the same crossing
+    assert "let r_c1_init_early = t_c1_init_early - 2.0000e-09" in control
+    assert "let r_c1_init_late = t_c1_init_late - 1.0000e-09" in control
+    assert instants[0][1] == pytest.approx(times[0][blocks.step_index(6, "first")])
+
+
+def test_extrapolate_follows_a_straight_line_to_the_opening():
+    table = {"c1_init_early": {"csb": 1.010, "f": 1.002}, "c1_init_late": {"csb": 1.012, "f": 1.001}}
+    found = blocks.extrapolate(table, "c1_init", ("csb", "f"))
+    assert found["csb"] == pytest.approx(1.014)
+    assert found["f"] == pytest.approx(1.000)
+    with pytest.raises(KeyError):
+        blocks.extrapolate(table, "c1_init", ("x",))
+    with pytest.raises(KeyError):
+        blocks.extrapolate({"c1_init_late": table["c1_init_late"]}, "c1_init", ("csb",))
+
+
+def pair(tag, values, slope):
+    """Readings 2 ns and 1 ns before an opening of nodes that move by slope (V) each nanosecond."""
+    return {f"{tag}_early": {key: value - 2 * slope for key, value in values.items()},
+            f"{tag}_late": {key: value - slope for key, value in values.items()}}
 
 
 def test_sampling_result_known_answer():
@@ -230,32 +252,38 @@ def test_sampling_result_known_answer():
     table = {}
     for conversion in range(1, 5):
         column = columns[(conversion - 1) % 2]
-        table[f"c{conversion}_init"] = {"csb": column - 1e-3 * conversion, "f": column - 2e-3 * conversion,
-                                        "col": column - 0.5e-3}
+        table.update(pair(f"c{conversion}_init", {"x": 1.5 + 1e-4 * conversion, "csb": column - 1e-3 * conversion,
+                                                  "f": column - 2e-3 * conversion, "col": column - 0.5e-3}, 1e-4))
         for cycle in range(1, 6):
-            table[f"c{conversion}_later{cycle}"] = {"csb": column - 0.01 * cycle, "col": column - 0.001 * cycle}
+            table.update(pair(f"c{conversion}_later{cycle}", {"cst": 1.49 + 1e-3 * cycle, "csb": column - 0.01 * cycle,
+                                                              "col": column - 0.001 * cycle}, -2e-4))
     result = blocks.sampling_result(columns, modes, table)
-    assert result["low_noise"]["init_csb"] == pytest.approx([1e-3, 2e-3])
-    assert result["low_noise"]["init_f"] == pytest.approx([2e-3, 4e-3])
-    assert result["fast"]["init_csb"] == pytest.approx([3e-3, 4e-3])
-    assert result["fast"]["init_f"] == pytest.approx([6e-3, 8e-3])
-    assert result["low_noise"]["later"][1] == pytest.approx([0.01, 0.02, 0.03, 0.04, 0.05])
+    assert result["low_noise"]["init_x"] == pytest.approx([0.5001, 0.5002])
+    assert result["low_noise"]["init_csb"] == pytest.approx([0.959, 0.038])
+    assert result["low_noise"]["init_f"] == pytest.approx([0.958, 0.036])
+    assert result["fast"]["init_csb"] == pytest.approx([0.957, 0.036])
+    assert result["fast"]["init_f"] == pytest.approx([0.954, 0.032])
+    assert result["low_noise"]["later_csb"][1] == pytest.approx([0.03, 0.02, 0.01, 0.0, -0.01])
+    assert result["low_noise"]["later_cst"][0] == pytest.approx([0.491, 0.492, 0.493, 0.494, 0.495])
     assert result["column_deficit"]["low_noise"][0] == pytest.approx([0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
-    assert "later" not in result["fast"]
+    assert "later_csb" not in result["fast"]
     with pytest.raises(ValueError):
         blocks.sampling_result(columns, [1, 1, 6, 6], table)
 
 
 def test_held_records_known_answer():
-    table = {"c1_init": {"csb": 1.499, "f": 1.4975}, "c1_vres1": {"vns": 1.521}}
+    table = {"c1_vres1": {"vns": 1.521}}
+    table.update(pair("c1_init", {"x": 1.5012, "csb": 1.499, "f": 1.4975}, 5e-5))
     for cycle in range(1, 6):
-        table[f"c1_later{cycle}"] = {"csb": 1.468 + cycle * 1e-4}
+        table.update(pair(f"c1_later{cycle}", {"cst": 1.49, "csb": 1.468 + cycle * 1e-4}, 0.0))
     for step in range(1, 7):
         table[f"c1_vout{step}"] = {"vres": 1.25 + 0.25 * (step % 2 == 0)}
     record = blocks.held_records([(0.5, (1, 0, 1, 0, 1, 0))], table)[0]
+    assert record["init_x"] == pytest.approx(0.5012)
     assert record["init_csb"] == pytest.approx(0.499)
     assert record["init_f"] == pytest.approx(0.4975)
     assert record["later_csb"] == pytest.approx([0.4681, 0.4682, 0.4683, 0.4684, 0.4685])
+    assert record["later_cst"] == pytest.approx([0.49] * 5)
     assert record["vout"] == pytest.approx([0.25, 0.5, 0.25, 0.5, 0.25, 0.5])
     assert record["vres1"] == pytest.approx(0.521)
     assert record["decisions"] == [1, 0, 1, 0, 1, 0]

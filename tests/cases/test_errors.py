@@ -11,7 +11,7 @@ RAMP = np.linspace(0.0, 1.0, 33)
 @pytest.mark.parametrize("samples", [1, 2, 6, 8])
 def test_ideal_parameters_give_the_fold(samples):
     for vin in RAMP:
-        vres, code, trace = errors.convert(vin, samples, sampling=errors.Sampling(later=[0.0] * 7))
+        vres, code, trace = errors.convert(vin, samples)
         ideal, ideal_code, ideal_trace = residue.fold(vin, samples)
         assert code == ideal_code
         assert vres == pytest.approx(ideal, abs=1e-12)
@@ -22,9 +22,8 @@ def test_ideal_parameters_give_the_fold(samples):
 def test_offset_adds_two_and_a_half_at_six_and_nothing_at_one(vin):
     offset = 3e-3
     parameters = errors.Parameters(ota_level=(0.0, 1.0), ota_error=(offset, offset))
-    sampling = errors.Sampling(later=[0.0] * 5)
     for samples, weight in ((6, 2.5), (1, 0.0)):
-        vres, code, _ = errors.convert(vin, samples, parameters, sampling)
+        vres, code, _ = errors.convert(vin, samples, parameters)
         ideal, ideal_code, _ = residue.fold(vin, samples)
         assert code == ideal_code
         assert vres - ideal == pytest.approx(weight * offset, abs=1e-12)
@@ -42,15 +41,22 @@ def test_finite_gain_moves_vres1_as_worked_by_hand():
     assert 0.85 - vres == pytest.approx(0.524e-3, abs=1e-6)
 
 
-def test_sampling_deficits_act_with_their_weights():
-    # INIT weighs 3 (1 from Cs, 2 from Cint) and each later sample 1/2 at M = 6.
+def test_sampled_plates_act_with_their_weights():
+    # INIT weighs 3 (1 from Cs, 2 from Cint) and each later sample 1/2 at M = 6; a summing node
+    # left 1 mV high at INIT takes 1.5 mV from Vres1, and a top plate of Cs left 2 mV high takes 1 mV.
     vin = 0.31
     ideal = residue.fold(vin, 6)[0]
-    shifted = errors.convert(vin, 6, sampling=errors.Sampling(1e-3, 0.0, [0.0] * 5))[0]
+    later = ([0.5] * 5, [vin] * 5)
+    shifted = errors.convert(vin, 6, sampling=errors.Sampling(init_csb=vin - 1e-3))[0]
     assert ideal - shifted == pytest.approx(0.5e-3, abs=1e-12)
-    shifted = errors.convert(vin, 6, sampling=errors.Sampling(0.0, 1e-3, [0.0] * 5))[0]
+    shifted = errors.convert(vin, 6, sampling=errors.Sampling(init_f=vin - 1e-3))[0]
     assert ideal - shifted == pytest.approx(1.0e-3, abs=1e-12)
-    shifted = errors.convert(vin, 6, sampling=errors.Sampling(0.0, 0.0, [2e-3, 0, 0, 0, 0]))[0]
+    shifted = errors.convert(vin, 6, sampling=errors.Sampling(init_x=0.501))[0]
+    assert ideal - shifted == pytest.approx(1.5e-3, abs=1e-12)
+    shifted = errors.convert(vin, 6, sampling=errors.Sampling(None, None, None, later[0],
+                                                                [vin - 2e-3] + later[1][1:]))[0]
+    assert ideal - shifted == pytest.approx(1.0e-3, abs=1e-12)
+    shifted = errors.convert(vin, 6, sampling=errors.Sampling(None, None, None, [0.502] + later[0][1:], later[1]))[0]
     assert ideal - shifted == pytest.approx(1.0e-3, abs=1e-12)
 
 
@@ -63,8 +69,8 @@ def test_capacitor_ratio_error_moves_vres1():
 
 
 def test_summing_node_capacitance_only_acts_with_an_error():
-    ideal = errors.convert(0.633, 6, sampling=errors.Sampling(later=[0.0] * 5))[0]
-    loaded = errors.convert(0.633, 6, errors.Parameters(cx=0.5), errors.Sampling(later=[0.0] * 5))[0]
+    ideal = errors.convert(0.633, 6)[0]
+    loaded = errors.convert(0.633, 6, errors.Parameters(cx=0.5))[0]
     assert loaded == pytest.approx(ideal, abs=1e-12)
 
 
@@ -73,7 +79,7 @@ def test_shifts_act_once_each():
                                    transfer_shift=errors.Shift(5e-5))
     vin = 0.225
     ideal = residue.fold(vin, 6)[0]
-    vres, code, _ = errors.convert(vin, 6, parameters, errors.Sampling(later=[0.0] * 5))
+    vres, code, _ = errors.convert(vin, 6, parameters)
     assert code == residue.fold(vin, 6)[1]
     assert vres - ideal == pytest.approx(1e-3 - 5 * 2e-4 + 5e-5, abs=1e-12)
 
@@ -104,8 +110,9 @@ def test_shifts_from_held_recover_planted_shifts():
             level = errors._integrate(p, held, decision)
             level += p.later_shift(level)
             vout.append(level)
-        runs.append({"vin": vin, "decisions": decisions, "init_csb": vin, "init_f": vin,
-                     "later_csb": [vin] * 5, "vout": vout, "vres1": vout[-1] + p.transfer_shift(vout[-1])})
+        runs.append({"vin": vin, "decisions": decisions, "init_x": errors.VCM + p.error(errors.VCM + p.error(errors.VCM)),
+                     "init_csb": vin, "init_f": vin, "later_cst": [errors.VCM] * 5, "later_csb": [vin] * 5,
+                     "vout": vout, "vres1": vout[-1] + p.transfer_shift(vout[-1])})
     found = errors.shifts_from_held(runs, truth)
     assert found["init"].a == pytest.approx(1.5e-3, abs=2e-6)
     assert found["init"].b == pytest.approx(2e-3, rel=0.01)
@@ -115,8 +122,8 @@ def test_shifts_from_held_recover_planted_shifts():
 
 
 def test_shifts_from_held_fail_on_garbled_runs():
-    run = {"vin": 0.5, "decisions": [1, 0], "init_csb": 0.5, "init_f": 0.5, "later_csb": [0.5],
-           "vout": [0.25, 0.5], "vres1": 0.5}
+    run = {"vin": 0.5, "decisions": [1, 0], "init_x": 0.5, "init_csb": 0.5, "init_f": 0.5, "later_cst": [0.5],
+           "later_csb": [0.5], "vout": [0.25, 0.5], "vres1": 0.5}
     assert errors.shifts_from_held([run], errors.Parameters())["later"].a == pytest.approx(0.0, abs=1e-12)
     for key in run:
         broken = dict(run)
@@ -148,11 +155,13 @@ def test_garbled_parameters_fail(bad):
 
 def test_missing_or_garbled_sampling_fails():
     with pytest.raises(ValueError):
-        errors.convert(0.5, 6, sampling=errors.Sampling(later=[0.0] * 4))
+        errors.convert(0.5, 6, sampling=errors.Sampling(later_cst=[0.5] * 4, later_csb=[0.5] * 4))
     with pytest.raises(ValueError):
         errors.Sampling(init_csb=float("nan"))
     with pytest.raises(ValueError):
-        errors.Sampling(later=[0.0, "x"])
+        errors.Sampling(later_cst=[0.5, "x"], later_csb=[0.5, 0.5])
+    with pytest.raises(ValueError):
+        errors.Sampling(later_cst=[0.5, 0.5], later_csb=[0.5])
     with pytest.raises(ValueError):
         errors.convert(0.5, 0)
     with pytest.raises(ValueError):
@@ -171,8 +180,8 @@ def test_deficits_interpolate_and_extend_the_end_segments():
 
 
 def test_from_blocks_takes_levels_above_vrefl_and_fails_on_missing_parts():
-    runs = [{"vin": 0.5, "decisions": [1, 0], "init_csb": 0.5, "init_f": 0.5, "later_csb": [0.5],
-             "vout": [0.25, 0.5], "vres1": 0.5}]
+    runs = [{"vin": 0.5, "decisions": [1, 0], "init_x": 0.5, "init_csb": 0.5, "init_f": 0.5, "later_cst": [0.5],
+             "later_csb": [0.5], "vout": [0.25, 0.5], "vres1": 0.5}]
     ota = {"vout": [0.8, 2.2], "error": [1e-3, -1e-3], "gain": 700.0, "offset": 0.0}
     capacitance = {"cs": 0.5e-12, "cint": 1e-12, "cx": 40e-15}
     parameters = errors.from_blocks(capacitance, ota, runs, 2e-3)
@@ -186,12 +195,27 @@ def test_from_blocks_takes_levels_above_vrefl_and_fails_on_missing_parts():
 
 
 def test_sampling_of_picks_the_level_and_fails_on_a_missing_one():
-    table = {"init_csb": [1e-3, 2e-3], "init_f": [3e-3, 4e-3], "later": [[1e-4] * 5, [2e-4] * 5]}
+    table = {"init_x": [0.5, 0.501], "init_csb": [0.1, 0.2], "init_f": [0.3, 0.4],
+             "later_cst": [[0.5] * 5, [0.502] * 5], "later_csb": [[0.1] * 5, [0.2] * 5]}
     sampling = errors.sampling_of(table, 1)
-    assert (sampling.init_csb, sampling.init_f, sampling.later[0]) == (2e-3, 4e-3, 2e-4)
-    fast = errors.sampling_of({"init_csb": [1e-3, 2e-3], "init_f": [3e-3, 4e-3]}, 0)
-    assert fast.later == ()
+    assert (sampling.init_x, sampling.init_csb, sampling.init_f) == (0.501, 0.2, 0.4)
+    assert (sampling.later_cst[0], sampling.later_csb[0]) == (0.502, 0.2)
+    fast = errors.sampling_of({"init_x": [0.5], "init_csb": [0.1], "init_f": [0.3]}, 0)
+    assert fast.later_cst == ()
     with pytest.raises(ValueError):
         errors.sampling_of(table, 2)
     with pytest.raises(ValueError):
         errors.sampling_of({"init_csb": [1e-3]}, 0)
+
+
+def test_shift_fit_separates_level_and_decision():
+    levels_seen = [0.375, 0.625, 0.675, 0.325]
+    decisions = [0, 1, 0, 1]
+    shifts = [1e-3 + 2e-3 * (level - 0.5) - 1.5e-3 * d for level, d in zip(levels_seen, decisions)]
+    shift = errors.Shift.fit(levels_seen, shifts, decisions)
+    assert (shift.a, shift.b, shift.c) == pytest.approx((1e-3, 2e-3, -1.5e-3), abs=1e-12)
+    assert shift(0.9, 1) == pytest.approx(1e-3 + 0.8e-3 - 1.5e-3)
+    # one decision alone leaves no decision term
+    assert errors.Shift.fit(levels_seen, shifts, [0] * 4).c == 0.0
+    with pytest.raises(ValueError):
+        errors.Shift.fit([0.2, 0.8], [0.0, 1e-3], [0, 1])

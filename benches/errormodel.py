@@ -1,0 +1,121 @@
+"""GILFI error model bench"""
+
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np  # noqa: E402
+
+import blocks  # noqa: E402
+import conversions  # noqa: E402
+from gilfi_model import cms, errors, levels, measure  # noqa: E402
+
+VREFL = 1.0
+MODES = (("low_noise", 6), ("fast", 1))
+RAMP = np.linspace(0.0, 1.0, 32)
+
+
+def block_parameters(folder, header, netlist, measured_levels):
+    """Model parameters and sampling deficits from the block runs at this corner, each printed."""
+    print("model: capacitors", flush=True)
+    capacitance = blocks.capacitances(folder, header, netlist)
+    print("model: OTA input error", flush=True)
+    ota = blocks.ota_error(folder, header, netlist)
+    print("model: held-integrator conversions", flush=True)
+    held = blocks.held_conversions(folder, header, netlist)
+    print("model: comparator offset", flush=True)
+    offset = blocks.comparator_offset(folder, header, netlist)
+    print("model: sampling deficits", flush=True)
+    deficits = blocks.sampling(folder, header, netlist, measured_levels)
+
+    # Keep the block runs' results beside the run's logs, for the datasheet's curves and for review
+    record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset, "deficits": deficits}
+    (Path(folder) / "block_parameters.json").write_text(json.dumps(record, indent=1, default=float))
+
+    parameters = errors.from_blocks(capacitance, ota, held, offset, VREFL)
+    print(f"param_cs_ff = {parameters.cs * 1e15:.3f}")
+    print(f"param_cint_ff = {parameters.cint * 1e15:.3f}")
+    print(f"param_cx_ff = {parameters.cx * 1e15:.3f}")
+    print(f"param_ratio_error_pct = {100 * (parameters.cint / (2 * parameters.cs) - 1):.4f}")
+    print(f"param_ota_gain = {ota['gain']:.1f}")
+    print(f"param_ota_offset_mv = {ota['offset'] * 1e3:.4f}")
+    print(f"param_ota_error_at_vcm_mv = {parameters.error(errors.VCM) * 1e3:.4f}")
+    for name in ("init", "later", "transfer"):
+        shift = getattr(parameters, f"{name}_shift")
+        print(f"param_{name}_shift_mv = {shift.a * 1e3:.4f}")
+        print(f"param_{name}_shift_slope = {shift.b:.6f}")
+        print(f"param_{name}_shift_decision_mv = {shift.c * 1e3:.4f}")
+    print(f"param_comparator_offset_mv = {parameters.comparator_offset * 1e3:.4f}")
+    for name, _ in MODES:
+        table = deficits[name]
+        for index, level in enumerate(measured_levels):
+            print(f"param_{name}_{index + 1}_init_x_mv = {(table['init_x'][index] - errors.VCM) * 1e3:.4f}")
+            print(f"param_{name}_{index + 1}_init_csb_deficit_mv = {(level - table['init_csb'][index]) * 1e3:.4f}")
+            print(f"param_{name}_{index + 1}_init_f_deficit_mv = {(level - table['init_f'][index]) * 1e3:.4f}")
+            for k, (cst, csb) in enumerate(zip(table.get("later_cst", [[]] * (index + 1))[index],
+                                               table.get("later_csb", [[]] * (index + 1))[index]), 1):
+                print(f"param_{name}_{index + 1}_later_{k}_cst_mv = {(cst - errors.VCM) * 1e3:.4f}")
+                print(f"param_{name}_{index + 1}_later_{k}_deficit_mv = {(level - csb) * 1e3:.4f}")
+    return parameters, deficits
+
+
+def ramp_sampling(plates, measured_levels, vin):
+    """Sampling at a ramp level: the input plates' deficits and the summing-node plates, each
+    interpolated between the measured levels."""
+    measured = np.asarray(measured_levels, dtype=float)
+
+    def node(values):
+        return float(errors.deficits_at(vin, measured, values))
+
+    def plate(values):
+        return vin - float(errors.deficits_at(vin, measured, measured - np.asarray(values, dtype=float)))
+
+    later_cst, later_csb = plates.get("later_cst"), plates.get("later_csb")
+    if later_cst:
+        cycles = range(len(later_cst[0]))
+        later_cst = tuple(node([row[k] for row in later_cst]) for k in cycles)
+        later_csb = tuple(plate([row[k] for row in later_csb]) for k in cycles)
+    return errors.Sampling(node(plates["init_x"]), plate(plates["init_csb"]), plate(plates["init_f"]),
+                           later_cst or (), later_csb or ())
+
+
+def main():
+    folder, header, netlist = conversions.signoff_paths()
+    print(f"model: integrator from the {conversions.integrator_source(netlist)}", flush=True)
+    parameters, deficits = block_parameters(folder, header, netlist, levels.TRANSFER)
+
+    # Sweep the ramp in both modes
+    lowest, highest = np.inf, -np.inf
+    for name, samples in MODES:
+        vres, codes = [], []
+        for k, vin in enumerate(RAMP, 1):
+            level, code, trace = errors.convert(vin, samples, parameters,
+                                                ramp_sampling(deficits[name], levels.TRANSFER, vin))
+            vres.append(level + VREFL)
+            codes.append(code)
+            lowest, highest = min(lowest, *trace, level), max(highest, *trace, level)
+            print(f"ramp_{name}_{k}_vin = {vin:.6f}")
+            print(f"ramp_{name}_{k}_vres = {level:.6f}")
+            print(f"ramp_{name}_{k}_dout = {code}")
+        error, gain, offset = measure.fit_error(RAMP, measure.reconstruction(vres, codes, VREFL))
+        print(f"ramp_{name}_fit_gain = {gain:.6f}")
+        print(f"recon_{name}_mv = {error * 1e3:.4f}")
+    print(f"vres_min_v = {lowest:.6f}")
+    print(f"vres_max_v = {highest:.6f}")
+
+    # Take the pixel's noise through the CMS transfer for M = 1 to 8
+    print("model: bench pixel noise", flush=True)
+    pixel = blocks.pixel_noise(folder, header, netlist)
+    print(f"pixel_thermal_nv = {np.sqrt(pixel['thermal']) * 1e9:.3f}")
+    print(f"pixel_flicker_uv = {np.sqrt(pixel['flicker']) * 1e6:.4f}")
+    print(f"pixel_bandwidth_mhz = {pixel['bandwidth'] * 1e-6:.3f}")
+    spectrum = cms.source_follower_psd(pixel["thermal"], pixel["flicker"])
+    for samples, noise in cms.noise_against_samples(spectrum, pixel["bandwidth"]).items():
+        print(f"pixel_noise_m{samples}_uv = {noise * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

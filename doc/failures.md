@@ -171,3 +171,61 @@ At tt and 85 C the bench gives 131.8 uV with `--schematic` (23 OTA devices, held
 157 uV at INIT, integration and transfer) and 124.1 uV on the extracted core (86 device segments
 that merge to 23, held noise 95, 121 and 148 uV), both from `signoff sim` of `noise`. The held parts
 fall on the extracted core because its wiring loads vres and F more than the estimates did.
+
+## Start given while the stage wakes
+
+With the `wake` bench's start moved to 20 ns after the power-down release, the timing generator as
+it stood began INIT at once, while the bias generator was still starting. That conversion missed
+the settled one by 107 mV (`signoff sim` of `wake` at tt). The timing generator now counts 200
+steps (0.5 us) whenever pd falls and holds a start given in that time until the count ends. The
+same run then gave 0.50 us and 0.02 mV. The `sequencer` bench found 2346 failures on the old
+timing generator, among them every start given during a wake count and every held start whose mode
+changed after its pulse.
+
+## Power grid of the logic blocks
+
+The flow platform's power grid stopped on both logic blocks (PDN-0185), because its rings and its
+75.6 um strap pitch need a core about 40 um wide. `flow/pdn.tcl` draws Metal1 rails and TopMetal1
+straps at 15 um instead.
+
+## Clock-tree dummy loads in the slack runs
+
+After the timing generator gained its wake counter, the flow's clock-tree builder added six dummy
+load cells to balance the tree. Their outputs drive no net, so the parasitic annotation check of
+the slack runs listed them as unannotated drivers and the `flow` bench stopped. The flow now builds
+the tree with `-dont_use_dummy_load`, which also saves their power. The slacks are +0.29 ns (setup)
+and +0.12 ns (hold) in `signoff sim` of `flow`.
+
+## Conversion runs against PWL decks at reltol = 1e-3
+
+The held-integrator deck of the error model, whose phase lines are PWL sources, gave Vres1 5 mV
+lower at reltol = 1e-3 than at 1e-4 and 1e-5 (ss, hot), which agree within 0.1 mV. Between the
+PWL edges ngspice took long steps that only the truncation error limited. `.option trtol=1`
+brought it within 0.1 mV of 1e-4 at 18 % less time than 1e-4, so every block run of the model uses
+reltol = 1e-3 with trtol = 1. The rig's conversion runs, whose steps the 400 MHz logic events and
+the 0.5 ns limit set, gave the same 16 residues to six digits with trtol = 1 added (`transfer` at
+tt), so the rig keeps its settings.
+
+## Model against the transistors
+
+The model rows compare the model's Vres1 with the conversion run's at every level, in absolute
+terms. Each attempt below was run with `signoff sim` at tt and compared with the residues of
+`transfer` at tt.
+
+1. The plates were read where the X-side gate crossed mid-swing. The opening's charge injection had
+   already kicked csb 20 to 30 mV below the column by then, and the kick decays through the
+   source's impedance, which differs between the bench pixel and the held runs' stiff source. The
+   model missed by 3.6 to 17.3 mV at M = 6 and by up to 2.3 mV at M = 1.
+2. The plates were read once both switches had opened, as charges on the summing node. That needs
+   the node's parasitic capacitance (317 fF, most of it the OTA's input pair, whose far plates move
+   with the tail), and the node moved by 31 mV over the input range. The model's ramp then bowed by
+   4.6 mV, against 1.1 mV on the transistors, and missed them by -1.3 to +4.8 mV.
+3. The plates were extrapolated to the opening from 2 ns and 1 ns before it, and the injection was
+   left to the held runs' shifts. The error then followed the codes by about 2 mV a decision,
+   because the block runs held the strobe idle and the comparator's kickback at the end of INIT
+   reaches the column through fin. With the strobe running, M = 6 came within -1.9 to +2.0 mV, but
+   M = 1 still split by 1.8 mV between the two first decisions: the strobe's reset lands about
+   0.85 ns before az opens, after the extrapolated readings, and the held runs' first decision was
+   forced against the comparator's own at vin = 0.5.
+4. The held runs now start at 0.25, 0.45, 0.55 and 0.75 with a first decision that agrees with the
+   comparator's, and INIT's shift takes a term in that decision.
