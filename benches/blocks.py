@@ -53,6 +53,8 @@ HELD_RUNS = (
     (0.75, (1, 1, 0, 1, 1, 1)),
     (0.45, (0, 1, 0, 1, 0, 1)),
     (0.55, (1, 0, 1, 0, 1, 0)),
+    (0.25, (0,)),
+    (0.75, (1,)),
 )
 
 # Output levels of the OTA error table and the sweeps that find them
@@ -391,27 +393,27 @@ def sampling(folder, header, netlist, levels):
     return sampling_result(columns, modes, table)
 
 
-def held_instants(times):
-    """Instants of each held M = 6 conversion: the samples' ends, each residue before the next step uses it, Vres1."""
+def held_instants(times, modes):
+    """Instants of each held conversion: the samples' ends, each residue before the next step uses it, Vres1."""
     control, instants = [], []
 
     def add(tag, gate, edge, rising, reads, **options):
         control.extend(instant(tag, gate, edge, rising, reads, **options))
         instants.append((tag, edge, tuple(reads)))
 
-    for index, steps in enumerate(times):
+    for index, (steps, samples) in enumerate(zip(times, modes)):
         conversion = index + 1
-        for tag, gate, edge, reads, before in sample_instants(6, steps, conversion):
+        for tag, gate, edge, reads, before in sample_instants(samples, steps, conversion):
             add(tag, gate, edge, False, reads, before=before)
         # Read each residue 1 ns before the gate that ends its hold reaches mid-swing
-        for cycle in range(LATER):
-            add(f"c{conversion}_vout{cycle + 1}", "xdut.sx_h", steps[step_index(6, "later", 22, cycle)], True,
+        for cycle in range(samples - 1):
+            add(f"c{conversion}_vout{cycle + 1}", "xdut.sx_h", steps[step_index(samples, "later", 22, cycle)], True,
                 {"vres": "vres"}, before=1e-9)
-        add(f"c{conversion}_vout{LATER + 1}", "xfer_h", steps[step_index(6, "transfer", 2)], True,
+        add(f"c{conversion}_vout{samples}", "xfer_h", steps[step_index(samples, "transfer", 2)], True,
             {"vres": "vres"}, before=1e-9)
         # Read Vres1 where the logic's xfer line falls, as the conversion runs do
-        add(f"c{conversion}_vres1", "xfer", steps[step_index(6, "transfer", transfer_length(6) - 2)], False,
-            {"vns": "vns"}, level="0.6")
+        add(f"c{conversion}_vres1", "xfer", steps[step_index(samples, "transfer", transfer_length(samples) - 2)],
+            False, {"vns": "vns"}, level="0.6")
     return control, instants
 
 
@@ -421,7 +423,8 @@ def held_records(runs, table):
     for index, (level, decisions) in enumerate(runs):
         conversion = index + 1
         init = extrapolate(table, f"c{conversion}_init", ("x", "csb", "f"))
-        later = [extrapolate(table, f"c{conversion}_later{cycle + 1}", ("cst", "csb")) for cycle in range(LATER)]
+        later = [extrapolate(table, f"c{conversion}_later{cycle + 1}", ("cst", "csb"))
+                 for cycle in range(len(decisions) - 1)]
         records.append({
             "vin": level,
             "decisions": list(decisions),
@@ -430,18 +433,23 @@ def held_records(runs, table):
             "init_f": init["f"] - VREFL,
             "later_cst": [point["cst"] - VREFL for point in later],
             "later_csb": [point["csb"] - VREFL for point in later],
-            "vout": [table[f"c{conversion}_vout{step + 1}"]["vres"] - VREFL for step in range(LATER + 1)],
+            "vout": [table[f"c{conversion}_vout{step + 1}"]["vres"] - VREFL for step in range(len(decisions))],
             "vres1": table[f"c{conversion}_vres1"]["vns"] - VREFL,
         })
     return records
 
 
 def held_conversions(folder, header, netlist, runs=HELD_RUNS):
-    """M = 6 conversions of the held integrator from a stiff source with forced decisions."""
+    """Conversions of the held integrator from a stiff source with forced decisions, M given by
+    the count of decisions."""
     runs = [(float(vin), tuple(int(decision) for decision in decisions)) for vin, decisions in runs]
-    starts, stop = slot_starts([6] * len(runs))
-    points, times = phase_lines(starts, [(6, list(decisions)) for _, decisions in runs], stop)
-    control, instants = held_instants(times)
+    modes = [len(decisions) for _, decisions in runs]
+    if any(samples not in (1, 6) for samples in modes):
+        raise ValueError(f"held conversions take 6 or 1 decisions, not {modes}")
+    starts, stop = slot_starts(modes)
+    points, times = phase_lines(starts, [(samples, list(decisions)) for samples, (_, decisions) in zip(modes, runs)],
+                                stop)
+    control, instants = held_instants(times, modes)
 
     # Move vin 200 ns before each start, as the pixel moves
     vin = [f"0 {VREFL + runs[0][0]:.6f}"]

@@ -43,8 +43,10 @@ def block_parameters(folder, header, netlist, measured_levels):
     print(f"param_ota_gain = {ota['gain']:.1f}")
     print(f"param_ota_offset_mv = {ota['offset'] * 1e3:.4f}")
     print(f"param_ota_error_at_vcm_mv = {parameters.error(errors.VCM) * 1e3:.4f}")
-    for name in ("init", "later", "transfer"):
+    for name in ("init", "later", "transfer", "fast"):
         shift = getattr(parameters, f"{name}_shift")
+        if shift is None:
+            raise SystemExit(f"the held runs gave no {name} shift")
         print(f"param_{name}_shift_mv = {shift.a * 1e3:.4f}")
         print(f"param_{name}_shift_slope = {shift.b:.6f}")
         print(f"param_{name}_shift_decision_mv = {shift.c * 1e3:.4f}")

@@ -4,9 +4,9 @@ GILFI wake-up: a start given at power-down release against a settled conversion
 .include rig.spice
 
 * One release from power-down. The start comes 20 ns after it, so the timing generator holds it
-* over its wake count; the second start, 2 us after release, gives the settled reference.
+* over its wake count; the second start, 1.5 us after release, gives the settled reference.
 .param ta=0.3u
-.param startA={ta + 20n} startC={ta + 2.0u}
+.param startA={ta + 20n} startC={ta + 1.5u}
 
 vfd fd 0 {3.0 + 0}
 vmode mode_a 0 {vddd}
@@ -18,7 +18,7 @@ vstart start_a 0 pwl(0 0
 .save v(pd) v(busy) v(xfer) v(vns) v(dout0) v(dout1) v(dout2)
 
 .control
-tran 1n 3.35u 0 0.5n
+tran 1n 2.8u 0 0.5n
 
 * release and the start of the first conversion
 meas tran release_a when v(pd)=0.6 fall=1

@@ -48,7 +48,8 @@ and the run that covers it.
        Vres1 at 0.9 V.
      - Breaks the model rows
      - The model takes the sampling gains from a block run at the same corner.
-     - Model rows: not run yet, the error model is not built.
+     - Sampling run of the bench pixel, column and switches through the stage's own gate path
+       at each corner, in ``transfer`` and ``model``; rows ``model_low_noise`` and ``model_fast``.
    * - R6
      - CI time was undercounted, 21 to 28 minutes before the build.
      - Risks the CI time

@@ -87,6 +87,8 @@ class Parameters:
     later_shift: Shift = field(default_factory=Shift)
     transfer_shift: Shift = field(default_factory=Shift)
     comparator_offset: float = 0.0
+    # M = 1 takes one shift for INIT, its integration and the transfer, where held runs at M = 1 give it
+    fast_shift: Shift = None
 
     def __post_init__(self):
         for name in ("cs", "cint"):
@@ -99,7 +101,7 @@ class Parameters:
         _vector("ota_error", self.ota_error, len(level))
         if len(level) < 2 or np.any(np.diff(level) <= 0):
             raise ValueError("ota_level must rise through two or more points")
-        for name in ("init_shift", "later_shift", "transfer_shift"):
+        for name in ("init_shift", "later_shift", "transfer_shift") + (("fast_shift",) if self.fast_shift else ()):
             shift = getattr(self, name)
             if not isinstance(shift, Shift):
                 raise ValueError(f"{name} must be a Shift, not {shift!r}")
@@ -172,6 +174,9 @@ def convert(vin, samples, parameters=Parameters(), sampling=Sampling()):
     held = p.cs * (x - csb) + p.cint * (x - f) + p.cx * x
     decision = int(f > threshold)
     level = _integrate(p, held, decision)
+    if samples == 1 and p.fast_shift is not None:
+        level += p.fast_shift(level, decision)
+        return level, decision, [level]
     level += p.init_shift(level, decision)
     trace, code = [level], decision
 
@@ -197,15 +202,16 @@ def shifts_from_held(runs, parameters):
     The recursion without shifts, restarted from each measured output, leaves the shift of that step.
     """
     p = Parameters(parameters.cs, parameters.cint, parameters.cx, parameters.ota_level, parameters.ota_error)
-    found = {"init": ([], [], []), "later": ([], [], []), "transfer": ([], [], [])}
+    found = {"init": ([], [], []), "later": ([], [], []), "transfer": ([], [], []), "fast": ([], [], [])}
     if not runs:
         raise ValueError("no held conversions to take the shifts from")
     for run in runs:
         try:
             decisions = [int(d) for d in run["decisions"]]
             vout = _vector("vout", run["vout"], len(decisions))
-            later_csb = _vector("later_csb", run["later_csb"], len(decisions) - 1)
-            later_cst = _vector("later_cst", run["later_cst"], len(decisions) - 1)
+            if len(decisions) > 1:
+                later_csb = _vector("later_csb", run["later_csb"], len(decisions) - 1)
+                later_cst = _vector("later_cst", run["later_cst"], len(decisions) - 1)
             init_x, init_csb = _finite("init_x", run["init_x"]), _finite("init_csb", run["init_csb"])
             init_f = _finite("init_f", run["init_f"])
             vres1 = _finite("vres1", run["vres1"])
@@ -216,6 +222,11 @@ def shifts_from_held(runs, parameters):
 
         held = p.cs * (init_x - init_csb) + p.cint * (init_x - init_f) + p.cx * init_x
         predicted = _integrate(p, held, decisions[0])
+        if len(decisions) == 1:
+            found["fast"][0].append(predicted)
+            found["fast"][1].append(vres1 - predicted)
+            found["fast"][2].append(decisions[0])
+            continue
         found["init"][0].append(predicted)
         found["init"][1].append(vout[0] - predicted)
         found["init"][2].append(decisions[0])
@@ -233,8 +244,12 @@ def shifts_from_held(runs, parameters):
         found["transfer"][2].append(0)
     # Only INIT's shift takes the decision: the strobe's reset kicks the column through fin just
     # before az opens, and that kick follows the decision. Later strobes act on F while the loop holds X.
-    return {"init": Shift.fit(*found["init"]), "later": Shift.fit(*found["later"][:2]),
-            "transfer": Shift.fit(*found["transfer"][:2])}
+    shifts = {"init": Shift.fit(*found["init"]), "later": Shift.fit(*found["later"][:2]),
+              "transfer": Shift.fit(*found["transfer"][:2])}
+    # M = 1 runs give their whole shift against the first decision alone: two runs fix no slope
+    if found["fast"][0]:
+        shifts["fast"] = Shift.fit([VCM] * len(found["fast"][0]), *found["fast"][1:])
+    return shifts
 
 
 def deficits_at(vin, levels, table):
@@ -265,7 +280,7 @@ def from_blocks(capacitance, ota, held_runs, comparator_offset, vrefl=1.0):
         raise ValueError(f"the block runs gave no {missing}") from None
     shifts = shifts_from_held(held_runs, base)
     return Parameters(base.cs, base.cint, base.cx, base.ota_level, base.ota_error, shifts["init"], shifts["later"],
-                      shifts["transfer"], base.comparator_offset)
+                      shifts["transfer"], base.comparator_offset, shifts.get("fast"))
 
 
 def sampling_of(plates, index):

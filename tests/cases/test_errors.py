@@ -219,3 +219,20 @@ def test_shift_fit_separates_level_and_decision():
     assert errors.Shift.fit(levels_seen, shifts, [0] * 4).c == 0.0
     with pytest.raises(ValueError):
         errors.Shift.fit([0.2, 0.8], [0.0, 1e-3], [0, 1])
+
+
+def test_fast_runs_give_the_m1_shift_and_leave_m6_alone():
+    p = errors.Parameters()
+    runs = []
+    for vin, decision in ((0.25, 0), (0.75, 1)):
+        level = 1.5 * vin - 0.5 * decision
+        runs.append({"vin": vin, "decisions": [decision], "init_x": 0.5, "init_csb": vin, "init_f": vin,
+                     "later_cst": [], "later_csb": [], "vout": [level], "vres1": level + 1e-3 - 0.5e-3 * decision})
+    runs.append({"vin": 0.5, "decisions": [1, 0], "init_x": 0.5, "init_csb": 0.5, "init_f": 0.5,
+                 "later_cst": [0.5], "later_csb": [0.5], "vout": [0.25, 0.5], "vres1": 0.5})
+    shifts = errors.shifts_from_held(runs, p)
+    assert (shifts["fast"].a, shifts["fast"].b, shifts["fast"].c) == pytest.approx((1e-3, 0.0, -0.5e-3), abs=1e-12)
+    assert shifts["init"].a == pytest.approx(0.0, abs=1e-12)
+    fast = errors.Parameters(fast_shift=shifts["fast"])
+    assert errors.convert(0.8, 1, fast)[0] == pytest.approx(1.2 - 0.5 + 1e-3 - 0.5e-3, abs=1e-12)
+    assert errors.convert(0.8, 6, fast)[0] == pytest.approx(residue.fold(0.8, 6)[0], abs=1e-12)

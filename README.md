@@ -105,6 +105,33 @@ integrator runs on that netlist. `signoff/integrator.toml` checks the drawn core
 kit's KLayout deck, LVS against `spice/integrator.spice`, and the extracted Cint/Cs ratio over 12
 fixed-seed mismatch samples.
 
+## Error model
+
+The Python model in `model/gilfi_model/` runs one conversion as charge conservation on the summing
+node (`errors.py`), with the ideal recursion of `residue.py` as its special case. It takes every
+parameter from block runs at the same corner (`benches/blocks.py`), each through the corner's
+models and the extracted integrator:
+
+| term | block run |
+|---|---|
+| Cs, Cint and the summing node's parasitic Cx | AC currents into the summing node, the OTA running as a follower |
+| the OTA's input error against its output level (offset and finite gain) | DC sweep of the held integrator in integration, loop broken between x and xt |
+| sampled plates of INIT and of each later sample | the bench pixel, column line, level shifters, kit buffers and the integrator, driven on the 2.5 ns grid with the strobe running, at each of the 8 levels of `transfer` in both modes; the plates are extrapolated to the instant each X-side switch opens |
+| charge injection, integration and transfer settling | four held M = 6 and two held M = 1 conversions from a stiff source with forced decisions; the model's own recursion, restarted from each measured output, leaves a shift linear in the output level (and, for INIT and for M = 1, in the first decision) |
+| comparator offset | the comparator alone, its input ramped slowly about VCM with the strobe running |
+| source-follower noise and column bandwidth | .noise and .ac of the bench pixel |
+
+`transfer` converts the 8 levels in both modes, runs these block runs, feeds the model with the
+settled column of its pixel calibration, and prints the model's and the transistors' Vres1 at each
+level and the largest difference (`model_low_noise_mv`, `model_fast_mv`). The `model` bench runs
+the same block runs at tt and sweeps a 32-point ramp in both modes, interpolating the sampled
+plates between the 8 levels. Its project rows hold the ramp's reconstruction error after a best-fit
+line (4 mV) and its residue range without mismatch (within 20 mV of each end, the share of the
+range's 0.1 V margin that the budget gives charge injection). The CMS part (`cms.py`) takes the
+bench pixel's thermal and 1/f noise through a first-order low-pass and the transfer of equations
+(7) and (8) of the folding-integration paper for M = 1 to 8, with the 0.67 us window divided
+equally by M, and the `model` bench prints the result at each M.
+
 ## Ports
 
 | port | direction | domain | use |
@@ -177,9 +204,10 @@ The run took 3 minutes of wall time and of CPU time on one core, most of it in d
 
 ## Running it
 
-You need the tools of this machine: ngspice 45, xschem, Verilator, Magic, KLayout, Yosys and
-OpenSTA, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`,
-the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+You need the tools of this machine: ngspice 45, xschem, Verilator, Icarus, Magic, KLayout, Yosys,
+OpenSTA and OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with numpy, scipy, pytest,
+cocotb and matplotlib, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list in `signoff/pending`.
 
 Build the netlists, the layout and the Verilated logic, then run one bench at one corner while you
@@ -215,6 +243,8 @@ These targets are not part of CI, and their results are recorded in the document
 | `make timing` | Yosys and OpenSTA on the timing generator alone, slow Liberty, 2.5 ns, 5% derate |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` (`doc/corners.md`) |
 | `make plots` | the layout picture in `doc/`, from `layout/plot.py` |
+| `make curves` | the datasheet's curves, from the tt runs of `model` and `transfer` in a sign-off run folder (`RUN`, default `build/signoff/gilfi`) |
+| `make datasheet` | the curves, then `doc/datasheet.md` from `doc/datasheet.in.md` and the `spec/values.csv` of both configurations' runs |
 
 With the extracted integrator the whole stage simulates at 70 s of CPU per simulated microsecond at
 tt (the `stage` bench, 4.1 us in 288 s on one core), against 44 s with the schematic core, because
