@@ -36,6 +36,10 @@ LINES = ("smp", "rfl", "rfh", "cmx", "sx", "az", "fin", "fb", "prf", "cmp_clk", 
 # at ss, hot against 1e-4 and 1e-5; with trtol = 1 it comes within 0.1 mV of them, 18 % faster
 # than 1e-4 in the sampling run.
 OPTIONS = [".option rshunt=1e11", ".option reltol=1e-3 trtol=1"]
+
+# The comparator's ramps stopped with "timestep too small" in the bias generator at ss, cold with
+# reltol = 1e-3, and run at 1e-4
+COMPARATOR_OPTIONS = [".option rshunt=1e11", ".option reltol=1e-4"]
 TRAN_STEP = 2.5e-9
 
 # Starts as the conversion runs place them: a lead, and each slot followed by 20 ns
@@ -627,7 +631,7 @@ def comparator_ramp(folder, header, netlist, center, span, name):
         f"GILFI comparator offset: {name}",
         f".include {header}",
         f".include {netlist}",
-        *OPTIONS,
+        *COMPARATOR_OPTIONS,
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
         "vpd pd 0 0",

@@ -228,4 +228,14 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    0.85 ns before az opens, after the extrapolated readings, and the held runs' first decision was
    forced against the comparator's own at vin = 0.5.
 4. The held runs now start at 0.25, 0.45, 0.55 and 0.75 with a first decision that agrees with the
-   comparator's, and INIT's shift takes a term in that decision.
+   comparator's, and INIT's shift takes a term in that decision. M = 6 came within -0.8 to +1.4 mV
+   at tt, and M = 1 still missed by up to 3.0 mV, about 2 mV low on average.
+5. Two held conversions at M = 1 (0.25 and 0.75) now give M = 1 a shift of its own for INIT, its
+   integration and the transfer, against the first decision. M = 1 then came within 0.66 mV at
+   every corner (`signoff sim` of `model` at each corner against the residues of `transfer`), and
+   `model_fast` is met. M = 6 stays high on average by 0.8 mV at tt, 0.8 mV at ss_cold, 1.5 mV at
+   ss_hot and 2.1 mV at ff_hot, with the largest errors of 1.27, 1.30, 2.01 and 4.16 mV. At ff_hot
+   the error falls with the level by about 6 mV over the range, which points at the five later
+   samples: the held runs' stiff source and the bench pixel differ there in something that the
+   shifts, linear in the output level, do not carry. `model_low_noise` stays in `signoff/pending`
+   with these figures.
