@@ -99,7 +99,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(samples, noise, "o-")
     axis.set_xlabel("M")
-    axis.set_ylabel("input-referred noise (uV rms)")
+    axis.set_ylabel("pixel noise after CMS and CDS (uV rms)")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/noise_against_m.png", dpi=90)

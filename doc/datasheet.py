@@ -22,17 +22,24 @@ SOURCES = {
     "stage": "extracted", "transfer": "extracted", "noise": "extracted, .noise estimate", "range": "extracted",
     "wake": "extracted", "sleep": "extracted", "power": "extracted", "loop": "extracted",
     "startup": "schematic", "comparator": "schematic", "ratio": "extracted",
-    "model": "model", "sequencer": "logic, Icarus", "flow": "logic, routed",
+    "model": "model", "sequencer": "logic, Icarus", "flow": "logic, routed", "integrator": "drawn layout",
 }
 EXTRACTED = "integrator, extracted by Magic"
 
+# Rows that compare the model with the extracted stage inside an extracted bench
+ROW_SOURCES = {"model_low_noise": "model against extracted", "model_fast": "model against extracted"}
+
 
 def load_rows(config):
-    """{row: (limit text, about, figure)} of a configuration and the files it includes."""
-    rows = {}
-    path = ROOT / config
+    """{row: (limit text, about, figure, min, max)} of a configuration and the files it includes,
+    the included rows first."""
+    files, path = [], ROOT / config
     while path:
         data = tomllib.loads(path.read_text())
+        files.insert(0, data)
+        path = ROOT / data["include"] if "include" in data else None
+    rows = {}
+    for data in files:
         for spec in data.get("spec", []):
             low, high = spec.get("min"), spec.get("max")
             unit = spec.get("unit", "")
@@ -47,7 +54,6 @@ def load_rows(config):
             if spec.get("stretch") and limit != "reported":
                 limit += " (stretch)"
             rows[spec["name"]] = (limit.strip(), spec.get("about", ""), spec["figure"], low, high)
-        path = ROOT / data["include"] if "include" in data else None
     return rows
 
 
@@ -86,7 +92,7 @@ def source_of(folder, bench, where):
     kind = SOURCES.get(bench)
     if kind is None:
         raise SystemExit(f"datasheet: no source known for bench {bench}")
-    cells = Path(folder) / "spec" / bench / where.split("#")[0].split("@")[0] / "cells.spice"
+    cells = Path(folder) / "spec" / bench / re.sub(r"[ =]", "_", where) / "cells.spice"
     if kind.startswith("extracted") and cells.is_file() and EXTRACTED not in cells.read_text():
         raise SystemExit(f"datasheet: {cells} has no extracted integrator")
     return kind
@@ -104,10 +110,10 @@ def results_table(runs):
                 lines.append(f"| {name} | {limit} | not measured | | | | `{bench}` |")
                 continue
             unit = mine[0][2]
-            typical = [value for where, value, _ in mine if where.split("#")[0].split("@")[0] == "tt"]
+            typical = [value for where, value, _ in mine if where.split()[0] == "tt"]
             where, value = worst_of([(where, value) for where, value, _ in mine], low, high)
             typical_text = f"{typical[0]:.4g}" if typical else ""
-            source = source_of(folder, bench, where)
+            source = ROW_SOURCES.get(name) or source_of(folder, bench, where)
             lines.append(f"| {name} | {limit} | {typical_text} | {value:.4g} {unit} | {where} | {source} | `{bench}` |")
     return "\n".join(lines)
 
@@ -176,7 +182,7 @@ def power_table(folder):
     timing = value(folder, "logic_timing_power") * 1e-3 / COLUMNS
     sleep_analog = value(folder, "sleep_current")
     sleep_logic = value(folder, "sleep_logic_leakage")
-    leakage = (value(folder, "logic_column_leakage") + value(folder, "logic_timing_leakage") / COLUMNS) * 1e-3
+    leakage_nw = value(folder, "logic_column_leakage") + value(folder, "logic_timing_leakage") / COLUMNS
     rows = [
         ("analog and level shifters, both supplies, M = 6", f"{analog:.3f} mW", "extracted", "`power`, tt"),
         ("column logic at decision rate", f"{column:.4f} mW", "routed logic, typical Liberty", "`flow`"),
@@ -184,7 +190,7 @@ def power_table(folder):
         ("active, column stage", f"{analog + column + timing:.3f} mW", "sum", ""),
         ("power-down, 3.3 V supply", f"{sleep_analog:.3f} uA", "extracted", "`sleep`, ff_hot"),
         ("power-down, 1.2 V supply of the stage", f"{sleep_logic:.3f} uA", "extracted", "`sleep`, ff_hot"),
-        ("logic leakage, column and share of the generator", f"{leakage * 1e3 / 1.2:.4f} uA at 1.2 V",
+        ("logic leakage, column and share of the generator", f"{leakage_nw / 1.2:.2f} nA at 1.2 V",
          "routed logic, typical Liberty", "`flow`"),
     ]
     lines = ["| part | value | source | run |", "|---|---|---|---|"]

@@ -205,7 +205,9 @@ mode was found beside them.
      - Breaks CI on a smaller machine
      - Both transfer modes in one run, the first conversion of every bench at 0.6 us, one release
        in ``wake``, the model's rows and faults at tt alone.
-     - ``.ci/run`` prints its wall time and the CPU time of the sign-off.
+     - ``.ci/run`` prints its wall time and the CPU time of the sign-off. The clean-clone run took
+       2570 s and 188 CPU minutes, so the targets are missed and listed as ``ci_time`` in
+       ``signoff/pending``.
    * - Held mode
      - A start held over during a conversion took the mode on the pin at the slot end, so a mode
        change after the pulse changed the held conversion.

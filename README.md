@@ -28,44 +28,59 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 
 Worst figures over the four corners of the specification (tt; ss at 2.97 V and 1.08 V, -20 C and
 85 C; ff at 3.63 V and 1.32 V, 85 C), from the `signoff run signoff/gilfi.toml` and `signoff run
-signoff/integrator.toml` that `.ci/run` made on a clean clone, with the residue range over 12
-fixed-seed mismatch samples at tt. "Extracted" means that the bench ran the extracted integrator (OTA, capacitor array and
-switches from the drawn layout, capacitance only) with the comparator, bias generator and level
-shifters as schematics. "Schematic" means that the bench uses no integrator. No figure comes from
-the model yet, and the noise figure is an estimate from .noise.
+signoff/integrator.toml` that `.ci/run` made on a clean clone of this release, with the residue
+range over 12 fixed-seed mismatch samples at tt. "Extracted" means that the bench ran the extracted
+integrator (OTA, capacitor array and switches from the drawn layout, capacitance only) with the
+comparator, bias generator and level shifters as schematics. "Schematic" means that the bench uses
+no integrator. "Model" rows come from the Python error model fed from block runs at the same
+corner. The noise figure is an estimate from .noise. The datasheet (`doc/datasheet.md`) has every
+row with its typical and worst value.
 
 | figure | limit | result | source | where |
 |---|---|---|---|---|
 | CDS gain error, worse mode, tt | 5 % | 0.54 % | extracted | `stage`, tt |
 | CDS gain error, worse mode, every corner | 5 % | 1.04 % | extracted | `stage`, ss_hot |
-| reconstruction error, M = 6 | 4 mV | 1.31 mV | extracted | `transfer`, ss_hot |
-| reconstruction error, M = 1 | 4 mV | 0.66 mV | extracted | `transfer`, ff_hot |
+| reconstruction error, M = 6 | 4 mV | 1.36 mV | extracted | `transfer`, ss_hot |
+| reconstruction error, M = 1 | 4 mV | 0.59 mV | extracted | `transfer`, ff_hot |
+| model against transistors, M = 6 | 2 mV | 4.16 mV, missed (1.28 at tt) | model against extracted | `transfer`, ff_hot |
+| model against transistors, M = 1 | 2 mV | 0.66 mV | model against extracted | `transfer`, ff_hot |
 | input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 128 uV rms | extracted | `noise`, ff_hot |
-| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.030 V | extracted | `range`, tt, 12 samples |
-| wake-up to a conversion within 4 mV | 1 us | 0.50 us, an upper bound | extracted | `wake`, every corner |
+| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.029 V | extracted | `range`, tt, 12 samples |
+| wake-up to a conversion within 4 mV | 1 us | 0.50 us | extracted | `wake`, every corner |
 | power-down current, 3.3 V supply | 0.2 uA | 0.027 uA | extracted | `sleep`, ff_hot |
 | power-down current, 1.2 V supply | reported | 0.055 uA | extracted | `sleep`, ff_hot |
 | active power at M = 6, both supplies | 0.7 mW | 0.47 mW | extracted | `power`, tt |
 | OTA phase margin, least of INIT, integration and transfer | 60 deg | 66.0 deg | extracted | `loop`, ff_hot |
 | bias start-up after a supply ramp, a power-down release and a stopped core | 1 us | 0.34 us | schematic | `startup`, ss_hot |
 | comparator preamplifier output, any input, through power-up | 0.25 to 1.1 V | 0.35 to 1.35 V, missed | schematic | `comparator`, ss_cold |
+| comparator decision, 1 mV from VCM | 1.5 ns | 0.73 ns | schematic | `comparator`, ss_cold |
 | xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | extracted | `stage`, ff_hot |
 | least non-overlap gap between switches on one node, at the gates | 1 ns | 2.96 ns | extracted | `stage`, ss_cold |
+| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.46 / 0.88 mV | model | `model`, tt |
+| model's ramp, Vres1 - VREFL without mismatch | -0.02 to 1.02 V | 0.005 to 1.003 V | model | `model`, tt |
+| logic bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, Icarus | `sequencer` |
+| logic setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | +0.29 and +0.12 ns | logic, routed | `flow` |
+| logic routing violations | 0 | 0 | logic, routed | `flow` |
 | extracted Cint / (2 Cs) - 1, 12 mismatch samples | -0.4 to 0.4 % | -0.10 to 0.18 % | extracted | `ratio`, tt |
 
-The wake-up figure is read at two release times, 0.5 us and 1.0 us, and the conversion started
-0.5 us after release already meets the reconstruction limit, so 0.50 us is an upper bound. The
-drawn integrator passes the kit's DRC with no error and matches its schematic in LVS.
+The wake-up figure is the wait of a start given 20 ns after the power-down release, which the
+timing generator holds over its 0.5 us wake count; that conversion is within 0.9 mV of a settled
+one at every corner (0.81 mV at the worst). The drawn integrator passes the kit's DRC with no error and matches its
+schematic in LVS. Four planted faults are caught: the comparator's clamp (`comparator_window_low`),
+a level shifter whose out inverter follows the wrong latch node (`model_residue_high`), the
+integrator's switch row (LVS) and the column logic's strobe edge (`sequencer_bench`).
 
-The stretch rows stand at 1.31 mV and 0.66 mV for reconstruction (met, against 1.5 mV) and 128 uV
-for noise (missed, against 110 uV). The comparator's output through a power-up peaks above 1.1 V at
-three corners (up to 1.35 V at ss, cold, and 1.08 V at ff, hot), while its DC window alone is 0.35
-to 0.95 V. The model rows are not built yet.
-`signoff/pending` lists every row that is not met and every part of the design that is not built
-yet, with its reason, so the run ends in SIGNOFF OPEN.
+The stretch rows stand at 1.36 mV and 0.59 mV for reconstruction (met, against 1.5 mV) and 128 uV
+for noise (missed, against 110 uV). Three rows are open in `signoff/pending`, so the run ends in
+SIGNOFF OPEN: the comparator's output through a power-up, which peaks above 1.1 V at three corners
+(up to 1.35 V at ss, cold) while its DC window alone is 0.35 to 0.95 V; the same peak at the crossed
+corners; and the model's agreement at M = 6, which misses by 2.01 mV at ss_hot and 4.16 mV at
+ff_hot after five recorded attempts (`doc/failures.md`). The list also keeps the CI time, which
+misses its target (see "Running it").
 
-Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The timing generator and
-the column logic run in the same simulation as Verilated code, so their power is not in this figure.
+Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The logic's power comes
+from the flow (`flow`, typical Liberty): 4.75 uW for the column logic and 1.17 mW for the timing
+generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 mW in all.
 
 ## Blocks
 
@@ -193,14 +208,15 @@ because it fails as installed.
 
 | figure | `gilfi_timing` | `gilfi_column` |
 |---|---|---|
-| setup slack, slow / fast | 0.392 / 1.066 ns | 0.292 / 0.575 ns |
-| hold slack, slow / fast | 0.317 / 0.131 ns | 0.296 / 0.125 ns |
+| setup slack, slow / fast | 0.394 / 1.036 ns | 0.292 / 0.575 ns |
+| hold slack, slow / fast | 0.281 / 0.116 ns | 0.296 / 0.125 ns |
 | detailed routing violations | 0 | 0 |
-| cell area | 3,373 um2 | 455 um2 |
-| power at typical | 1,650 uW (0.21 uW a column over 7,680) | 4.75 uW |
-| leakage at typical | 40.6 nW | 5.8 nW |
+| cell area | 4,215 um2 | 455 um2 |
+| power at typical | 1,170 uW (0.15 uW a column over 7,680) | 4.75 uW |
+| leakage at typical | 48.1 nW | 5.8 nW |
 
-The run took 3 minutes of wall time and of CPU time on one core, most of it in detailed routing.
+These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.5 minutes of
+wall time and of CPU time on one core, most of it in detailed routing.
 
 ## Running it
 
@@ -246,13 +262,20 @@ These targets are not part of CI, and their results are recorded in the document
 | `make curves` | the datasheet's curves, from the tt runs of `model` and `transfer` in a sign-off run folder (`RUN`, default `build/signoff/gilfi`) |
 | `make datasheet` | the curves, then `doc/datasheet.md` from `doc/datasheet.in.md` and the `spec/values.csv` of both configurations' runs |
 
-With the extracted integrator the whole stage simulates at 70 s of CPU per simulated microsecond at
-tt (the `stage` bench, 4.1 us in 288 s on one core), against 44 s with the schematic core, because
-the extraction keeps every finger of the OTA as a device of its own. The longest run is `transfer`,
-about 16 minutes at each corner, and `.ci/run` took 1634 s on 8 cores on a clean clone.
+With the extracted integrator the whole stage simulates at about 47 s of CPU per simulated
+microsecond at tt (`signoff sim` of `stage`, 3.7 us in 175 s on one core), because the extraction
+keeps every finger of the OTA as a device of its own. The longest run is `transfer`, about 17
+minutes at each corner: 16 conversions in one run, then the model's block runs, of which the
+sampling run of 16 conversions takes 6 to 7 minutes. The clean-clone `.ci/run` of this release took
+2570 s on 8 cores, and its sign-off 188 minutes of CPU (11,264 s), 2526 s of wall time. That misses
+the project's targets of 26 minutes and 180 CPU minutes: the model bench and its planted fault (10
+minutes each at tt) start late and run alone at the end. On a 2-core machine the same work would take
+about 100 minutes (an estimate from its CPU time), inside CI's 120-minute limit. `signoff/pending` keeps the miss as `ci_time`.
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide with every row's typical and worst value, the curves, area and
+  power, written by `doc/datasheet.py` from the clean-clone CI run.
 - `doc/design_review.rst`: the cases found in the plan and the run that covers each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/corners.md`: the crossed corners and what each block gave there.

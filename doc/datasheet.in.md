@@ -83,7 +83,8 @@ ss_hot (2.97 V, 1.08 V, -20 C and 85 C) and ff_hot (3.63 V, 1.32 V, 85 C).
 
 ## Results
 
-Every row of the sign-off, from the run named with the table. "Extracted" means that the bench
+Every row of the sign-off, from the `signoff run` of both configurations that `.ci/run` made on a
+clean clone of this release, with its 8 cores. "Extracted" means that the bench
 simulated the integrator (OTA, capacitor array and switches) from its drawn layout, with capacitance
 extracted by Magic, and the comparator, bias generator and level shifters as schematics.
 "Schematic" means a bench without the integrator. "Model" rows compare or sweep the Python error
@@ -92,6 +93,13 @@ sampled kT/C, because ngspice has no periodic noise analysis. The worst value is
 its limit over the corners, mismatch samples and temperatures that the row covers.
 
 {{results}}
+
+Two rows are not met. `comparator_window_high` is the preamplifier's output while the stage powers
+up, which peaks above the StrongARM's 1.1 V at the slow corners. `model_low_noise` is the model's
+agreement with the extracted stage at M = 6, which misses 2 mV at ss_hot and ff_hot. The model's
+M = 6 residue stays high on average there, because of the later samples. `signoff/pending` gives the
+reason for each, and `doc/failures.md` records the attempts. The noise stretch row of 110 uV is
+also missed.
 
 ## Curves
 

@@ -239,3 +239,16 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    samples: the held runs' stiff source and the bench pixel differ there in something that the
    shifts, linear in the output level, do not carry. `model_low_noise` stays in `signoff/pending`
    with these figures.
+
+## CI time with the model
+
+The clean-clone `.ci/run` that added the model, the logic bench and the flow took 2570 s on 8 cores,
+and the sign-off 188 CPU minutes, against targets of 26 minutes and 180 CPU minutes. The spec
+check took 1833 s and the planted faults 693 s after it. signoff started the `model` bench after
+the 12 `range` samples and the four `transfer` runs, although it stands third in the
+configuration, and the level-shifter fault reruns that 10-minute bench alone at the end. The
+earlier changes of this step (both transfer modes in one run, the first conversion of every bench
+at 0.6 us, one release in `wake`, the drawn core's configuration beside the stage's) did not make
+up for the model's block runs, whose sampling run alone costs 6 to 7 CPU minutes in each of six
+runs. Not mended yet; the levers left are a shorter sampling run (its slots end at the last sample
+instead of the transfer) and a planted model fault on a cheaper run.
