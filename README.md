@@ -247,7 +247,7 @@ start, sleep, mode and reset cases, with dcmp driven 3 ns after each strobe rise
 comparator input (`model/gilfi_model/residue.py`). It checks every phase line of every slot step
 by step against its own schedule table in `benches/sequencer_checks.py`, written from the table
 "Phases" of "GILFI architecture". It also checks DOUT against the model's code while `xfer` is
-high, the one-step gap between switches on one node, and the lead of `xfer` on fb. A second Icarus
+high, the one-step gap between switches on one node, and how early `xfer` falls before fb. A second Icarus
 run starts with every input unknown until rst_n is asserted and counts the output bits of both
 blocks that are not 0 or 1 afterwards. It prints `failures` and `unknown_outputs`, and takes about
 10 s of CPU.
