@@ -33,8 +33,8 @@ CMX_INIT, STROBE_INIT = 32, 4
 LINES = ("smp", "rfl", "rfh", "cmx", "sx", "az", "fin", "fb", "prf", "cmp_clk", "xfer")
 
 # Read each plate to 0.1 mV or better. reltol = 1e-3 alone left the held conversions' Vres1 5 mV low
-# at ss, hot against 1e-4 and 1e-5; with trtol = 1 it comes within 0.1 mV of them, 18 % faster
-# than 1e-4 in the sampling run.
+# at ss, hot against 1e-4 and 1e-5. With trtol = 1 the held deck came within 0.1 mV of 1e-4 (steps of
+# at most 0.5 ns), and the sampling run's plates within 0.1 mV at 18 % less time than 1e-4.
 OPTIONS = [".option rshunt=1e11", ".option reltol=1e-3 trtol=1"]
 
 # The comparator's ramps stopped with "timestep too small" in the bias generator at ss, cold with

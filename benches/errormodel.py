@@ -19,7 +19,7 @@ RAMP = np.linspace(0.0, 1.0, 32)
 
 
 def block_parameters(folder, header, netlist, measured_levels):
-    """Model parameters and sampling deficits from the block runs at this corner, each printed."""
+    """Model parameters and the sampled plates from the block runs at this corner, each printed."""
     print("model: capacitors", flush=True)
     capacitance = blocks.capacitances(folder, header, netlist)
     print("model: OTA input error", flush=True)
@@ -28,11 +28,11 @@ def block_parameters(folder, header, netlist, measured_levels):
     held = blocks.held_conversions(folder, header, netlist)
     print("model: comparator offset", flush=True)
     offset = blocks.comparator_offset(folder, header, netlist)
-    print("model: sampling deficits", flush=True)
-    deficits = blocks.sampling(folder, header, netlist, measured_levels)
+    print("model: sampled plates", flush=True)
+    plates = blocks.sampling(folder, header, netlist, measured_levels)
 
     # Keep the block runs' results beside the run's logs, for the datasheet's curves and for review
-    record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset, "deficits": deficits}
+    record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset, "plates": plates}
     (Path(folder) / "block_parameters.json").write_text(json.dumps(record, indent=1, default=float))
 
     parameters = errors.from_blocks(capacitance, ota, held, offset, VREFL)
@@ -52,7 +52,7 @@ def block_parameters(folder, header, netlist, measured_levels):
         print(f"param_{name}_shift_decision_mv = {shift.c * 1e3:.4f}")
     print(f"param_comparator_offset_mv = {parameters.comparator_offset * 1e3:.4f}")
     for name, _ in MODES:
-        table = deficits[name]
+        table = plates[name]
         for index, level in enumerate(measured_levels):
             print(f"param_{name}_{index + 1}_init_x_mv = {(table['init_x'][index] - errors.VCM) * 1e3:.4f}")
             print(f"param_{name}_{index + 1}_init_csb_deficit_mv = {(level - table['init_csb'][index]) * 1e3:.4f}")
@@ -61,7 +61,7 @@ def block_parameters(folder, header, netlist, measured_levels):
                                                table.get("later_csb", [[]] * (index + 1))[index]), 1):
                 print(f"param_{name}_{index + 1}_later_{k}_cst_mv = {(cst - errors.VCM) * 1e3:.4f}")
                 print(f"param_{name}_{index + 1}_later_{k}_deficit_mv = {(level - csb) * 1e3:.4f}")
-    return parameters, deficits
+    return parameters, plates
 
 
 def ramp_sampling(plates, measured_levels, vin):
@@ -87,7 +87,7 @@ def ramp_sampling(plates, measured_levels, vin):
 def main():
     folder, header, netlist = conversions.signoff_paths()
     print(f"model: integrator from the {conversions.integrator_source(netlist)}", flush=True)
-    parameters, deficits = block_parameters(folder, header, netlist, levels.TRANSFER)
+    parameters, plates = block_parameters(folder, header, netlist, levels.TRANSFER)
 
     # Sweep the ramp in both modes
     lowest, highest = np.inf, -np.inf
@@ -95,7 +95,7 @@ def main():
         vres, codes = [], []
         for k, vin in enumerate(RAMP, 1):
             level, code, trace = errors.convert(vin, samples, parameters,
-                                                ramp_sampling(deficits[name], levels.TRANSFER, vin))
+                                                ramp_sampling(plates[name], levels.TRANSFER, vin))
             vres.append(level + VREFL)
             codes.append(code)
             lowest, highest = min(lowest, *trace, level), max(highest, *trace, level)

@@ -42,11 +42,11 @@ def main():
         print(f"recon_{name}_mv = {error * 1e3:.4f}")
 
     # Run the error model from block runs at this corner, fed only with the settled columns
-    parameters, deficits = errormodel.block_parameters(folder, header, netlist, levels.TRANSFER)
+    parameters, plates = errormodel.block_parameters(folder, header, netlist, levels.TRANSFER)
     for name, samples in MODES:
         differences = []
         for index, (level, (_, _, code, residue)) in enumerate(zip(levels.TRANSFER, parts[name])):
-            sampling = errors.sampling_of(deficits[name], index)
+            sampling = errors.sampling_of(plates[name], index)
             model_vres, model_code, _ = errors.convert(level, samples, parameters, sampling)
             difference = model_vres - (residue - VREFL)
             differences.append(difference)

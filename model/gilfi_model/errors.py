@@ -115,7 +115,7 @@ class Parameters:
 
 @dataclass(frozen=True)
 class Sampling:
-    """The plates of one conversion's samples once their switches have opened, above VREFL.
+    """The plates of one conversion's samples where each X-side switch opens, above VREFL.
 
     INIT leaves x, csb and f; each later sample leaves cst and csb. Without values the samples are
     ideal: the column on the input plates and VCM plus the OTA's error on the summing node.
@@ -137,10 +137,10 @@ class Sampling:
 
     def plates(self, vin, samples, parameters):
         """(x, csb, f) of INIT and [(cst, csb)] of the later samples, ideal where not given."""
-        x = VCM + parameters.error(VCM)
-        x = VCM + parameters.error(x)
-        init = tuple(vin if value is None else value for value in (None, self.init_csb, self.init_f))
-        init = (x if self.init_x is None else self.init_x,) + init[1:]
+        x = VCM + parameters.error(VCM + parameters.error(VCM))
+        init = (x if self.init_x is None else self.init_x,
+                vin if self.init_csb is None else self.init_csb,
+                vin if self.init_f is None else self.init_f)
         if not len(self.later_cst):
             return init, [(VCM, vin)] * (samples - 1)
         if len(self.later_cst) < samples - 1:
@@ -151,7 +151,7 @@ class Sampling:
 def _integrate(parameters, held, csb):
     """Output level after an integration that leaves charge held on the node, with csb on Cs."""
     total = parameters.cs + parameters.cint + parameters.cx
-    level = 2 * held / parameters.cint
+    level = VCM
     for _ in range(20):
         x = VCM + parameters.error(level)
         updated = (total * x - parameters.cs * csb - held) / parameters.cint
