@@ -85,15 +85,23 @@ crossed: all
 	    grep '^row' build/crossed/$$bench.$$corner.log; \
 	done; done
 
-# The project's test command: build, unit tests, sign-off, and what is still open
+# The project's test command: build, unit tests, sign-off, and what is still open. The unit tests
+# and the drawn core's configuration run beside the stage's sign-off, on cores that it leaves idle;
+# GNU time reports each sign-off's own CPU time, its simulations included, and not the tests'.
+TIMED = /usr/bin/time -f "%e %U %S" -o
+
 check: all
-	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
-	@# The drawn core's configuration runs beside the stage's, on cores that the stage's leaves idle
-	@bash -c 'TIMEFORMAT="sign-off time: %R s wall, %U s user and %S s system CPU"; time { \
-	    signoff run signoff/integrator.toml > build/integrator.signoff.log 2>&1 & drawn=$$!; \
-	    signoff run signoff/gilfi.toml; stage=$$?; wait $$drawn; drawn=$$?; \
-	    cat build/integrator.signoff.log; exit $$(( stage || drawn )); }'
+	@bash -c '$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	    $(TIMED) build/integrator.time signoff run signoff/integrator.toml > build/integrator.signoff.log 2>&1 & drawn=$$!; \
+	    $(TIMED) build/gilfi.time signoff run signoff/gilfi.toml; stage=$$?; \
+	    wait $$drawn; drawn=$$?; wait $$tests; tested=$$?; \
+	    cat build/integrator.signoff.log; echo "Unit tests:"; cat build/pytest.log; \
+	    grep -hv "^Command" build/gilfi.time build/integrator.time | awk "NF != 3 { bad = 1 } \
+	        { wall = (\$$1 > wall ? \$$1 : wall); cpu_user += \$$2; cpu_system += \$$3 } \
+	        END { if (bad || NR != 2) { print \"sign-off time: unreadable\"; exit 1 } \
+	        printf \"sign-off time: %.0f s wall, %.0f s user and %.0f s system CPU\\n\", wall, cpu_user, cpu_system }"; \
+	    timed=$$?; exit $$(( stage || drawn || tested || timed ))'
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -32,33 +31,47 @@ CMX_INIT, STROBE_INIT = 32, 4
 
 LINES = ("smp", "rfl", "rfh", "cmx", "sx", "az", "fin", "fb", "prf", "cmp_clk", "xfer")
 
-# Read each plate to 0.1 mV or better. reltol = 1e-3 alone left the held conversions' Vres1 5 mV low
-# at ss, hot against 1e-4 and 1e-5. With trtol = 1 the held deck came within 0.1 mV of 1e-4 (steps of
-# at most 0.5 ns), and the sampling run's plates within 0.1 mV at 18 % less time than 1e-4.
+# Read each plate to 0.1 mV or better. reltol = 1e-3 alone left PWL-driven decks between edges with
+# steps that only the truncation error limited (Vres1 5 mV low at ss, hot); with trtol = 1 the
+# sampling run's plates at 1 ns steps came within 0.05 mV of reltol = 1e-4 at 0.5 ns (ff, hot).
 OPTIONS = [".option rshunt=1e11", ".option reltol=1e-3 trtol=1"]
 
 # The comparator's ramps stopped with "timestep too small" in the bias generator at ss, cold with
 # reltol = 1e-3, and run at 1e-4
 COMPARATOR_OPTIONS = [".option rshunt=1e11", ".option reltol=1e-4"]
+
+# The held conversions run at reltol = 3e-4: at ff, hot 1e-3 left their outputs up to 1.2 mV from
+# 1e-4 at 0.5 ns steps, and moved the model's Vres1 by about 1.3 mV; 3e-4 came within 0.11 mV,
+# 2e-4 within 0.07 mV, and 1e-4 at 2.5 ns steps within 0.38 mV (trtol left at 7)
+HELD_OPTIONS = [".option rshunt=1e11", ".option reltol=3e-4 trtol=1"]
 TRAN_STEP = 2.5e-9
+
+# The sampling run's parts take steps of at most 1 ns: with 2.5 ns one stopped with "timestep too
+# small" at vrefl under the level-shifter fault, and 1 ns took no longer (the steps follow the edges)
+SAMPLING_STEP = 1e-9
 
 # Starts as the conversion runs place them: a lead, and each slot followed by 20 ns
 LEAD, SPACING, SETTLE = 0.5e-6, 20e-9, 200e-9
 
+# The sampling run keeps each conversion up to three steps past its last X-side opening (smp and fin
+# open again, then sx or fb closes) and then goes idle, as nothing later reaches the plates it reads.
+# The next start follows 20 ns and the pixel's 200 ns later. Its parts start 250 ns in: the stage
+# holds its operating point from the start (the held conversions gave the same residues to 0.02 mV
+# with a 0.1 us lead as with 0.5 us, ss, cold), and the pixel moves 200 ns before the first start.
+TAIL, SAMPLING_LEAD = 3, 0.25e-6
+
 # A gate after level shifting must reach mid-swing within one step of its logic edge
 GATE_WINDOW = STEP
 
-# Held conversions: vin above VREFL and the forced decisions. The first decision agrees with the
-# comparator's own, whose reset kickback at the end of INIT follows it, and the residues stay
-# between 0.25 and 0.9 V. Two output levels with each first decision separate the level and the
-# decision in INIT's shift.
-HELD_RUNS = (
-    (0.25, (0, 0, 0, 1, 0, 0)),
-    (0.75, (1, 1, 0, 1, 1, 1)),
-    (0.45, (0, 1, 0, 1, 0, 1)),
-    (0.55, (1, 0, 1, 0, 1, 0)),
-    (0.25, (0,)),
-    (0.75, (1,)),
+# Held conversions: vin above VREFL and the forced decisions. Every decision agrees with the
+# comparator's own, whose reset kickback at the end of INIT follows the first. Two output levels with
+# each first decision separate the level and the decision in INIT's shift, and the runs at 0.04 and
+# 0.96 take the outputs to both ends of the transfer levels' range (0.06 to 0.94 V), so that the
+# shifts, linear in the output level, are fitted over the range where they are used. The runs go
+# as two decks side by side, each with a low and a high first decision.
+HELD_PARTS = (
+    ((0.25, (0, 0, 0, 1, 0, 0)), (0.96, (1, 1, 1, 1, 1, 1)), (0.25, (0,))),
+    ((0.75, (1, 1, 0, 1, 1, 1)), (0.04, (0, 0, 0, 0, 0, 0)), (0.75, (1,))),
 )
 
 # Output levels of the OTA error table and the sweeps that find them
@@ -154,11 +167,12 @@ def slot_starts(modes, lead=LEAD):
     return starts, time + SPACING
 
 
-def phase_lines(starts, plan, stop):
+def phase_lines(starts, plan, stop, keep=None):
     """PWL points (time, 0 or 1) of every phase line for conversions taken at the given starts.
 
-    plan holds (samples, decisions) for each start. Also returns, for each conversion, the time at
-    which each step of schedule() appears on the logic lines.
+    plan holds (samples, decisions) for each start, and keep, where given, the count of each slot's
+    steps before the lines go idle. Also returns, for each conversion, the time at which each step
+    kept appears on the logic lines.
     """
     changes = {name: [] for name in LINES}
     current = idle(0)
@@ -168,6 +182,10 @@ def phase_lines(starts, plan, stop):
         if times and edge < times[-1][-1] + 3 * STEP:
             raise ValueError(f"start {index + 1} at {start:.4e} s comes before the slot before it has ended")
         steps = schedule(samples, decisions)
+        if keep is not None:
+            if not 0 < keep[index] <= len(steps):
+                raise ValueError(f"conversion {index + 1} cannot keep {keep[index]} of its {len(steps)} steps")
+            steps = steps[:keep[index]]
         out = edge + OUTPUT_DELAY + STEP * np.arange(1, len(steps) + 1)
         times.append(out)
         tail = out[-1] + STEP * np.arange(1, 3)
@@ -255,7 +273,8 @@ def read_instants(log, instants):
     return table
 
 
-def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, next_stage=False):
+def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, next_stage=False, step=TRAN_STEP,
+               options=OPTIONS):
     """A deck of the stage with its phase lines, the strobe among them, from PWL sources.
 
     The strobe runs as in a conversion: the comparator's kickback at the end of INIT reaches the
@@ -266,7 +285,7 @@ def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, n
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/gilfi.spice",
-        *OPTIONS,
+        *options,
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
         "vrefl_src vrefl_s 0 {1.0 + 0}",
@@ -294,7 +313,7 @@ def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, n
         ".save " + " ".join(f"v({node})" for node in saves),
         ".control",
         "set numdgt=10",
-        f"tran {TRAN_STEP:.4e} {stop:.6e} 0 {TRAN_STEP:.4e}",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         *control,
         ".endc",
         ".end",
@@ -302,18 +321,15 @@ def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, n
     return "\n".join(lines)
 
 
-def pixel_steps(gates, starts):
-    """PWL of the pixel's gate: each level 200 ns before its start, over 20 ns, as the conversion runs move it."""
-    fd = [f"0 {gates[0]:.6f}"]
-    for start, gate, before in zip(starts[1:], gates[1:], gates[:-1]):
-        fd.append(f"{start - SETTLE:.9e} {before:.6f} {start - SETTLE + 20e-9:.9e} {gate:.6f}")
+def pixel_steps(gates, starts, before=None):
+    """PWL of the pixel's gate: each level 200 ns before its start, over 20 ns, as the conversion runs
+    move it. The first level holds from the start of the run, or is reached from before."""
+    levels_before = [gates[0] if before is None else before] + list(gates[:-1])
+    fd = [f"0 {levels_before[0]:.6f}"]
+    for index, (start, gate, previous) in enumerate(zip(starts, gates, levels_before)):
+        if index or before is not None:
+            fd.append(f"{start - SETTLE:.9e} {previous:.6f} {start - SETTLE + 20e-9:.9e} {gate:.6f}")
     return " ".join(fd)
-
-
-def cpu_seconds():
-    """CPU time of the finished child processes (the simulations) so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Each sample is read where its X-side switch opens (mid-swing of its gate after level shifting), by
@@ -344,11 +360,15 @@ def extrapolate(table, tag, keys):
     return {key: late[key] + (late[key] - early[key]) * LATE / (EARLY - LATE) for key in keys}
 
 
-def sampling_instants(modes, times):
-    """The instants before each conversion's X-side openings, as control lines and (tag, logic edge, keys read)."""
+def sampling_instants(modes, times, numbers=None):
+    """The instants before each conversion's X-side openings, as control lines and (tag, logic edge, keys read),
+    the conversions numbered as given or from 1."""
     control, instants = [], []
+    numbers = list(numbers or range(1, len(modes) + 1))
+    if len(numbers) != len(modes):
+        raise ValueError(f"{len(modes)} conversions need as many numbers, not {numbers}")
     for index, samples in enumerate(modes):
-        for tag, gate, edge, reads, before in sample_instants(samples, times[index], index + 1, {"col": "col"}):
+        for tag, gate, edge, reads, before in sample_instants(samples, times[index], numbers[index], {"col": "col"}):
             control += instant(tag, gate, edge, False, reads, before=before)
             instants.append((tag, edge, tuple(reads)))
     return control, instants
@@ -378,23 +398,80 @@ def sampling_result(columns, modes, table):
     return result
 
 
-def sampling(folder, header, netlist, levels):
-    """The held plates of INIT and of each later sample through the bench pixel, at each level, in volts
-    above VREFL, with the column's own deficit at the same instants."""
+def sampling_steps(samples):
+    """Steps of a slot that the sampling run keeps: TAIL past the last X-side opening."""
+    if samples not in INIT:
+        raise ValueError(f"the timing generator runs M = 6 or M = 1, not {samples}")
+    last = step_index(samples, "later", 20, LATER - 1) if samples == 6 else step_index(samples, "first")
+    return last + TAIL
+
+
+def sampling_starts(modes, lead=SAMPLING_LEAD):
+    """Starts of the sampling run's shortened conversions and the run's end: each conversion goes
+    idle two steps after its last kept step, and the next starts 20 ns and the pixel's 200 ns later."""
+    starts, time = [], lead
+    for samples in modes:
+        starts.append(time)
+        idle_at = clock_edge(time) + OUTPUT_DELAY + STEP * (sampling_steps(samples) + 2)
+        time = idle_at + SPACING + SETTLE
+    return starts, idle_at + SPACING
+
+
+def sampling_parts(count):
+    """The sampling run's parts, run side by side, as (M, level indices, index of the level before).
+
+    The conversion runs take every level at M = 6, then every level at M = 1; each part starts from
+    the level that they convert before its first, or from the operating point for the first of all.
+    """
+    half = count // 2
+    return [(6, list(range(half)), None), (6, list(range(half, count)), half - 1), (1, list(range(count)), count - 1)]
+
+
+def sampling_part(folder, header, netlist, samples, numbers, gates, before):
+    """Instants read in one part of the sampling run: conversions in one mode at the gate levels
+    given, numbered as in the whole run, the pixel reaching the first from before (or None)."""
+    modes = [samples] * len(gates)
+    starts, stop = sampling_starts(modes)
+    # The reference choice does not reach the column, so every integration takes rfl
+    points, times = phase_lines(starts, [(samples, [0] * samples)] * len(modes), stop,
+                                [sampling_steps(samples)] * len(modes))
+    control, instants = sampling_instants(modes, times, numbers)
+    stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(gates, starts, before)})"]
+    saves = ["col", "xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
+    deck = stage_deck(f"GILFI sampling path: {len(modes)} conversions at M = {samples}", header, netlist, points,
+                      stimulus, saves, control, stop, step=SAMPLING_STEP)
+    return read_instants(conversions.run_ngspice(deck, folder, "sampling"), instants)
+
+
+def sampling_jobs(folder, header, netlist, levels):
+    """The sampling run as independent jobs, one for each part, each in a folder of its own under
+    folder/sampling, and the function that makes the plates of sampling() from their results."""
+    folder = Path(folder) / "sampling"
     columns = [VREFL + float(level) for level in levels]
     gates = conversions.floating_diffusion(folder, header, columns, "sampling_calibration")
-    modes = [6] * len(columns) + [1] * len(columns)
-    starts, stop = slot_starts(modes)
-    # The reference choice does not reach the column, so every integration takes rfl
-    points, times = phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
-    control, instants = sampling_instants(modes, times)
+    count = len(columns)
+    jobs = []
+    for index, (samples, chosen, before) in enumerate(sampling_parts(count)):
+        numbers = [level + 1 + (0 if samples == 6 else count) for level in chosen]
+        arguments = (folder / f"part_{index + 1}", header, netlist, samples, numbers, [gates[level] for level in chosen],
+                     None if before is None else gates[before])
+        jobs.append((f"sampling part {index + 1}", sampling_part, arguments))
 
-    stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(list(gates) * 2, starts)})"]
-    saves = ["col", "xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
-    deck = stage_deck(f"GILFI sampling path: {len(modes)} conversions", header, netlist, points, stimulus,
-                      saves, control, stop)
-    table = read_instants(conversions.run_ngspice(deck, folder, "sampling"), instants)
-    return sampling_result(columns, modes, table)
+    def combine(results):
+        table = {}
+        for name, _, _ in jobs:
+            table.update(results[name])
+        return sampling_result(columns, [6] * count + [1] * count, table)
+
+    return jobs, combine
+
+
+def sampling(folder, header, netlist, levels, workers=None):
+    """The held plates of INIT and of each later sample through the bench pixel, at each level, in volts
+    above VREFL, with the column's own deficit at the same instants, its parts on workers threads
+    (all side by side if None)."""
+    jobs, combine = sampling_jobs(folder, header, netlist, levels)
+    return combine(conversions.run_concurrently(jobs, workers))
 
 
 def held_instants(times, modes):
@@ -443,9 +520,14 @@ def held_records(runs, table):
     return records
 
 
-def held_conversions(folder, header, netlist, runs=HELD_RUNS):
-    """Conversions of the held integrator from a stiff source with forced decisions, M given by
-    the count of decisions."""
+def held_conversions(folder, header, netlist, runs, name="held"):
+    """Conversions of the held integrator through the bench pixel with forced decisions, M given by
+    the count of decisions. The run goes in folder/name.
+
+    The pixel drives the column as in the conversion runs, so the charge that each opening kicks
+    onto the column decays through the same source impedance; a stiff source left the model 0.6 mV
+    higher at ss, hot.
+    """
     runs = [(float(vin), tuple(int(decision) for decision in decisions)) for vin, decisions in runs]
     modes = [len(decisions) for _, decisions in runs]
     if any(samples not in (1, 6) for samples in modes):
@@ -455,16 +537,15 @@ def held_conversions(folder, header, netlist, runs=HELD_RUNS):
                                 stop)
     control, instants = held_instants(times, modes)
 
-    # Move vin 200 ns before each start, as the pixel moves
-    vin = [f"0 {VREFL + runs[0][0]:.6f}"]
-    for start, (level, _), (before, _) in zip(starts[1:], runs[1:], runs[:-1]):
-        vin.append(f"{start - SETTLE:.9e} {VREFL + before:.6f} {start - SETTLE + 20e-9:.9e} {VREFL + level:.6f}")
-    stimulus = ["vin_src col_s 0 pwl(" + " ".join(vin) + ")", "rin col_s col 100"]
+    # The pixel moves to each level 200 ns before its start, as in the conversion runs
+    folder = Path(folder) / name
+    gates = conversions.floating_diffusion(folder, header, [VREFL + level for level, _ in runs], f"{name}_calibration")
+    stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(list(gates), starts)})"]
     saves = ["xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h", "xdut.sx_h", "vres",
              "vns", "xfer", "xfer_h"]
     deck = stage_deck(f"GILFI held conversions: {len(runs)}", header, netlist, points, stimulus, saves, control,
-                      stop, next_stage=True)
-    table = read_instants(conversions.run_ngspice(deck, folder, "held"), instants)
+                      stop, next_stage=True, options=HELD_OPTIONS)
+    table = read_instants(conversions.run_ngspice(deck, folder, name), instants)
     return held_records(runs, table)
 
 
@@ -541,7 +622,9 @@ def ota_table(error, vout):
 
 
 def ota_error(folder, header, netlist):
-    """The OTA's input error (xt - vcm) holding each output level in integration, its gain at 1.5 V, its offset."""
+    """The OTA's input error (xt - vcm) holding each output level in integration, its gain at 1.5 V, its offset.
+    Its runs go in folder/ota."""
+    folder = Path(folder) / "ota"
     error, vout = ota_sweep(folder, header, netlist, -COARSE_SPAN, COARSE_SPAN, COARSE_STEP, "ota_coarse")
     bracket = invert_sweep(error, vout, [OTA_LEVELS.max(), OTA_LEVELS.min()])
     error, vout = ota_sweep(folder, header, netlist, bracket[0] - FINE_MARGIN, bracket[1] + FINE_MARGIN, FINE_STEP,
@@ -571,8 +654,9 @@ def capacitances(folder, header, netlist):
 
     The summing node (x, xt and cst through sx) is driven through 1 uF, csb and f are held by sources,
     and the OTA runs as a follower through 1 MH with its output held at AC ground. Every current is
-    read against the summing node's own voltage.
+    read against the summing node's own voltage. The run goes in folder/capacitances.
     """
+    folder = Path(folder) / "capacitances"
     deck = "\n".join([
         "GILFI summing node capacitances",
         f".include {header}",
@@ -686,7 +770,9 @@ def flip_levels(level, decision, high):
 
 
 def comparator_offset(folder, header, netlist):
-    """The input level about VCM at which the comparator's decision flips, mean of up and down, in volts."""
+    """The input level about VCM at which the comparator's decision flips, mean of up and down, in volts.
+    Its runs go in folder/comparator."""
+    folder = Path(folder) / "comparator"
     center = VCM
     for index, span in enumerate(RAMP_SPAN):
         level, decision, supply = comparator_ramp(folder, header, netlist, center, span, f"comparator_ramp{index + 1}")
@@ -704,8 +790,10 @@ def pixel_noise(folder, header, netlist):
     """The bench pixel's noise at the column (white V^2/Hz, flicker V^2 at 1 Hz) and the column's bandwidth in Hz.
 
     The bandwidth is the -3 dB point of the column loaded, as in INIT, by Cs and Cint of the extracted
-    integrator through its smp and fin switches, with the X side held on the VCM line.
+    integrator through its smp and fin switches, with the X side held on the VCM line. Its runs go in
+    folder/pixel.
     """
+    folder = Path(folder) / "pixel"
     gate = conversions.floating_diffusion(folder, header, [PIXEL_COLUMN], "pixel_calibration")[0]
     # .noise runs on the default solver: KLU breaks it
     deck = "\n".join([
@@ -782,12 +870,9 @@ def figure(name, value):
 
 
 def timed(name, run, *args):
-    """Run one block run and report the CPU time its simulations took."""
+    """Run one block run, its name printed first; each simulation prints the CPU time it took."""
     print(f"blocks: {name}", flush=True)
-    before = cpu_seconds()
-    result = run(*args)
-    print(f"blocks: {name} took {cpu_seconds() - before:.1f} s of CPU", flush=True)
-    return result
+    return run(*args)
 
 
 def main():
@@ -817,7 +902,9 @@ def main():
     figure("pixel_bandwidth_mhz", part["bandwidth"] * 1e-6)
 
     # Report the held conversions
-    records = timed("held conversions", held_conversions, folder, header, netlist)
+    records = [record for index, runs in enumerate(HELD_PARTS)
+               for record in timed(f"held conversions {index + 1}", held_conversions, folder, header, netlist, runs,
+                                   f"held_{index + 1}")]
     for index, record in enumerate(records, 1):
         print(f"blocks: held conversion {index} at vin {record['vin']:.4f} V, decisions "
               + " ".join(str(decision) for decision in record["decisions"]), flush=True)

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -27,18 +29,73 @@ def integrator_source(netlist):
     return "extracted layout" if match and "extracted" in match[0].lower() else "schematic"
 
 
+# ngspice processes still running, so that a failed run can stop the runs beside it
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPING = threading.Event()
+
+
+class Stopped(SystemExit):
+    """A run stopped, or never started, because a run beside it failed."""
+
+
 def run_ngspice(deck, folder, name):
-    """Run one deck; any ngspice error ends the bench."""
+    """Run one deck in folder (made if missing) and print the CPU time it took; any ngspice error
+    ends the bench."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w") as log_file:
+        with RUNNING_LOCK:
+            if STOPPING.is_set():
+                raise Stopped(f"{name} not run: a run beside it failed")
+            process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log_file,
+                                       stderr=subprocess.STDOUT, text=True)
+            RUNNING.add(process)
+        # Reap the run here, so that its own CPU time is known even while other runs go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
+    print(f"ngspice: {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
+    log = (folder / f"{name}.log").read_text()
     errors = [line for line in log.splitlines()
               if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|failed!$", line)]
-    if done.returncode != 0 or errors:
-        raise SystemExit(f"ngspice failed on {path}: {errors[:3] or done.returncode}")
+    if process.returncode != 0 and STOPPING.is_set():
+        raise Stopped(f"ngspice stopped on {path}: a run beside it failed")
+    if process.returncode != 0 or errors:
+        raise SystemExit(f"ngspice failed on {path}: {errors[:3] or process.returncode}")
     return log
+
+
+def run_concurrently(jobs, workers=None):
+    """Run independent jobs, each (name, function, arguments), on workers threads (every job side
+    by side if None, in the order given if 1); return {name: result}.
+
+    Each job's simulations run in a folder of their own, one ngspice process at a time, so the jobs
+    share nothing but the corner's header and netlist. The first job that fails stops every
+    simulation still running and ends the bench with its own error, not with those of the runs it
+    stopped.
+    """
+    names = [name for name, _, _ in jobs]
+    if len(set(names)) != len(names):
+        raise ValueError(f"jobs need distinct names, not {names}")
+    if workers is not None and workers < 1:
+        raise ValueError(f"jobs need at least one worker, not {workers}")
+    with ThreadPoolExecutor(max_workers=workers or max(1, len(jobs))) as pool:
+        futures = {pool.submit(function, *arguments): name for name, function, arguments in jobs}
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        if any(future.exception() is not None for future in done):
+            with RUNNING_LOCK:
+                STOPPING.set()
+                for process in RUNNING:
+                    process.terminate()
+            # The others end at once: their simulations are stopped and no new one starts
+            wait(futures)
+            failures = [future.exception() for future in futures if future.exception() is not None]
+            raise next((error for error in failures if not isinstance(error, Stopped)), failures[0])
+        return {name: future.result() for future, name in futures.items()}
 
 
 def floating_diffusion(folder, header, targets, name="calibration"):

@@ -18,18 +18,33 @@ MODES = (("low_noise", 6), ("fast", 1))
 RAMP = np.linspace(0.0, 1.0, 32)
 
 
-def block_parameters(folder, header, netlist, measured_levels):
-    """Model parameters and the sampled plates from the block runs at this corner, each printed."""
-    print("model: capacitors", flush=True)
-    capacitance = blocks.capacitances(folder, header, netlist)
-    print("model: OTA input error", flush=True)
-    ota = blocks.ota_error(folder, header, netlist)
-    print("model: held-integrator conversions", flush=True)
-    held = blocks.held_conversions(folder, header, netlist)
-    print("model: comparator offset", flush=True)
-    offset = blocks.comparator_offset(folder, header, netlist)
-    print("model: sampled plates", flush=True)
-    plates = blocks.sampling(folder, header, netlist, measured_levels)
+# Five simulations at a time: the two held decks and the sampling run's three parts, then the
+# short runs. A process beyond the machine's cores cost 10 to 20 % more CPU time in every run beside
+# it (the same deck 8 and 16 at a time on 8 cores), so transfer, which signoff runs while other runs
+# keep every core busy, takes its block runs one at a time.
+MODEL_WORKERS = 5
+
+
+def block_parameters(folder, header, netlist, measured_levels, workers=MODEL_WORKERS):
+    """Model parameters and the sampled plates from the block runs at this corner, each printed.
+
+    The block runs share nothing; they go on workers threads, each in a folder of its own.
+    """
+    print("model: held-integrator conversions, sampled plates, comparator offset, OTA input error and capacitors",
+          flush=True)
+    sampling_jobs, plates_of = blocks.sampling_jobs(folder, header, netlist, measured_levels)
+    held_jobs = [(f"held {index + 1}", blocks.held_conversions, (folder, header, netlist, runs, f"held_{index + 1}"))
+                 for index, runs in enumerate(blocks.HELD_PARTS)]
+    runs = conversions.run_concurrently([
+        *held_jobs,
+        *sampling_jobs,
+        ("comparator", blocks.comparator_offset, (folder, header, netlist)),
+        ("ota", blocks.ota_error, (folder, header, netlist)),
+        ("capacitance", blocks.capacitances, (folder, header, netlist)),
+    ], workers)
+    capacitance, ota, offset = (runs[name] for name in ("capacitance", "ota", "comparator"))
+    held = [record for name, _, _ in held_jobs for record in runs[name]]
+    plates = plates_of(runs)
 
     # Keep the block runs' results beside the run's logs, for the datasheet's curves and for review
     record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset, "plates": plates}

@@ -23,7 +23,7 @@ def main():
     columns = [VREFL + level for level in levels.TRANSFER]
     count = len(columns)
     print(f"transfer: converting {count} levels at M = 6, then at M = 1", flush=True)
-    table = conversions.convert(folder, header, netlist, columns * 2, [6] * count + [1] * count)
+    table = conversions.convert(folder / "conversions", header, netlist, columns * 2, [6] * count + [1] * count)
     parts = {"low_noise": table[:count], "fast": table[count:]}
 
     # Report each level and the error left after a best-fit line
@@ -41,8 +41,9 @@ def main():
         print(f"{name}_fit_offset = {offset:.6f}")
         print(f"recon_{name}_mv = {error * 1e3:.4f}")
 
-    # Run the error model from block runs at this corner, fed only with the settled columns
-    parameters, plates = errormodel.block_parameters(folder, header, netlist, levels.TRANSFER)
+    # Run the error model from block runs at this corner, fed only with the settled columns. signoff
+    # keeps every core busy with other runs beside this bench, so the block runs go one at a time
+    parameters, plates = errormodel.block_parameters(folder, header, netlist, levels.TRANSFER, workers=1)
     for name, samples in MODES:
         differences = []
         for index, (level, (_, _, code, residue)) in enumerate(zip(levels.TRANSFER, parts[name])):

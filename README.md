@@ -131,8 +131,8 @@ models and the extracted integrator:
 |---|---|
 | Cs, Cint and the summing node's parasitic Cx | AC currents into the summing node, the OTA running as a follower |
 | the OTA's input error against its output level (offset and finite gain) | DC sweep of the held integrator in integration, loop broken between x and xt |
-| sampled plates of INIT and of each later sample | the bench pixel, column line, level shifters, kit buffers and the integrator, driven on the 2.5 ns grid with the strobe running, at each of the 8 levels of `transfer` in both modes; the plates are extrapolated to the instant each X-side switch opens |
-| charge injection, integration and transfer settling | four held M = 6 and two held M = 1 conversions from a stiff source with forced decisions; the model's own recursion, restarted from each measured output, leaves a shift linear in the output level (and, for INIT and for M = 1, in the first decision) |
+| sampled plates of INIT and of each later sample | the bench pixel, column line, level shifters, kit buffers and the integrator, driven on the 2.5 ns grid with the strobe running, at each of the 8 levels of `transfer` in both modes, each conversion ending three steps past its last sample; the plates are extrapolated to the instant each X-side switch opens |
+| charge injection, integration and transfer settling | four held M = 6 conversions (at 0.04, 0.25, 0.75 and 0.96, outputs over the whole range) and two held M = 1 conversions through the bench pixel with forced decisions, at reltol = 3e-4; the model's own recursion, restarted from each measured output, leaves a shift linear in the output level (and, for INIT and for M = 1, in the first decision) |
 | comparator offset | the comparator alone, its input ramped slowly about VCM with the strobe running |
 | source-follower noise and column bandwidth | .noise and .ac of the bench pixel |
 

@@ -206,6 +206,19 @@ reltol = 1e-3 with trtol = 1. The rig's conversion runs, whose steps the 400 MHz
 the 0.5 ns limit set, gave the same 16 residues to six digits with trtol = 1 added (`transfer` at
 tt), so the rig keeps its settings.
 
+## Timestep too small in a block run
+
+Under the level-shifter fault, the first M = 6 part of the sampling run stopped at tt with
+"timestep too small" and "trouble with node vrefl", 0.24 us into its third conversion, in the
+middle of an integration where no line switches. A one-conversion held deck had stopped the same
+way at tt. Both took steps of up to 2.5 ns. The sampling parts now take steps of up to 1 ns: they
+ran at all four corners and under the fault, in about the same CPU time, since the phase edges set
+most of the steps, and moved the later samples' plates by up to 0.21 mV against 2.5 ns. The
+six-conversion held deck keeps 2.5 ns; it ran unchanged at all four corners and under the fault.
+When a run failed, the bench had reported the held deck that the failure stopped instead of the
+failure itself; a stopped run now names itself as stopped, and the bench reports the first real
+failure.
+
 ## Model against the transistors
 
 The model rows compare the model's Vres1 with the conversion run's at every level, in absolute
@@ -237,18 +250,49 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    ss_hot and 2.1 mV at ff_hot, with the largest errors of 1.27, 1.30, 2.01 and 4.16 mV. At ff_hot
    the error falls with the level by about 6 mV over the range, which points at the five later
    samples: the held runs' stiff source and the bench pixel differ there in something that the
-   shifts, linear in the output level, do not carry. `model_low_noise` stays in `signoff/pending`
+   shifts, linear in the output level, do not carry. `model_low_noise` stayed in `signoff/pending`
    with these figures.
+6. Three causes were found, each by rerunning one block run at a corner and taking the model against
+   the residues of the clean-clone `transfer` run at that corner:
+   - The held conversions ran at reltol = 1e-3 with trtol = 1, which had come within 0.1 mV of 1e-4
+     at ss, hot. At ff, hot their outputs lay up to 1.2 mV from 1e-4 at 0.5 ns steps, and the
+     model's Vres1 moved by about 1.3 mV with them. reltol = 3e-4 came within 0.11 mV, and costs
+     about 1.4 times the CPU time.
+   - The held runs' outputs spanned 0.25 to 0.9 V, and the shifts, fitted against the output
+     level, were carried out to the transfer levels' 0.06 and 0.94 V. Held runs at 0.04 with six
+     decisions of 0 and at 0.96 with six of 1, in place of those at 0.45 and 0.55, took the model's
+     error at ff, hot from 4.16 mV falling with Vres1 to within 2.84 mV with little slope.
+   - The held runs' stiff source let the kick of each opening onto the column decay faster than the
+     bench pixel does. Held runs through the bench pixel took 0.6 mV off the model's error at ss, hot.
+
+   With all three (and the sampling run's 1 ns steps), the model came within 1.57 mV at tt,
+   1.21 mV at ss_cold, 1.38 mV at ss_hot and 1.29 mV at ff_hot (held runs at each corner against
+   the clean-clone conversions), and `model_low_noise` leaves `signoff/pending`. The later
+   shift's fit still leaves the last integration of each held run 0.5 to 2.6 mV above the others
+   (its output is read 1 ns before xfer rises, 2 steps after sx opens, while the others are read
+   22 steps after): a transfer shift taken from the model's own level after the last integration
+   changed the errors by under 0.2 mV with the end runs in, and was not kept.
 
 ## CI time with the model
 
-The clean-clone `.ci/run` that added the model, the logic bench and the flow took 2570 s on 8 cores,
-and the sign-off 188 CPU minutes, against targets of 26 minutes and 180 CPU minutes. The spec
-check took 1833 s and the planted faults 693 s after it. signoff started the `model` bench after
-the 12 `range` samples and the four `transfer` runs, although it stands third in the
-configuration, and the level-shifter fault reruns that 10-minute bench alone at the end. The
-earlier changes of this step (both transfer modes in one run, the first conversion of every bench
-at 0.6 us, one release in `wake`, the drawn core's configuration beside the stage's) did not make
-up for the model's block runs, whose sampling run alone costs 6 to 7 CPU minutes in each of six
-runs. Not mended yet; the levers left are a shorter sampling run (its slots end at the last sample
-instead of the transfer) and a planted model fault on a cheaper run.
+1. The clean-clone `.ci/run` that added the model, the logic bench and the flow took 2570 s on 8
+   cores, and the sign-off 188 CPU minutes, against targets of 26 minutes and 180 CPU minutes. The
+   spec check took 1833 s and the planted faults 693 s after it. signoff started the `model` bench
+   after the 12 `range` samples and the four `transfer` runs, although it stands third in the
+   configuration, and the level-shifter fault reruns that 10-minute bench alone at the end. The
+   earlier changes of this step (both transfer modes in one run, the first conversion of every
+   bench at 0.6 us, one release in `wake`, the drawn core's configuration beside the stage's) did
+   not make up for the model's block runs, whose sampling run alone cost 6 to 7 CPU minutes in each
+   of six runs.
+2. The sampling run now ends each conversion three steps past its last X-side opening and goes
+   idle, and runs as three parts (levels 1 to 4 and 5 to 8 at M = 6, every level at M = 1), each
+   starting 0.25 us in from the level that the conversion runs take before its first. Its plates
+   came within 0.04 mV of the whole-slot run at every corner (CI run's decks against the parts,
+   both at 2.5 ns steps). The model bench runs its block runs four at a time, so its rerun under the
+   level-shifter fault takes about as long as the held conversions (3 minutes on one core), and
+   its rows now stand before the short benches' rows (signoff had started the benches in the order
+   of their rows).
+   `transfer` takes its block runs one at a time: the same held deck took 42 s of CPU alone,
+   42 to 46 s eight at a time and 50 to 53 s sixteen at a time on the 8 cores, so a run beyond the
+   cores costs CPU time in every run beside it. The unit tests run beside the sign-off, and GNU
+   time reports each sign-off's own CPU time.
