@@ -173,7 +173,8 @@ mode was found beside them.
        level shifter, switch units) on the 2.5 ns grid, each window ending where the X-side switch
        opens, and takes the deficit of every sample at each of the 8 levels.
      - Rows ``model_low_noise`` and ``model_fast`` of ``transfer`` at every corner, each level's
-       model and transistor Vres1 printed.
+       model and transistor Vres1 printed; both met in the clean-clone run (1.57 mV and 0.81 mV at
+       the worst corner).
    * - T2
      - The fast mode's INIT lasts 135 ns, and the column read at the end of INIT already carries
        INIT's deficit, so a model fed with it would count INIT twice.
@@ -204,10 +205,11 @@ mode was found beside them.
      - The added model runs would take CI past 180 CPU minutes, too long for a 2-core machine.
      - Breaks CI on a smaller machine
      - Both transfer modes in one run, the first conversion of every bench at 0.6 us, one release
-       in ``wake``, the model's rows and faults at tt alone.
+       in ``wake``, the model's rows and faults at tt alone, a sampling run whose conversions end
+       at their last sample in three parts, and the model bench's block runs side by side.
      - ``.ci/run`` prints its wall time and the CPU time of the sign-off. The clean-clone run took
-       2570 s and 188 CPU minutes, so the targets are missed and listed as ``ci_time`` in
-       ``signoff/pending``.
+       1553 s (inside 26 minutes) and 182 CPU minutes, so the CPU target is missed by 2 minutes
+       and listed as ``ci_time`` in ``signoff/pending``.
    * - Held mode
      - A start held over during a conversion took the mode on the pin at the slot end, so a mode
        change after the pulse changed the held conversion.

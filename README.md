@@ -42,8 +42,8 @@ row with its typical and worst value.
 | CDS gain error, worse mode, every corner | 5 % | 1.04 % | extracted | `stage`, ss_hot |
 | reconstruction error, M = 6 | 4 mV | 1.36 mV | extracted | `transfer`, ss_hot |
 | reconstruction error, M = 1 | 4 mV | 0.59 mV | extracted | `transfer`, ff_hot |
-| model against transistors, M = 6 | 2 mV | 4.16 mV, missed (1.28 at tt) | model against extracted | `transfer`, ff_hot |
-| model against transistors, M = 1 | 2 mV | 0.66 mV | model against extracted | `transfer`, ff_hot |
+| model against transistors, M = 6 | 2 mV | 1.57 mV | model against extracted | `transfer`, tt |
+| model against transistors, M = 1 | 2 mV | 0.81 mV | model against extracted | `transfer`, ff_hot |
 | input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 128 uV rms | extracted | `noise`, ff_hot |
 | Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.029 V | extracted | `range`, tt, 12 samples |
 | wake-up to a conversion within 4 mV | 1 us | 0.50 us | extracted | `wake`, every corner |
@@ -56,7 +56,7 @@ row with its typical and worst value.
 | comparator decision, 1 mV from VCM | 1.5 ns | 0.73 ns | schematic | `comparator`, ss_cold |
 | xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | extracted | `stage`, ff_hot |
 | least non-overlap gap between switches on one node, at the gates | 1 ns | 2.96 ns | extracted | `stage`, ss_cold |
-| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.46 / 0.88 mV | model | `model`, tt |
+| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.19 / 1.03 mV | model | `model`, tt |
 | model's ramp, Vres1 - VREFL without mismatch | -0.02 to 1.02 V | 0.005 to 1.003 V | model | `model`, tt |
 | logic bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, Icarus | `sequencer` |
 | logic setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | +0.29 and +0.12 ns | logic, routed | `flow` |
@@ -67,16 +67,17 @@ The wake-up figure is the wait of a start given 20 ns after the power-down relea
 timing generator holds over its 0.5 us wake count; that conversion is within 0.9 mV of a settled
 one at every corner (0.81 mV at the worst). The drawn integrator passes the kit's DRC with no error and matches its
 schematic in LVS. Four planted faults are caught: the comparator's clamp (`comparator_window_low`),
-a level shifter whose out inverter follows the wrong latch node (`model_residue_high`), the
-integrator's switch row (LVS) and the column logic's strobe edge (`sequencer_bench`).
+a level shifter whose out inverter follows the wrong latch node (`model_residue_high`, 1.029 V
+against 1.02 V), the integrator's switch row (LVS) and the column logic's strobe edge
+(`sequencer_bench`).
 
 The stretch rows stand at 1.36 mV and 0.59 mV for reconstruction (met, against 1.5 mV) and 128 uV
-for noise (missed, against 110 uV). Three rows are open in `signoff/pending`, so the run ends in
+for noise (missed, against 110 uV). Two rows are open in `signoff/pending`, so the run ends in
 SIGNOFF OPEN: the comparator's output through a power-up, which peaks above 1.1 V at three corners
-(up to 1.35 V at ss, cold) while its DC window alone is 0.35 to 0.95 V; the same peak at the crossed
-corners; and the model's agreement at M = 6, which misses by 2.01 mV at ss_hot and 4.16 mV at
-ff_hot after five recorded attempts (`doc/failures.md`). The list also keeps the CI time, which
-misses its target (see "Running it").
+(up to 1.35 V at ss, cold) while its DC window alone is 0.35 to 0.95 V, and the same peak at the
+crossed corners. The model's agreement at M = 6 is met at every corner (1.21 to 1.57 mV) since the
+sixth recorded attempt (`doc/failures.md`). The list also keeps the CI time, whose CPU target is
+missed by 2 minutes (see "Running it").
 
 Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The logic's power comes
 from the flow (`flow`, typical Liberty): 4.75 uW for the column logic and 1.17 mW for the timing
@@ -264,13 +265,17 @@ These targets are not part of CI, and their results are recorded in the document
 
 With the extracted integrator the whole stage simulates at about 47 s of CPU per simulated
 microsecond at tt (`signoff sim` of `stage`, 3.7 us in 175 s on one core), because the extraction
-keeps every finger of the OTA as a device of its own. The longest run is `transfer`, about 17
-minutes at each corner: 16 conversions in one run, then the model's block runs, of which the
-sampling run of 16 conversions takes 6 to 7 minutes. The clean-clone `.ci/run` of this release took
-2570 s on 8 cores, and its sign-off 188 minutes of CPU (11,264 s), 2526 s of wall time. That misses
-the project's targets of 26 minutes and 180 CPU minutes: the model bench and its planted fault (10
-minutes each at tt) start late and run alone at the end. On a 2-core machine the same work would take
-about 100 minutes (an estimate from its CPU time), inside CI's 120-minute limit. `signoff/pending` keeps the miss as `ci_time`.
+keeps every finger of the OTA as a device of its own. Most of that time goes into the phase edges:
+the sampling run's M = 1 part, whose conversions idle after their last sample, simulates at about
+half the rate of its M = 6 parts (22 against 42 s/us in CI). The longest run is `transfer`, 21 to
+23 minutes at each corner in CI: 16
+conversions in one run (9 to 10 CPU minutes), then the model's block runs one at a time, the two
+held decks and the sampling run's three parts (about 11 minutes together). The `model` bench runs
+the same block runs five at a time, about 3.5 minutes at tt. The clean-clone `.ci/run` of this
+release took 1553 s on 8 cores (spec check 1363 s, planted faults 169 s), and its sign-off 182 CPU
+minutes (10,912 s). That meets the 26-minute target and misses the 180 CPU minutes by 2 minutes,
+1 %; `signoff/pending` keeps the miss as `ci_time`. On a 2-core machine the same work would take
+about 91 minutes (an estimate from its CPU time), inside CI's 120-minute limit.
 
 ## Documents
 

@@ -94,12 +94,9 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 
 {{results}}
 
-Two rows are not met. `comparator_window_high` is the preamplifier's output while the stage powers
-up, which peaks above the StrongARM's 1.1 V at the slow corners. `model_low_noise` is the model's
-agreement with the extracted stage at M = 6, which misses 2 mV at ss_hot and ff_hot. The model's
-M = 6 residue stays high on average there, because of the later samples. `signoff/pending` gives the
-reason for each, and `doc/failures.md` records the attempts. The noise stretch row of 110 uV is
-also missed.
+One row is not met. `comparator_window_high` is the preamplifier's output while the stage powers
+up, which peaks above the StrongARM's 1.1 V at the slow corners. `signoff/pending` gives the reason,
+and `doc/failures.md` records the attempts. The noise stretch row of 110 uV is also missed.
 
 ## Curves
 

@@ -109,8 +109,8 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | sleep_current | at most 0.2 uA |  | 0.02749 uA | ff_hot | extracted | `sleep` |
 | sleep_logic_leakage | reported |  | 0.05517 uA | ff_hot | extracted | `sleep` |
 | active_power | at most 0.7 mW | 0.4695 | 0.4695 mW | tt | extracted | `power` |
-| model_low_noise | at most 2 mV | 1.28 | 4.162 mV | ff_hot | model against extracted | `transfer` |
-| model_fast | at most 2 mV | 0.5706 | 0.6624 mV | ff_hot | model against extracted | `transfer` |
+| model_low_noise | at most 2 mV | 1.573 | 1.573 mV | tt | model against extracted | `transfer` |
+| model_fast | at most 2 mV | 0.5798 | 0.814 mV | ff_hot | model against extracted | `transfer` |
 | ota_phase_margin | at least 60 deg | 68.7 | 66.02 deg | ff_hot | extracted | `loop` |
 | bias_start_up | at most 1 us | 0.27 | 0.3382 us | ss_hot | schematic | `startup` |
 | sequencer_bench | at most 0 | 0 | 0  | tt | logic, Icarus | `sequencer` |
@@ -118,6 +118,10 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | sequencer_setup_slack | at least 0 ns | 0.2917 | 0.2917 ns | tt | logic, routed | `flow` |
 | sequencer_hold_slack | at least 0 ns | 0.1158 | 0.1158 ns | tt | logic, routed | `flow` |
 | sequencer_route | at most 0 | 0 | 0  | tt | logic, routed | `flow` |
+| model_ramp_low_noise | at most 4 mV | 1.194 | 1.194 mV | tt | model | `model` |
+| model_ramp_fast | at most 4 mV | 1.034 | 1.034 mV | tt | model | `model` |
+| model_residue_low | at least -0.02 V | 0.005422 | 0.005422 V | tt | model | `model` |
+| model_residue_high | at most 1.02 V | 1.003 | 1.003 V | tt | model | `model` |
 | comparator_window_low | at least 0.25 V | 0.3811 | 0.3549 V | ss_cold | schematic | `comparator` |
 | comparator_window_high | at most 1.1 V | 1.231 | 1.35 V | ss_cold | schematic | `comparator` |
 | transfer_strobe_lead | at least 1 ns | 5.025 | 5.023 ns | ff_hot | extracted | `stage` |
@@ -129,19 +133,12 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | logic_column_power | reported | 4.75 | 4.75 uW | tt | logic, routed | `flow` |
 | logic_timing_leakage | reported | 48.1 | 48.1 nW | tt | logic, routed | `flow` |
 | logic_column_leakage | reported | 5.83 | 5.83 nW | tt | logic, routed | `flow` |
-| model_ramp_low_noise | at most 4 mV | 1.457 | 1.457 mV | tt | model | `model` |
-| model_ramp_fast | at most 4 mV | 0.8759 | 0.8759 mV | tt | model | `model` |
-| model_residue_low | at least -0.02 V | 0.005187 | 0.005187 V | tt | model | `model` |
-| model_residue_high | at most 1.02 V | 1.003 | 1.003 V | tt | model | `model` |
 | integrator_cap_ratio | -0.4 to 0.4 % | 0.03629 | 0.1817 % | tt sample 3 | extracted | `ratio` |
 | integrator_area | reported |  | 1.415e+04 um2 | the bounding box of integrator | drawn layout | `integrator` |
 
-Two rows are not met. `comparator_window_high` is the preamplifier's output while the stage powers
-up, which peaks above the StrongARM's 1.1 V at the slow corners. `model_low_noise` is the model's
-agreement with the extracted stage at M = 6, which misses 2 mV at ss_hot and ff_hot. The model's
-M = 6 residue stays high on average there, because of the later samples. `signoff/pending` gives the
-reason for each, and `doc/failures.md` records the attempts. The noise stretch row of 110 uV is
-also missed.
+One row is not met. `comparator_window_high` is the preamplifier's output while the stage powers
+up, which peaks above the StrongARM's 1.1 V at the slow corners. `signoff/pending` gives the reason,
+and `doc/failures.md` records the attempts. The noise stretch row of 110 uV is also missed.
 
 ## Curves
 

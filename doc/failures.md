@@ -295,4 +295,12 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    `transfer` takes its block runs one at a time: the same held deck took 42 s of CPU alone,
    42 to 46 s eight at a time and 50 to 53 s sixteen at a time on the 8 cores, so a run beyond the
    cores costs CPU time in every run beside it. The unit tests run beside the sign-off, and GNU
-   time reports each sign-off's own CPU time.
+   time reports each sign-off's own CPU time. The model's sixth attempt (above) then split the held
+   conversions into two decks through the bench pixel at reltol = 3e-4, which doubled their CPU
+   time (290 s a corner in CI against 207 s). The clean-clone `.ci/run` took 1553 s (spec check
+   1363 s, planted faults 169 s against 693 s), inside the 26 minutes, and the sign-off 182 CPU
+   minutes (10,912 s), 2 minutes over the 180. `transfer` stayed the longest path at 21 to 23
+   minutes a corner, and for its last 4 minutes it ran alone with four cores idle. The target stays
+   open as `ci_time`; the levers left are the transfer's block runs two at a time once the other
+   benches have ended, and a cheaper tolerance for the held decks that keeps the model within its
+   margin.
