@@ -266,16 +266,16 @@ These targets are not part of CI, and their results are recorded in the document
 With the extracted integrator the whole stage simulates at about 47 s of CPU per simulated
 microsecond at tt (`signoff sim` of `stage`, 3.7 us in 175 s on one core), because the extraction
 keeps every finger of the OTA as a device of its own. Most of that time goes into the phase edges:
-the sampling run's M = 1 part, whose conversions idle after their last sample, simulates at about
-half the rate of its M = 6 parts (22 against 42 s/us in CI). The longest run is `transfer`, 21 to
-23 minutes at each corner in CI: 16
-conversions in one run (9 to 10 CPU minutes), then the model's block runs one at a time, the two
-held decks and the sampling run's three parts (about 11 minutes together). The `model` bench runs
-the same block runs five at a time, about 3.5 minutes at tt. The clean-clone `.ci/run` of this
-release took 1553 s on 8 cores (spec check 1363 s, planted faults 169 s), and its sign-off 182 CPU
-minutes (10,912 s). That meets the 26-minute target and misses the 180 CPU minutes by 2 minutes,
-1 %; `signoff/pending` keeps the miss as `ci_time`. On a 2-core machine the same work would take
-about 91 minutes (an estimate from its CPU time), inside CI's 120-minute limit.
+the sampling run's M = 1 part, whose conversions idle after their last sample, costs about half as
+much CPU per simulated microsecond as its M = 6 parts (22 against 42 s/us in CI). The longest run
+is `transfer`, 21 to 23 minutes at each corner in CI: 16 conversions in one run (about 9 CPU
+minutes), then the model's block runs one at a time, the two held decks and the sampling run's
+three parts (about 12 minutes together). The `model` bench runs the same block runs five at a
+time, about 3.5 minutes at tt. The clean-clone `.ci/run` of this release took 1553 s on 8 cores
+(spec check 1363 s, planted faults 169 s), and its sign-off 182 CPU minutes (10,912 s). That meets
+the 26-minute target and misses the 180 CPU minutes by 2 minutes, 1 %; `signoff/pending` keeps the
+miss as `ci_time`. On a 2-core machine the same work would take about 91 minutes (an estimate from
+its CPU time), inside CI's 120-minute limit.
 
 ## Documents
 
