@@ -213,8 +213,9 @@ Under the level-shifter fault, the first M = 6 part of the sampling run stopped 
 middle of an integration where no line switches. A one-conversion held deck had stopped the same
 way at tt. Both took steps of up to 2.5 ns. The sampling parts now take steps of up to 1 ns: they
 ran at all four corners and under the fault, in about the same CPU time, since the phase edges set
-most of the steps, and moved the later samples' plates by up to 0.21 mV against 2.5 ns. The
-six-conversion held deck keeps 2.5 ns; it ran unchanged at all four corners and under the fault.
+most of the steps, and moved the later samples' plates by up to 0.21 mV against 2.5 ns. The held
+decks keep 2.5 ns; in their final form (two decks through the bench pixel at reltol = 3e-4, below)
+they ran at all four corners and under the fault.
 When a run failed, the bench had reported the held deck that the failure stopped instead of the
 failure itself; a stopped run now names itself as stopped, and the bench reports the first real
 failure.
@@ -265,9 +266,10 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    - The held runs' stiff source let the kick of each opening onto the column decay faster than the
      bench pixel does. Held runs through the bench pixel took 0.6 mV off the model's error at ss, hot.
 
-   With all three (and the sampling run's 1 ns steps), the model came within 1.57 mV at tt,
-   1.21 mV at ss_cold, 1.38 mV at ss_hot and 1.29 mV at ff_hot (held runs at each corner against
-   the clean-clone conversions), and `model_low_noise` leaves `signoff/pending`. The later
+   With all three (and the sampling run's 1 ns steps), the held runs at each corner put the model
+   within 1.57 mV of the earlier clean-clone conversions at every corner, and the clean-clone CI run
+   that followed gave 1.57 mV at tt, 1.21 mV at ss_cold, 1.37 mV at ss_hot and 1.36 mV at ff_hot
+   (M = 1: 0.81 mV at worst). `model_low_noise` has left `signoff/pending`. The later
    shift's fit still leaves the last integration of each held run 0.5 to 2.6 mV above the others
    (its output is read 1 ns before xfer rises, 2 steps after sx opens, while the others are read
    22 steps after): a transfer shift taken from the model's own level after the last integration
@@ -288,16 +290,15 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    idle, and runs as three parts (levels 1 to 4 and 5 to 8 at M = 6, every level at M = 1), each
    starting 0.25 us in from the level that the conversion runs take before its first. Its plates
    came within 0.04 mV of the whole-slot run at every corner (CI run's decks against the parts,
-   both at 2.5 ns steps). The model bench runs its block runs four at a time, so its rerun under the
-   level-shifter fault takes about as long as the held conversions (3 minutes on one core), and
-   its rows now stand before the short benches' rows (signoff had started the benches in the order
-   of their rows).
+   both at 2.5 ns steps). The model bench runs its block runs five at a time, so its rerun under the
+   level-shifter fault takes about as long as its longest deck (167 s in CI), and its rows now stand
+   before the short benches' rows (signoff had started the benches in the order of their rows).
    `transfer` takes its block runs one at a time: the same held deck took 42 s of CPU alone,
    42 to 46 s eight at a time and 50 to 53 s sixteen at a time on the 8 cores, so a run beyond the
    cores costs CPU time in every run beside it. The unit tests run beside the sign-off, and GNU
    time reports each sign-off's own CPU time. The model's sixth attempt (above) then split the held
-   conversions into two decks through the bench pixel at reltol = 3e-4, which doubled their CPU
-   time (290 s a corner in CI against 207 s). The clean-clone `.ci/run` took 1553 s (spec check
+   conversions into two decks through the bench pixel at reltol = 3e-4, which took their CPU time
+   from 207 s to 290 s a corner in CI. The clean-clone `.ci/run` took 1553 s (spec check
    1363 s, planted faults 169 s against 693 s), inside the 26 minutes, and the sign-off 182 CPU
    minutes (10,912 s), 2 minutes over the 180. `transfer` stayed the longest path at 21 to 23
    minutes a corner, and for its last 4 minutes it ran alone with four cores idle. The target stays
