@@ -36,16 +36,19 @@ RANDOM_CONVERSIONS = 32
 LOGGED = 12
 
 INPUTS = ("clk", "rst_n", "start", "mode", "sleep", "dcmp")
-TRACED = checks.PHASE_LINES + ("pd", "busy", "dout")
+TRACED = checks.PHASE_LINES + ("pd", "pd_preamp", "busy", "dout")
 
-# Held by reset: X side at VCM, every other switch open, no strobe or transfer, pd high
+# Held by reset: X side at VCM, every other switch open, no strobe or transfer, pd and pd_preamp high
 RESET_STATE = {"smp": 0, "cmx": 1, "sx": 1, "az": 1, "fin": 0, "fb": 0, "prf": 0, "rfl": 0, "rfh": 0,
-               "cmp_clk": 0, "xfer": 0, "pd": 1, "busy": 0, "dout": 0}
+               "cmp_clk": 0, "xfer": 0, "pd": 1, "pd_preamp": 1, "busy": 0, "dout": 0}
 
 # Lines that stay low while no conversion runs
 IDLE_LOW = ("smp", "fin", "fb", "prf", "rfl", "rfh", "cmp_clk", "xfer")
 
 MODE_PIN = {6: 1, 1: 0}
+
+# Steps into a conversion at which sleep or reset cuts in, by mode
+CUT = {6: 150, 1: 75}
 
 
 def number(value):
@@ -185,7 +188,14 @@ class Bench:
         released = self.edge + 1
         self.expect(released - 1, "pd", 1, "pd high up to the first clock after reset")
         self.expect(released, "pd", 0, "pd falls at the first clock after reset")
+        self.expect_preamp_release(released, "after reset")
         return released
+
+    def expect_preamp_release(self, released, what):
+        """pd_preamp high from the edge on which pd falls until it falls PREAMP_STEPS edges later."""
+        self.expect(released, "pd_preamp", 1, f"pd_preamp held as pd falls {what}")
+        self.expect(released + checks.PREAMP_STEPS - 1, "pd_preamp", 1, f"pd_preamp held to the last step {what}")
+        self.expect(released + checks.PREAMP_STEPS, "pd_preamp", 0, f"pd_preamp falls 0.4 us after pd {what}")
 
     async def idle_after(self, conversion, steps=4):
         await self.until(conversion.origin + conversion.slot + steps)
@@ -253,21 +263,25 @@ class Bench:
             previous = self.convert(await self.pulse(samples), samples, self.level(samples), "mode change")
         await self.idle_after(previous)
 
-    async def sleep_during_conversion(self):
-        self.log.info("case: sleep during a conversion, then a start at once as sleep falls")
-        conversion = self.convert(await self.pulse(6), 6, self.level(6), "sleep during it")
-        await self.until(conversion.origin + 150)
+    async def sleep_during_conversion(self, during=6, after=1):
+        self.log.info("case: sleep during a conversion at M = %d, then a start at M = %d at once as sleep falls",
+                      during, after)
+        conversion = self.convert(await self.pulse(during), during, self.level(during), "sleep during it")
+        await self.until(conversion.origin + CUT[during])
         self.dut.sleep.value = 1
         end = conversion.origin + conversion.slot
         self.expect(end, "pd", 0, "pd low up to the slot end")
         self.expect(end + 1, "pd", 1, "pd rises once the slot has ended")
+        self.expect(end, "pd_preamp", 0, "pd_preamp low up to the slot end")
+        self.expect(end + 1, "pd_preamp", 1, "pd_preamp rises with pd")
         await self.until(end + 40)
         self.expect(self.edge, "pd", 1, "pd held while asleep")
         self.dut.sleep.value = 0
         released = self.edge + 1
         self.expect(released, "pd", 0, "pd falls as sleep falls")
-        await self.pulse(1)
-        conversion = self.convert(released + checks.WAKE_STEPS, 1, self.level(1), "start at once after sleep")
+        self.expect_preamp_release(released, "after sleep")
+        await self.pulse(after)
+        conversion = self.convert(released + checks.WAKE_STEPS, after, self.level(after), "start at once after sleep")
         await self.idle_after(conversion)
 
     async def sleep_during_wake(self):
@@ -278,24 +292,47 @@ class Bench:
         await self.step(100)
         self.dut.sleep.value = 1
         self.expect(self.edge + 1, "pd", 1, "pd rises again during the wake count")
+        self.expect(self.edge, "pd_preamp", 1, "pd_preamp still held 100 steps into the wake count")
         await self.step(50)
         self.dut.sleep.value = 0
         released = self.edge + 1
         self.expect(released, "pd", 0, "pd falls for the second time")
+        self.expect_preamp_release(released, "for the second time")
         await self.step(20)
         await self.pulse(6)
         conversion = self.convert(released + checks.WAKE_STEPS, 6, self.level(6), "start after a restarted count")
         await self.idle_after(conversion)
 
-    async def reset_mid_conversion(self):
-        self.log.info("case: reset in the middle of a conversion, then a start")
-        cut = self.convert(await self.pulse(6), 6, self.level(6), "cut by reset")
-        await self.until(cut.origin + 150)
+    async def sleep_pulse_after_preamp(self):
+        self.log.info("case: a one-step sleep after the preamplifier wakes and before the wake count ends")
+        self.dut.sleep.value = 1
+        await self.step(10)
+        self.dut.sleep.value = 0
+        released = self.edge + 1
+        self.expect_preamp_release(released, "before the sleep pulse")
+        await self.until(released + checks.PREAMP_STEPS + 20)
+        self.dut.sleep.value = 1
+        asleep = self.edge + 1
+        await self.step()
+        self.dut.sleep.value = 0
+        self.expect(asleep - 1, "pd_preamp", 0, "pd_preamp low before the sleep pulse")
+        self.expect(asleep, "pd", 1, "pd high for the one-step sleep")
+        self.expect(asleep, "pd_preamp", 1, "pd_preamp rises with pd for the one-step sleep")
+        self.expect(asleep + 1, "pd", 0, "pd falls after one step")
+        self.expect_preamp_release(asleep + 1, "after a one-step sleep")
+        await self.pulse(6)
+        conversion = self.convert(asleep + 1 + checks.WAKE_STEPS, 6, self.level(6), "start after a one-step sleep")
+        await self.idle_after(conversion)
+
+    async def reset_mid_conversion(self, during=6, after=1):
+        self.log.info("case: reset in the middle of a conversion at M = %d, then a start at M = %d", during, after)
+        cut = self.convert(await self.pulse(during), during, self.level(during), "cut by reset")
+        await self.until(cut.origin + CUT[during])
         cut.stop = self.edge
         released = await self.reset()
         await self.step(20)
-        await self.pulse(1)
-        conversion = self.convert(released + checks.WAKE_STEPS, 1, self.level(1), "start after a reset")
+        await self.pulse(after)
+        conversion = self.convert(released + checks.WAKE_STEPS, after, self.level(after), "start after a reset")
         await self.idle_after(conversion)
 
     # Checks on the trace
@@ -325,6 +362,8 @@ class Bench:
                 follows = int(end in origins)
                 self.count("busy", busy[end] != follows, f"busy = {busy[end]} after {name}")
             self.count("pd", any(value != 0 for value in trace["pd"][conversion.origin:end + 1]), f"pd high in {name}")
+            self.count("pd_preamp", any(value != 0 for value in trace["pd_preamp"][conversion.origin:end + 1]),
+                       f"pd_preamp high in {name}")
 
             if conversion.stop is None:
                 codes = [trace["dout"][step] for step in range(first, end + 1) if trace["xfer"][step] == 1]
@@ -366,6 +405,17 @@ class Bench:
             if step not in in_reset:
                 self.count("xfer lead", True, f"{what} at edge {step}")
         self.checks += 3 * len(self.trace["fb"])
+
+        # Every pd_preamp edge at its step after the traced pd; the pd edges have checks of their own
+        try:
+            expected = checks.preamp_levels(self.trace["pd"])
+        except ValueError as error:
+            self.count("pd_preamp", True, f"no expected pd_preamp: {error}")
+        else:
+            self.checks += len(checks.edges(expected, 0))
+            for step, value in checks.edge_faults(expected, self.trace["pd_preamp"], 0):
+                self.count("pd_preamp", True, f"pd_preamp edge to {value} at edge {step} is out of place")
+
         for step, line, value, what in self.expected:
             read = self.trace[line][step] if step <= self.edge else None
             self.count("case expectations", read != value, f"{what}: {line} = {read} at edge {step}, not {value}")
@@ -388,7 +438,10 @@ async def checked_conversions(dut):
     await bench.step(4)
 
     cases = (bench.start_after_reset, bench.random_levels, bench.start_held_long, bench.start_during_conversion,
-             bench.mode_changes, bench.sleep_during_conversion, bench.sleep_during_wake, bench.reset_mid_conversion)
+             bench.mode_changes,
+             lambda: bench.sleep_during_conversion(6, 1), lambda: bench.sleep_during_conversion(1, 6),
+             bench.sleep_during_wake, bench.sleep_pulse_after_preamp,
+             lambda: bench.reset_mid_conversion(6, 1), lambda: bench.reset_mid_conversion(1, 6))
     for case in cases:
         await case()
         bench.log.info("  done at edge %d, %d conversions so far", bench.edge, len(bench.conversions))

@@ -8,6 +8,9 @@ SLOT = {6: 372, 1: 186}
 
 WAKE_STEPS = 200
 
+# The preamplifier stays powered down for 0.4 us after pd falls
+PREAMP_STEPS = 160
+
 # Switches that meet on one node
 NODES = {
     "csb": ("smp", "rfl", "rfh"),
@@ -103,6 +106,26 @@ def edge_faults(expected, actual, first):
     if len(expected) != len(actual):
         raise ValueError(f"{len(expected)} expected steps against {len(actual)} traced")
     return sorted(edges(expected, first) ^ edges(actual, first))
+
+
+def preamp_levels(pd, steps=PREAMP_STEPS):
+    """Expected pd_preamp at each step of a pd trace: high with pd, falling the given steps after pd falls.
+
+    A trace that begins with pd low is taken as long awake.
+    """
+    if any(value not in (0, 1) for value in pd):
+        raise ValueError("pd trace holds a level that is neither 0 nor 1")
+    if steps < 1:
+        raise ValueError(f"a hold of {steps} steps")
+    expected = []
+    fell = None
+    for step, value in enumerate(pd):
+        if value == 1:
+            fell = None
+        elif step > 0 and pd[step - 1] == 1:
+            fell = step
+        expected.append(int(value == 1 or (fell is not None and step - fell < steps)))
+    return expected
 
 
 def rises(values):

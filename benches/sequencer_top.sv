@@ -19,6 +19,7 @@ module sequencer_top (
     output logic       cmp_clk,
     output logic       xfer,
     output logic       pd,
+    output logic       pd_preamp,
     output logic       busy,
     output logic [2:0] dout
 );
@@ -28,7 +29,7 @@ module sequencer_top (
     // Wire both blocks as the stage does
     gilfi_timing timing (
         .clk, .rst_n, .start, .mode, .sleep,
-        .smp, .cmx, .sx, .az, .fin, .fb, .prf, .ref_reset, .integrate, .cmp_clk, .xfer, .pd, .busy
+        .smp, .cmx, .sx, .az, .fin, .fb, .prf, .ref_reset, .integrate, .cmp_clk, .xfer, .pd, .pd_preamp, .busy
     );
 
     gilfi_column column (

@@ -18,6 +18,7 @@ module gilfi_timing (
     output logic cmp_clk,
     output logic xfer,
     output logic pd,
+    output logic pd_preamp,
     output logic busy
 );
 
@@ -39,6 +40,9 @@ module gilfi_timing (
     // Wake time after pd falls: 200 steps, 0.5 us
     localparam int unsigned WakeSteps = 200;
 
+    // Preamplifier hold after pd falls: 160 steps, 0.4 us
+    localparam int unsigned PreampSteps = 160;
+
     localparam int unsigned FirstLength = 2 + Integrate;
     localparam int unsigned TransferLowNoise = SlotLowNoise - (InitStart + InitLowNoise + FirstLength + LaterCycles * Cycle);
     localparam int unsigned TransferFast = SlotFast - (InitStart + InitFast + FirstLength);
@@ -51,6 +55,8 @@ module gilfi_timing (
     logic       next_mode;
     logic [8:0] wake_count;
     logic       awake;
+    logic       sleeping;
+    logic       preamp_held;
 
     // Segment flags (one-hot) and the step within the segment
     logic       in_precharge;
@@ -89,6 +95,11 @@ module gilfi_timing (
     end
 
     assign awake = wake_count[8];
+
+    // Preamplifier hold on the wake count, which reads WakeSteps - 1 - k just before the k-th edge
+    // after pd falls, so pd_preamp falls on edge PreampSteps. The count is loaded only on the edge
+    // after pd rises, so pd itself holds the preamplifier on the edge on which a one-step sleep ends.
+    assign preamp_held = pd || (!awake && wake_count >= 9'(WakeSteps - PreampSteps));
 
     // Start handshake
     always_ff @(posedge clk or negedge rst_n) begin
@@ -248,6 +259,9 @@ module gilfi_timing (
         end
     end
 
+    // Power-down takes effect once no conversion runs
+    assign sleeping = sleep && !busy;
+
     // Registered phase lines
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -263,6 +277,7 @@ module gilfi_timing (
             cmp_clk <= 1'b0;
             xfer <= 1'b0;
             pd <= 1'b1;
+            pd_preamp <= 1'b1;
         end else begin
             smp <= d_smp;
             cmx <= d_cmx;
@@ -275,7 +290,8 @@ module gilfi_timing (
             integrate <= d_integrate;
             cmp_clk <= d_cmp_clk;
             xfer <= d_xfer;
-            pd <= sleep && !busy;
+            pd <= sleeping;
+            pd_preamp <= sleeping || preamp_held;
         end
     end
 

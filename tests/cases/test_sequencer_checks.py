@@ -75,6 +75,39 @@ def test_rises_and_falls():
     assert checks.rises([-1, 1, 0]) == []
 
 
+# Preamplifier power-down
+def test_preamp_falls_160_steps_after_pd():
+    pd = [1] * 5 + [0] * 300
+    expected = checks.preamp_levels(pd)
+    assert checks.PREAMP_STEPS == 160 and checks.PREAMP_STEPS * STEP_NS == 400
+    assert checks.edges(expected, 0) == {(0, 1), (165, 0)}
+    assert checks.edge_faults(expected, [1] * 165 + [0] * 140, 0) == []
+    assert checks.edge_faults(expected, [1] * 164 + [0] * 141, 0) == [(164, 0), (165, 0)]
+    assert checks.edge_faults(expected, [1] * 166 + [0] * 139, 0) == [(165, 0), (166, 0)]
+
+
+def test_preamp_follows_pd_up_and_holds_over_a_short_wake():
+    assert checks.preamp_levels([0, 0, 1, 1, 0, 0, 0, 0], steps=3) == [0, 0, 1, 1, 1, 1, 1, 0]
+    assert checks.preamp_levels([1, 0, 0, 1, 0, 0, 0, 0], steps=3) == [1, 1, 1, 1, 1, 1, 1, 0]
+    assert checks.preamp_levels([0, 1, 0, 0, 0, 0], steps=3) == [0, 1, 1, 1, 1, 0]
+
+
+def test_swapped_preamp_polarity_fails():
+    pd = [1] * 3 + [0] * 200
+    expected = checks.preamp_levels(pd)
+    assert checks.edge_faults(expected, [1 - value for value in expected], 0) != []
+    assert checks.edge_faults(expected, pd, 0) == [(3, 0), (163, 0)]
+
+
+def test_preamp_levels_refuse_a_garbled_pd():
+    with pytest.raises(ValueError):
+        checks.preamp_levels([1, 0, -1, 0])
+    with pytest.raises(ValueError):
+        checks.preamp_levels([1, 0, 2])
+    with pytest.raises(ValueError):
+        checks.preamp_levels([1, 0, 0], steps=0)
+
+
 # Node checks
 def quiet(steps):
     return {name: [0] * steps for switches in checks.NODES.values() for name in switches}
@@ -139,7 +172,7 @@ def test_output_ports_of_the_rtl():
     timing = checks.output_ports((ROOT / "rtl/gilfi_timing.sv").read_text(), "gilfi_timing")
     column = checks.output_ports((ROOT / "rtl/gilfi_column.sv").read_text(), "gilfi_column")
     assert [name for name, _ in timing] == ["smp", "cmx", "sx", "az", "fin", "fb", "prf", "ref_reset",
-                                            "integrate", "cmp_clk", "xfer", "pd", "busy"]
+                                            "integrate", "cmp_clk", "xfer", "pd", "pd_preamp", "busy"]
     assert column == [("rfl", 1), ("rfh", 1), ("dout", 3)]
 
 

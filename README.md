@@ -167,7 +167,11 @@ during a conversion is held over to the next slot and keeps the mode of its own 
 effect once no conversion runs, and no conversion starts while it is high. Whenever pd falls (sleep
 released, or the first clock after a reset) the logic counts 200 steps (0.5 us) before a conversion
 may begin, so a start given at once after a wake-up is held over and begins exactly 0.5 us after pd
-falls. A start held over the wake count is dropped if sleep rises again before it begins. The logic drives the phase lines, cmp_clk, pd, dout[2:0], busy and `xfer`.
+falls. A start held over the wake count is dropped if sleep rises again before it begins. The
+comparator's preamplifier has a power-down line of its own, pd_preamp, which is high whenever pd is
+high and falls 160 steps (0.4 us) after pd falls, once the preamplifier's tail loop and bias have
+settled. It is taken from the wake count. The logic drives the phase lines, cmp_clk, pd, pd_preamp,
+dout[2:0], busy and `xfer`.
 `xfer` is high only while the residue is valid and falls two clock steps before fb opens for the
 next conversion. The next stage must sample vres while `xfer` is high, and `dout_valid` is `xfer`.
 
@@ -248,7 +252,8 @@ start, sleep, mode and reset cases, with dcmp driven 3 ns after each strobe rise
 comparator input (`model/gilfi_model/residue.py`). It checks every phase line of every slot step
 by step against its own schedule table in `benches/sequencer_checks.py`, written from the table
 "Phases" of "GILFI architecture". It also checks DOUT against the model's code while `xfer` is
-high, the one-step gap between switches on one node, and how early `xfer` falls before fb. A second Icarus
+high, the one-step gap between switches on one node, how early `xfer` falls before fb, and every
+edge of pd_preamp against the traced pd. A second Icarus
 run starts with every input unknown until rst_n is asserted and counts the output bits of both
 blocks that are not 0 or 1 afterwards. It prints `failures` and `unknown_outputs`, and takes about
 10 s of CPU.
