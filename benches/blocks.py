@@ -31,34 +31,25 @@ CMX_INIT, STROBE_INIT = 32, 4
 
 LINES = ("smp", "rfl", "rfh", "cmx", "sx", "az", "fin", "fb", "prf", "cmp_clk", "xfer")
 
-# Read each plate to 0.1 mV or better. reltol = 1e-3 alone left PWL-driven decks between edges with
-# steps that only the truncation error limited (Vres1 5 mV low at ss, hot); with trtol = 1 the
-# sampling run's plates at 1 ns steps came within 0.05 mV of reltol = 1e-4 at 0.5 ns (ff, hot).
-OPTIONS = [".option rshunt=1e11", ".option reltol=1e-3 trtol=1"]
+SHUNT = ".option rshunt=1e11"
 
 # The comparator's ramps stopped with "timestep too small" in the bias generator at ss, cold with
 # reltol = 1e-3, and run at 1e-4
-COMPARATOR_OPTIONS = [".option rshunt=1e11", ".option reltol=1e-4"]
+COMPARATOR_OPTIONS = [SHUNT, ".option reltol=1e-4"]
 
-# The held conversions run at reltol = 3e-4: at ff, hot 1e-3 left their outputs up to 1.2 mV from
-# 1e-4 at 0.5 ns steps, and moved the model's Vres1 by about 1.3 mV; 3e-4 came within 0.11 mV,
-# 2e-4 within 0.07 mV, and 1e-4 at 2.5 ns steps within 0.38 mV (trtol left at 7)
-HELD_OPTIONS = [".option rshunt=1e11", ".option reltol=3e-4 trtol=1"]
+# The held conversions, whose phase lines are PWL sources, run at reltol = 3e-4 with trtol = 1.
+# reltol = 1e-3 alone took steps between the edges that only the truncation error limited (Vres1
+# 5 mV low at ss, hot), and with trtol = 1 still left the outputs up to 1.2 mV from 1e-4 at 0.5 ns
+# steps (ff, hot), which moved the model's Vres1 by about 1.3 mV; 3e-4 came within 0.11 mV, 2e-4
+# within 0.07 mV, and 1e-4 at 2.5 ns steps within 0.38 mV (trtol left at 7)
+HELD_OPTIONS = [SHUNT, ".option reltol=3e-4 trtol=1"]
 TRAN_STEP = 2.5e-9
-
-# The sampling run's parts take steps of at most 1 ns: with 2.5 ns one stopped with "timestep too
-# small" at vrefl under the level-shifter fault, and 1 ns took no longer (the steps follow the edges)
-SAMPLING_STEP = 1e-9
 
 # Starts as the conversion runs place them: a lead, and each slot followed by 20 ns
 LEAD, SPACING, SETTLE = 0.5e-6, 20e-9, 200e-9
 
-# The sampling run keeps each conversion up to three steps past its last X-side opening (smp and fin
-# open again, then sx or fb closes) and then goes idle, as nothing later reaches the plates it reads.
-# The next start follows 20 ns and the pixel's 200 ns later. Its parts start 250 ns in: the stage
-# holds its operating point from the start (the held conversions gave the same residues to 0.02 mV
-# with a 0.1 us lead as with 0.5 us, ss, cold), and the pixel moves 200 ns before the first start.
-TAIL, SAMPLING_LEAD = 3, 0.25e-6
+# Nodes that the conversion runs save for the sampled plates
+PLATE_NODES = ("xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h")
 
 # A gate after level shifting must reach mid-swing within one step of its logic edge
 GATE_WINDOW = STEP
@@ -167,12 +158,11 @@ def slot_starts(modes, lead=LEAD):
     return starts, time + SPACING
 
 
-def phase_lines(starts, plan, stop, keep=None):
+def phase_lines(starts, plan, stop):
     """PWL points (time, 0 or 1) of every phase line for conversions taken at the given starts.
 
-    plan holds (samples, decisions) for each start, and keep, where given, the count of each slot's
-    steps before the lines go idle. Also returns, for each conversion, the time at which each step
-    kept appears on the logic lines.
+    plan holds (samples, decisions) for each start. Also returns, for each conversion, the time at
+    which each step appears on the logic lines.
     """
     changes = {name: [] for name in LINES}
     current = idle(0)
@@ -182,10 +172,6 @@ def phase_lines(starts, plan, stop, keep=None):
         if times and edge < times[-1][-1] + 3 * STEP:
             raise ValueError(f"start {index + 1} at {start:.4e} s comes before the slot before it has ended")
         steps = schedule(samples, decisions)
-        if keep is not None:
-            if not 0 < keep[index] <= len(steps):
-                raise ValueError(f"conversion {index + 1} cannot keep {keep[index]} of its {len(steps)} steps")
-            steps = steps[:keep[index]]
         out = edge + OUTPUT_DELAY + STEP * np.arange(1, len(steps) + 1)
         times.append(out)
         tail = out[-1] + STEP * np.arange(1, 3)
@@ -274,7 +260,7 @@ def read_instants(log, instants):
 
 
 def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, next_stage=False, step=TRAN_STEP,
-               options=OPTIONS):
+               options=HELD_OPTIONS):
     """A deck of the stage with its phase lines, the strobe among them, from PWL sources.
 
     The strobe runs as in a conversion: the comparator's kickback at the end of INIT reaches the
@@ -398,80 +384,25 @@ def sampling_result(columns, modes, table):
     return result
 
 
-def sampling_steps(samples):
-    """Steps of a slot that the sampling run keeps: TAIL past the last X-side opening."""
-    if samples not in INIT:
-        raise ValueError(f"the timing generator runs M = 6 or M = 1, not {samples}")
-    last = step_index(samples, "later", 20, LATER - 1) if samples == 6 else step_index(samples, "first")
-    return last + TAIL
+def slot_times(starts, modes):
+    """When each step of each slot appears on the logic lines, for starts that the logic takes at
+    their own clock edge, as in the conversion runs."""
+    return [clock_edge(start) + OUTPUT_DELAY + STEP * np.arange(1, SLOT[samples] + 1)
+            for start, samples in zip(starts, modes)]
 
 
-def sampling_starts(modes, lead=SAMPLING_LEAD):
-    """Starts of the sampling run's shortened conversions and the run's end: each conversion goes
-    idle two steps after its last kept step, and the next starts 20 ns and the pixel's 200 ns later."""
-    starts, time = [], lead
-    for samples in modes:
-        starts.append(time)
-        idle_at = clock_edge(time) + OUTPUT_DELAY + STEP * (sampling_steps(samples) + 2)
-        time = idle_at + SPACING + SETTLE
-    return starts, idle_at + SPACING
+def converted_plates(folder, header, netlist, columns, modes, numbers, name):
+    """Convert the column levels given, each in its mode, and read the plates before each X-side
+    opening: the conversion table and the instants read, the conversions numbered as given.
 
-
-def sampling_parts(count):
-    """The sampling run's parts, run side by side, as (M, level indices, index of the level before).
-
-    The conversion runs take every level at M = 6, then every level at M = 1; each part starts from
-    the level that they convert before its first, or from the operating point for the first of all.
+    The plates are read in the conversion run itself, on the logic's own gate path and with the
+    comparator's own decisions, and the run goes in folder/name.
     """
-    half = count // 2
-    return [(6, list(range(half)), None), (6, list(range(half, count)), half - 1), (1, list(range(count)), count - 1)]
-
-
-def sampling_part(folder, header, netlist, samples, numbers, gates, before):
-    """Instants read in one part of the sampling run: conversions in one mode at the gate levels
-    given, numbered as in the whole run, the pixel reaching the first from before (or None)."""
-    modes = [samples] * len(gates)
-    starts, stop = sampling_starts(modes)
-    # The reference choice does not reach the column, so every integration takes rfl
-    points, times = phase_lines(starts, [(samples, [0] * samples)] * len(modes), stop,
-                                [sampling_steps(samples)] * len(modes))
-    control, instants = sampling_instants(modes, times, numbers)
-    stimulus = [f".include {ROOT}/benches/pixel.spice", f"vfd fd 0 pwl({pixel_steps(gates, starts, before)})"]
-    saves = ["col", "xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h"]
-    deck = stage_deck(f"GILFI sampling path: {len(modes)} conversions at M = {samples}", header, netlist, points,
-                      stimulus, saves, control, stop, step=SAMPLING_STEP)
-    return read_instants(conversions.run_ngspice(deck, folder, "sampling"), instants)
-
-
-def sampling_jobs(folder, header, netlist, levels):
-    """The sampling run as independent jobs, one for each part, each in a folder of its own under
-    folder/sampling, and the function that makes the plates of sampling() from their results."""
-    folder = Path(folder) / "sampling"
-    columns = [VREFL + float(level) for level in levels]
-    gates = conversions.floating_diffusion(folder, header, columns, "sampling_calibration")
-    count = len(columns)
-    jobs = []
-    for index, (samples, chosen, before) in enumerate(sampling_parts(count)):
-        numbers = [level + 1 + (0 if samples == 6 else count) for level in chosen]
-        arguments = (folder / f"part_{index + 1}", header, netlist, samples, numbers, [gates[level] for level in chosen],
-                     None if before is None else gates[before])
-        jobs.append((f"sampling part {index + 1}", sampling_part, arguments))
-
-    def combine(results):
-        table = {}
-        for name, _, _ in jobs:
-            table.update(results[name])
-        return sampling_result(columns, [6] * count + [1] * count, table)
-
-    return jobs, combine
-
-
-def sampling(folder, header, netlist, levels, workers=None):
-    """The held plates of INIT and of each later sample through the bench pixel, at each level, in volts
-    above VREFL, with the column's own deficit at the same instants, its parts on workers threads
-    (all side by side if None)."""
-    jobs, combine = sampling_jobs(folder, header, netlist, levels)
-    return combine(conversions.run_concurrently(jobs, workers))
+    starts, _ = conversions.placement(modes)
+    control, instants = sampling_instants(modes, slot_times(starts, modes), numbers)
+    table, log = conversions.convert(Path(folder) / name, header, netlist, columns, modes, name=name,
+                                     control=control, saves=PLATE_NODES)
+    return table, read_instants(log, instants)
 
 
 def held_instants(times, modes):
@@ -818,7 +749,7 @@ def pixel_noise(folder, header, netlist):
         "GILFI column bandwidth with the sampling capacitors",
         f".include {header}",
         f".include {netlist}",
-        OPTIONS[0],
+        SHUNT,
         "vdda vdda 0 {vdd}",
         f"vfd fd 0 dc {gate:.6f} ac 1",
         f".include {ROOT}/benches/pixel.spice",
@@ -863,77 +794,3 @@ def spectrum_parts(frequency, density):
     if flicker <= 0 or white <= 0:
         raise ValueError("the spectrum does not part into a white level and a 1/f part")
     return white, flicker
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def timed(name, run, *args):
-    """Run one block run, its name printed first; each simulation prints the CPU time it took."""
-    print(f"blocks: {name}", flush=True)
-    return run(*args)
-
-
-def main():
-    folder, header, netlist = conversions.signoff_paths()
-    levels.check()
-    print(f"blocks: integrator from the {conversions.integrator_source(netlist)}", flush=True)
-
-    # Report the capacitors and the summing node
-    part = timed("capacitances", capacitances, folder, header, netlist)
-    for name in ("cs", "cint", "cx"):
-        figure(f"{name}_ff", part[name] * 1e15)
-
-    # Report the OTA's error table, gain and offset
-    part = timed("OTA error", ota_error, folder, header, netlist)
-    for level, error in zip(part["vout"], part["error"]):
-        figure(f"ota_error_at_{round(level * 1e3)}mv_uv", error * 1e6)
-    figure("ota_gain", part["gain"])
-    figure("ota_offset_mv", part["offset"] * 1e3)
-
-    # Report the comparator's offset
-    figure("comparator_offset_mv", timed("comparator offset", comparator_offset, folder, header, netlist) * 1e3)
-
-    # Report the pixel's noise and the column's bandwidth
-    part = timed("pixel noise", pixel_noise, folder, header, netlist)
-    figure("pixel_thermal_v2_per_hz", part["thermal"])
-    figure("pixel_flicker_v2", part["flicker"])
-    figure("pixel_bandwidth_mhz", part["bandwidth"] * 1e-6)
-
-    # Report the held conversions
-    records = [record for index, runs in enumerate(HELD_PARTS)
-               for record in timed(f"held conversions {index + 1}", held_conversions, folder, header, netlist, runs,
-                                   f"held_{index + 1}")]
-    for index, record in enumerate(records, 1):
-        print(f"blocks: held conversion {index} at vin {record['vin']:.4f} V, decisions "
-              + " ".join(str(decision) for decision in record["decisions"]), flush=True)
-        figure(f"held_{index}_vin_v", record["vin"])
-        for key in ("x", "csb", "f"):
-            figure(f"held_{index}_init_{key}_v", record[f"init_{key}"])
-        for cycle, (cst, csb) in enumerate(zip(record["later_cst"], record["later_csb"]), 1):
-            figure(f"held_{index}_later_{cycle}_cst_v", cst)
-            figure(f"held_{index}_later_{cycle}_csb_v", csb)
-        for step, value in enumerate(record["vout"], 1):
-            figure(f"held_{index}_vout_{step}_v", value)
-        figure(f"held_{index}_vres1_v", record["vres1"])
-
-    # Report the sampling deficits at each level
-    part = timed("sampling path", sampling, folder, header, netlist, levels.TRANSFER)
-    for index, column in enumerate(part["columns"], 1):
-        figure(f"column_{index}_v", column)
-    for mode in ("low_noise", "fast"):
-        for index in range(1, len(part["columns"]) + 1):
-            for key in ("x", "csb", "f"):
-                figure(f"{mode}_{index}_init_{key}_v", part[mode][f"init_{key}"][index - 1])
-            if mode == "low_noise":
-                for cycle in range(LATER):
-                    figure(f"{mode}_{index}_later_{cycle + 1}_cst_v", part[mode]["later_cst"][index - 1][cycle])
-                    figure(f"{mode}_{index}_later_{cycle + 1}_csb_v", part[mode]["later_csb"][index - 1][cycle])
-            column = " ".join(f"{value * 1e3:.3f}" for value in part["column_deficit"][mode][index - 1])
-            print(f"blocks: {mode} level {index}, the column's own deficit at the same instants (mV): {column}",
-                  flush=True)
-
-
-if __name__ == "__main__":
-    main()

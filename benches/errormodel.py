@@ -1,4 +1,4 @@
-"""GILFI error model bench"""
+"""GILFI error model from block runs"""
 
 import json
 import sys
@@ -10,41 +10,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import blocks  # noqa: E402
-import conversions  # noqa: E402
-from gilfi_model import cms, errors, levels, measure  # noqa: E402
+from gilfi_model import cms, errors, measure  # noqa: E402
 
 VREFL = 1.0
 MODES = (("low_noise", 6), ("fast", 1))
 RAMP = np.linspace(0.0, 1.0, 32)
 
 
-# Five simulations at a time: the two held decks and the sampling run's three parts, then the
-# short runs. A process beyond the machine's cores cost 10 to 20 % more CPU time in every run beside
-# it (the same deck 8 and 16 at a time on 8 cores), so transfer, which signoff runs while other runs
-# keep every core busy, takes its block runs one at a time.
-MODEL_WORKERS = 5
-
-
-def block_parameters(folder, header, netlist, measured_levels, workers=MODEL_WORKERS):
-    """Model parameters and the sampled plates from the block runs at this corner, each printed.
-
-    The block runs share nothing; they go on workers threads, each in a folder of its own.
-    """
-    print("model: held-integrator conversions, sampled plates, comparator offset, OTA input error and capacitors",
-          flush=True)
-    sampling_jobs, plates_of = blocks.sampling_jobs(folder, header, netlist, measured_levels)
-    held_jobs = [(f"held {index + 1}", blocks.held_conversions, (folder, header, netlist, runs, f"held_{index + 1}"))
-                 for index, runs in enumerate(blocks.HELD_PARTS)]
-    runs = conversions.run_concurrently([
-        *held_jobs,
-        *sampling_jobs,
+def block_jobs(folder, header, netlist):
+    """The model's block runs at this corner as independent jobs (name, function, arguments), each
+    in a folder of its own: the held conversions, the comparator's offset, the OTA's error table,
+    the capacitors and the bench pixel's noise."""
+    held = [(f"held {index + 1}", blocks.held_conversions, (folder, header, netlist, runs, f"held_{index + 1}"))
+            for index, runs in enumerate(blocks.HELD_PARTS)]
+    return [
+        *held,
         ("comparator", blocks.comparator_offset, (folder, header, netlist)),
         ("ota", blocks.ota_error, (folder, header, netlist)),
         ("capacitance", blocks.capacitances, (folder, header, netlist)),
-    ], workers)
+        ("pixel", blocks.pixel_noise, (folder, header, netlist)),
+    ]
+
+
+def block_parameters(folder, runs, plates, measured_levels):
+    """Model parameters from the results of block_jobs() and the sampled plates, each printed."""
     capacitance, ota, offset = (runs[name] for name in ("capacitance", "ota", "comparator"))
-    held = [record for name, _, _ in held_jobs for record in runs[name]]
-    plates = plates_of(runs)
+    held = [record for index in range(len(blocks.HELD_PARTS)) for record in runs[f"held {index + 1}"]]
 
     # Keep the block runs' results beside the run's logs, for the datasheet's curves and for review
     record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset, "plates": plates}
@@ -76,7 +67,7 @@ def block_parameters(folder, header, netlist, measured_levels, workers=MODEL_WOR
                                                table.get("later_csb", [[]] * (index + 1))[index]), 1):
                 print(f"param_{name}_{index + 1}_later_{k}_cst_mv = {(cst - errors.VCM) * 1e3:.4f}")
                 print(f"param_{name}_{index + 1}_later_{k}_deficit_mv = {(level - csb) * 1e3:.4f}")
-    return parameters, plates
+    return parameters
 
 
 def ramp_sampling(plates, measured_levels, vin):
@@ -99,18 +90,15 @@ def ramp_sampling(plates, measured_levels, vin):
                            later_cst or (), later_csb or ())
 
 
-def main():
-    folder, header, netlist = conversions.signoff_paths()
-    print(f"model: integrator from the {conversions.integrator_source(netlist)}", flush=True)
-    parameters, plates = block_parameters(folder, header, netlist, levels.TRANSFER)
-
-    # Sweep the ramp in both modes
+def sweep_ramp(parameters, plates, measured_levels):
+    """Convert the ramp in both modes with the model and print each point, the error after a best-fit
+    line and the residue's range over every integration."""
     lowest, highest = np.inf, -np.inf
     for name, samples in MODES:
         vres, codes = [], []
         for k, vin in enumerate(RAMP, 1):
             level, code, trace = errors.convert(vin, samples, parameters,
-                                                ramp_sampling(plates[name], levels.TRANSFER, vin))
+                                                ramp_sampling(plates[name], measured_levels, vin))
             vres.append(level + VREFL)
             codes.append(code)
             lowest, highest = min(lowest, *trace, level), max(highest, *trace, level)
@@ -119,20 +107,16 @@ def main():
             print(f"ramp_{name}_{k}_dout = {code}")
         error, gain, offset = measure.fit_error(RAMP, measure.reconstruction(vres, codes, VREFL))
         print(f"ramp_{name}_fit_gain = {gain:.6f}")
-        print(f"recon_{name}_mv = {error * 1e3:.4f}")
-    print(f"vres_min_v = {lowest:.6f}")
-    print(f"vres_max_v = {highest:.6f}")
+        print(f"ramp_recon_{name}_mv = {error * 1e3:.4f}")
+    print(f"ramp_vres_min_v = {lowest:.6f}")
+    print(f"ramp_vres_max_v = {highest:.6f}")
 
-    # Take the pixel's noise through the CMS transfer for M = 1 to 8
-    print("model: bench pixel noise", flush=True)
-    pixel = blocks.pixel_noise(folder, header, netlist)
+
+def pixel_cms(pixel):
+    """Print the bench pixel's noise and its CMS noise for M = 1 to 8."""
     print(f"pixel_thermal_nv = {np.sqrt(pixel['thermal']) * 1e9:.3f}")
     print(f"pixel_flicker_uv = {np.sqrt(pixel['flicker']) * 1e6:.4f}")
     print(f"pixel_bandwidth_mhz = {pixel['bandwidth'] * 1e-6:.3f}")
     spectrum = cms.source_follower_psd(pixel["thermal"], pixel["flicker"])
     for samples, noise in cms.noise_against_samples(spectrum, pixel["bandwidth"]).items():
         print(f"pixel_noise_m{samples}_uv = {noise * 1e6:.3f}")
-
-
-if __name__ == "__main__":
-    main()

@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import blocks  # noqa: E402
 import conversions  # noqa: E402
 import errormodel  # noqa: E402
 from gilfi_model import errors, levels, measure  # noqa: E402
@@ -13,18 +14,42 @@ from gilfi_model import errors, levels, measure  # noqa: E402
 VREFL = 1.0
 MODES = (("low_noise", 6), ("fast", 1))
 
+# Three simulations at a time: signoff runs this bench at every corner beside the other benches, and
+# a run beyond the machine's cores costs CPU time in every run beside it
+WORKERS = 3
+
+
+def conversion_jobs(folder, header, netlist, columns):
+    """The conversion runs as jobs. The levels at M = 6 go in two runs and every level at M = 1 in a
+    third, each run starting from rest, and the conversions are numbered as one run would take them."""
+    count = len(columns)
+    half = count // 2
+    parts = (("conversions_1", 6, range(half)), ("conversions_2", 6, range(half, count)),
+             ("conversions_3", 1, range(count)))
+    return [(name, blocks.converted_plates,
+             (folder, header, netlist, [columns[index] for index in chosen], [samples] * len(chosen),
+              [index + 1 + (0 if samples == 6 else count) for index in chosen], name))
+            for name, samples, chosen in parts]
+
 
 def main():
     folder, header, netlist = conversions.signoff_paths()
     levels.check()
     print(f"transfer: integrator from the {conversions.integrator_source(netlist)}", flush=True)
 
-    # Convert the eight levels at M = 6, then at M = 1, in one run
+    # Convert the eight levels at M = 6 and at M = 1 beside the model's block runs, the longest first
     columns = [VREFL + level for level in levels.TRANSFER]
     count = len(columns)
-    print(f"transfer: converting {count} levels at M = 6, then at M = 1", flush=True)
-    table = conversions.convert(folder / "conversions", header, netlist, columns * 2, [6] * count + [1] * count)
+    print(f"transfer: converting {count} levels at M = 6 and at M = 1, with the model's block runs", flush=True)
+    converting = conversion_jobs(folder, header, netlist, columns)
+    block = errormodel.block_jobs(folder, header, netlist)
+    runs = conversions.run_concurrently([converting[0], converting[1], block[0], converting[2], *block[1:]], WORKERS)
+    table, instants = [], {}
+    for name, _, _ in converting:
+        table += runs[name][0]
+        instants.update(runs[name][1])
     parts = {"low_noise": table[:count], "fast": table[count:]}
+    plates = blocks.sampling_result(columns, [6] * count + [1] * count, instants)
 
     # Report each level and the error left after a best-fit line
     for name, part in parts.items():
@@ -41,9 +66,8 @@ def main():
         print(f"{name}_fit_offset = {offset:.6f}")
         print(f"recon_{name}_mv = {error * 1e3:.4f}")
 
-    # Run the error model from block runs at this corner, fed only with the settled columns. signoff
-    # keeps every core busy with other runs beside this bench, so the block runs go one at a time
-    parameters, plates = errormodel.block_parameters(folder, header, netlist, levels.TRANSFER, workers=1)
+    # Run the error model from the block runs, fed only with the settled columns and the sampled plates
+    parameters = errormodel.block_parameters(folder, runs, plates, levels.TRANSFER)
     for name, samples in MODES:
         differences = []
         for index, (level, (_, _, code, residue)) in enumerate(zip(levels.TRANSFER, parts[name])):
@@ -57,6 +81,10 @@ def main():
             if model_code != code:
                 print(f"transfer: level {index + 1} at M = {samples}: model code {model_code}, transistors {code}")
         print(f"model_{name}_mv = {measure.worst(differences) * 1e3:.4f}")
+
+    # Sweep the model over a ramp in both modes, and take the bench pixel through the CMS transfer
+    errormodel.sweep_ramp(parameters, plates, levels.TRANSFER)
+    errormodel.pixel_cms(runs["pixel"])
 
 
 if __name__ == "__main__":

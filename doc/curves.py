@@ -1,7 +1,7 @@
 """GILFI datasheet curves
 
-Draws the transfer, reconstruction error and noise curves of the datasheet from the tt runs of the
-`model` and `transfer` benches in a sign-off run folder.
+Draws the transfer, reconstruction error and noise curves of the datasheet from the tt run of the
+`transfer` bench in a sign-off run folder.
 Run with: python3 doc/curves.py RUN_FOLDER
 """
 
@@ -18,9 +18,13 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from gilfi_model import levels, measure  # noqa: E402
+from gilfi_model import cms, levels, measure  # noqa: E402
 
 MODES = (("low_noise", 6, "M = 6"), ("fast", 1, "M = 1"))
+
+# A source whose 1/f noise dominates, for comparison with the bench pixel: the pixel's white level
+# and a 1/f part 10^4 times the pixel's, which puts the 1/f corner near 10 MHz
+FLICKER_SCALE = 1e4
 
 
 def figures(log_path):
@@ -46,8 +50,8 @@ def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: python3 doc/curves.py RUN_FOLDER")
     spec = Path(sys.argv[1]) / "spec"
-    model = figures(spec / "model/tt/command.log")
     transfer = figures(spec / "transfer/tt/command.log")
+    model = transfer
     ramp = len([key for key in model if re.fullmatch(r"ramp_low_noise_\d+_vin", key)])
     count = len(levels.TRANSFER)
 
@@ -93,14 +97,22 @@ def main():
     figure.savefig(ROOT / "doc/reconstruction_error.png", dpi=90)
     print("curves: wrote doc/reconstruction_error.png")
 
-    # Draw the pixel noise after CMS against M
+    # Draw the noise after CMS against M, the bench pixel's and a 1/f-dominated source's
     samples = np.arange(1, 9)
     noise = np.array([model[f"pixel_noise_m{m}_uv"] for m in samples])
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(samples, noise, "o-")
+    thermal = (model["pixel_thermal_nv"] * 1e-9) ** 2
+    flicker = (model["pixel_flicker_uv"] * 1e-6) ** 2
+    bandwidth = model["pixel_bandwidth_mhz"] * 1e6
+    dominated = cms.noise_against_samples(cms.source_follower_psd(thermal, FLICKER_SCALE * flicker), bandwidth)
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot(samples, noise, "o-", label="bench pixel (thermal noise dominates)")
+    axis.plot(samples, [1e6 * dominated[m] for m in samples], "s-",
+              label=f"same white level, 1/f noise x {FLICKER_SCALE:g}")
+    axis.set_yscale("log")
     axis.set_xlabel("M")
-    axis.set_ylabel("pixel noise after CMS and CDS (uV rms)")
-    axis.grid(True, alpha=0.3)
+    axis.set_ylabel("noise after CMS and CDS (uV rms)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/noise_against_m.png", dpi=90)
     print("curves: wrote doc/noise_against_m.png")

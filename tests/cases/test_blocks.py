@@ -229,56 +229,18 @@ def test_sampling_instants_cover_every_sample():
     assert instants[0][1] == pytest.approx(times[0][blocks.step_index(6, "first")])
 
 
-# The sampling run's shortened conversions and its parts
+# Plates read in the conversion runs
 
-def test_sampling_keeps_three_steps_past_the_last_opening():
-    # M = 6: the fifth later sample's cmx opens at step 7 + 40 + 20 + 4 x 40 + 20 = 247
-    assert blocks.sampling_steps(6) == 250
-    # M = 1: az opens at the end of INIT, step 7 + 54 = 61
-    assert blocks.sampling_steps(1) == 64
-    with pytest.raises(ValueError):
-        blocks.sampling_steps(2)
-    for samples in (6, 1):
-        steps = blocks.schedule(samples, [0] * samples)[:blocks.sampling_steps(samples)]
-        # smp and fin are open again at the end, and fb has closed
-        assert steps[-1]["smp"] == steps[-1]["fin"] == 0 and steps[-1]["fb"] == 1
-
-
-def test_sampling_starts_leave_the_pixel_its_200_ns():
-    starts, stop = blocks.sampling_starts([6, 1, 1], lead=1e-6)
-    # taken at 1000.9375 ns, lines from 1 ns after it, idle two steps after the 250th step
-    idle_6 = 1000.9375e-9 + 1e-9 + 2.5e-9 * 252
-    assert starts[0] == pytest.approx(1e-6)
-    assert starts[1] == pytest.approx(idle_6 + 220e-9, abs=1e-15)
-    idle_1 = blocks.clock_edge(starts[1]) + 1e-9 + 2.5e-9 * 66
-    assert starts[2] == pytest.approx(idle_1 + 220e-9, abs=1e-15)
-    assert stop == pytest.approx(blocks.clock_edge(starts[2]) + 1e-9 + 2.5e-9 * 66 + 20e-9, abs=1e-15)
-    # the pixel moves 20 ns after the conversion before it has gone idle, after its last reading
-    _, times = blocks.phase_lines(starts, [(6, [0] * 6), (1, [0]), (1, [0])], stop,
-                                  [blocks.sampling_steps(6), blocks.sampling_steps(1), blocks.sampling_steps(1)])
-    last_opening = times[0][blocks.step_index(6, "later", 20, 4)]
-    assert starts[1] - blocks.SETTLE - last_opening == pytest.approx(2.5e-9 * 4 + 20e-9, abs=1e-15)
-
-
-def test_phase_lines_go_idle_after_the_kept_steps():
-    keep = blocks.sampling_steps(1)
-    starts, stop = blocks.sampling_starts([1])
-    points, times = blocks.phase_lines(starts, [(1, [0])], stop, [keep])
-    assert len(times[0]) == keep
-    end = times[0][-1]
-    # fb opens and cmx closes one step after the last kept step, az one step later; nothing after
-    assert points["fb"][-1] == (pytest.approx(end + 2.5e-9 + 0.1e-9), 0)
-    assert points["cmx"][-1] == (pytest.approx(end + 2.5e-9 + 0.1e-9), 1)
-    assert points["az"][-1] == (pytest.approx(end + 5e-9 + 0.1e-9), 1)
-    assert all(when <= end + 5.1e-9 for name in blocks.LINES for when, _ in points[name])
-    # the lines up to the cut are those of a whole slot
-    whole, whole_times = blocks.phase_lines(starts, [(1, [0])], starts[0] + 0.6e-6)
-    assert whole_times[0][:keep] == pytest.approx(times[0])
-    assert [pair for pair in whole["smp"] if pair[0] < end] == [pair for pair in points["smp"] if pair[0] < end]
-    with pytest.raises(ValueError):
-        blocks.phase_lines(starts, [(1, [0])], stop, [0])
-    with pytest.raises(ValueError):
-        blocks.phase_lines(starts, [(1, [0])], stop, [187])
+def test_slot_times_match_the_phase_lines():
+    modes = [6, 1, 6]
+    starts, stop = conversions.placement(modes, lead=1e-6)
+    _, times = blocks.phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
+    found = blocks.slot_times(starts, modes)
+    assert [len(steps) for steps in found] == [372, 186, 372]
+    for expected, got in zip(times, found):
+        assert got == pytest.approx(expected, abs=1e-15)
+    # the first step of a start at 1 us appears at 1000.9375 ns + 1 ns + 2.5 ns
+    assert found[0][0] == pytest.approx(1004.4375e-9, abs=1e-15)
 
 
 def test_pixel_steps_from_a_level_before():
@@ -290,18 +252,13 @@ def test_pixel_steps_from_a_level_before():
         "1.800000000e-06 2.500000 1.820000000e-06 3.000000")
 
 
-def test_sampling_parts_follow_the_order_of_the_conversion_runs():
-    assert blocks.sampling_parts(8) == [(6, [0, 1, 2, 3], None), (6, [4, 5, 6, 7], 3), (1, list(range(8)), 7)]
-
-
 def test_sampling_instants_take_the_numbers_given():
     modes = [1, 1]
-    starts, stop = blocks.sampling_starts(modes)
-    _, times = blocks.phase_lines(starts, [(1, [0]), (1, [0])], stop, [blocks.sampling_steps(1)] * 2)
-    _, instants = blocks.sampling_instants(modes, times, [9, 10])
+    starts, _ = conversions.placement(modes)
+    _, instants = blocks.sampling_instants(modes, blocks.slot_times(starts, modes), [9, 10])
     assert [tag for tag, _, _ in instants] == ["c9_init_early", "c9_init_late", "c10_init_early", "c10_init_late"]
     with pytest.raises(ValueError):
-        blocks.sampling_instants(modes, times, [9])
+        blocks.sampling_instants(modes, blocks.slot_times(starts, modes), [9])
 
 
 def test_extrapolate_follows_a_straight_line_to_the_opening():
