@@ -1,8 +1,9 @@
-GILFI comparator: preamplifier output window over the input range and through power-up
+GILFI comparator: preamplifier output window, tail settling and decision time
 
 .param vdd=3.3 vddd=1.2
 .option rshunt=1e11
 .csparam vtop={vdd}
+.csparam half={vddd/2}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -22,23 +23,34 @@ rvcm vcm_s vcm 100
 vinp inp_s 0 1.5
 rinp inp_s inp 1k
 
-xcmp inp vcm vcm icmp clk out pd pd_b vdda 0 vddd 0 comparator
+xcmp inp vcm vcm icmp clk out pd pd_b pd pd_b vdda 0 vddd 0 comparator
 cout out 0 10f
 
-* power-up from pd with the input at each end, bias generator and comparator released together
-vpdr pd_r 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0)
-vpdbr pd_br 0 pwl(0 0 0.2u 0 0.2002u {vdd})
+* power-down lines as the stage drives them: pd falls at 0.2 us and pd_preamp 160 clock steps
+* (0.4 us) later, each through a kit buffer and a level shifter
+vpd_logic pd_l 0 pwl(0 {vddd} 0.2u {vddd} 0.2001u 0)
+vpdp_logic pdp_l 0 pwl(0 {vddd} 0.6u {vddd} 0.6001u 0)
+xb_pd pd_r pd_l vddd 0 sg13g2_buf_2
+xb_pdp pdp_r pdp_l vddd 0 sg13g2_buf_2
+xls_pd pd_r pd_h pd_hb vdda 0 vddd 0 lshift
+xls_pdp pdp_r pdp_h pdp_hb vdda 0 vddd 0 lshift
+
+* power-up with the input at each end, each copy with its own bias generator
 vlow in_low 0 0
 vhigh in_high 0 {vdd}
-xbias_low pd_r pd_br iota_low icmp_low vdda 0 bias
+xbias_low pd_h pd_hb iota_low icmp_low vdda 0 bias
 xmload_low iota_low iota_low 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-xcmp_low in_low vcm vcm icmp_low clk out_low pd_r pd_br vdda 0 vddd 0 comparator
-xbias_high pd_r pd_br iota_high icmp_high vdda 0 bias
+xcmp_low in_low vcm vcm icmp_low clk out_low pd_h pd_hb pdp_h pdp_hb vdda 0 vddd 0 comparator
+xbias_high pd_h pd_hb iota_high icmp_high vdda 0 bias
 xmload_high iota_high iota_high 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-xcmp_high in_high vcm vcm icmp_high clk out_high pd_r pd_br vdda 0 vddd 0 comparator
+xcmp_high in_high vcm vcm icmp_high clk out_high pd_h pd_hb pdp_h pdp_hb vdda 0 vddd 0 comparator
+
+* balanced copy for the tail current, both inputs at VCM
+xbias_bal pd_h pd_hb iota_bal icmp_bal vdda 0 bias
+xmload_bal iota_bal iota_bal 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+xcmp_bal vcm vcm vcm icmp_bal clk out_bal pd_h pd_hb pdp_h pdp_hb vdda 0 vddd 0 comparator
 
 * decision time: a powered copy strobed by a kit buffer, with its input 1 mV either side of VCM
-.csparam half={vddd/2}
 xbias_dec 0 pd_b iota_dec icmp_dec vdda 0 bias
 xmload_dec iota_dec iota_dec 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 vdec dec_s 0 pwl(0 1.499 155n 1.499 156n 1.501 255n 1.501 256n 1.499 355n 1.499 356n 1.501
@@ -46,8 +58,11 @@ vdec dec_s 0 pwl(0 1.499 155n 1.499 156n 1.501 255n 1.501 256n 1.499 355n 1.499 
 rdec dec_s dec 1k
 vstrobe strobe_l 0 pulse(0 {vddd} 100n 100p 100p 4.9n 100n)
 xb_strobe strobe strobe_l vddd 0 sg13g2_buf_2
-xcmp_dec dec vcm vcm icmp_dec strobe out_dec 0 pd_b vdda 0 vddd 0 comparator
+xcmp_dec dec vcm vcm icmp_dec strobe out_dec 0 pd_b 0 pd_b vdda 0 vddd 0 comparator
 cout_dec out_dec 0 10f
+
+.save v(xcmp.pre_p) v(xcmp.pre_n) v(xcmp_low.pre_p) v(xcmp_low.pre_n) v(xcmp_high.pre_p)
++ v(xcmp_high.pre_n) v(strobe) v(out_dec) @n.xcmp_bal.xmt1.nsg13_hv_pmos[ids]
 
 .control
 dc vinp 0 $&vtop 0.01
@@ -64,16 +79,16 @@ end
 let dc_min_v = pre_low
 let dc_max_v = pre_high
 
-* Take the highest output over the whole power-up, and the lowest from 0.5 us after release, when
-* the earliest conversion can strobe: before that the outputs still rise from 0 V in power-down.
+* Take the highest output over the whole power-up, and the lowest from 0.5 us after pd falls, when
+* the earliest conversion can strobe: before that the preamplifier is held with its outputs at 0 V.
 tran 1n 2.2u 0 2n
-meas tran peak_low_pre_p max v(xcmp_low.pre_p) from=0.2u to=2.2u
+meas tran peak_low_pre_p max v(xcmp_low.pre_p) from=0 to=2.2u
 meas tran floor_low_pre_p min v(xcmp_low.pre_p) from=0.7u to=2.2u
-meas tran peak_low_pre_n max v(xcmp_low.pre_n) from=0.2u to=2.2u
+meas tran peak_low_pre_n max v(xcmp_low.pre_n) from=0 to=2.2u
 meas tran floor_low_pre_n min v(xcmp_low.pre_n) from=0.7u to=2.2u
-meas tran peak_high_pre_p max v(xcmp_high.pre_p) from=0.2u to=2.2u
+meas tran peak_high_pre_p max v(xcmp_high.pre_p) from=0 to=2.2u
 meas tran floor_high_pre_p min v(xcmp_high.pre_p) from=0.7u to=2.2u
-meas tran peak_high_pre_n max v(xcmp_high.pre_n) from=0.2u to=2.2u
+meas tran peak_high_pre_n max v(xcmp_high.pre_n) from=0 to=2.2u
 meas tran floor_high_pre_n min v(xcmp_high.pre_n) from=0.7u to=2.2u
 let rise_max_v = max(max(peak_low_pre_p, peak_low_pre_n), max(peak_high_pre_p, peak_high_pre_n))
 let settled_min_v = min(min(floor_low_pre_p, floor_low_pre_n), min(floor_high_pre_p, floor_high_pre_n))
@@ -86,6 +101,15 @@ if rise_max_v gt pre_max_v
   let pre_max_v = rise_max_v
 end
 print dc1.dc_min_v dc1.dc_max_v settled_min_v rise_max_v pre_min_v pre_max_v
+
+* Tail current at the first strobe, 243 clock steps after pd falls, against its value 2 us after
+* pd falls. Read it as the channel current of MT1, which passes the whole tail to the pair: the sum
+* of the load voltages misses what the output holds draw, up to 6 % of the tail at ff, 85 C.
+let tail_current = @n.xcmp_bal.xmt1.nsg13_hv_pmos[ids]
+meas tran tail_strobe find tail_current at=0.8075u
+meas tran tail_settled find tail_current at=2.2u
+let tail_error_pct = 100 * abs(tail_strobe / tail_settled - 1)
+print tail_strobe tail_settled tail_error_pct
 
 * The first strobe at 100 ns only sets the latch low. The input then moves 45 ns ahead of each
 * later strobe, and each must flip dcmp within its 5 ns high time, so a wrong or missing decision

@@ -13,10 +13,12 @@ C {ipin.sym} 0 -220 0 0 {name=p5 lab=clk}
 C {opin.sym} 0 -200 0 0 {name=p6 lab=out}
 C {ipin.sym} 0 -180 0 0 {name=p7 lab=pd}
 C {ipin.sym} 0 -160 0 0 {name=p8 lab=pd_b}
-C {iopin.sym} 0 -140 0 0 {name=p9 lab=vdda}
-C {iopin.sym} 0 -120 0 0 {name=p10 lab=vssa}
-C {iopin.sym} 0 -100 0 0 {name=p11 lab=vddd}
-C {iopin.sym} 0 -80 0 0 {name=p12 lab=vssd}
+C {ipin.sym} 0 -140 0 0 {name=p9 lab=pd_preamp}
+C {ipin.sym} 0 -120 0 0 {name=p10 lab=pd_preamp_b}
+C {iopin.sym} 0 -100 0 0 {name=p11 lab=vdda}
+C {iopin.sym} 0 -80 0 0 {name=p12 lab=vssa}
+C {iopin.sym} 0 -60 0 0 {name=p13 lab=vddd}
+C {iopin.sym} 0 -40 0 0 {name=p14 lab=vssd}
 T {Tail loop} 200 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MB0 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l1 lab=ibias}
@@ -68,19 +70,31 @@ C {lab_pin.sym} 2320 200 0 1 {name=l32 lab=vdda}
 T {1u/0.5u: parks pgate at vdda} 2340 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RS w=0.5e-6 l=580e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 170 0 1 {name=l33 lab=rset}
-C {lab_pin.sym} 2600 230 0 1 {name=l34 lab=vssa}
+C {lab_pin.sym} 2600 230 0 1 {name=l34 lab=rs_foot}
 T {0.5u x 580u: 300k, vref/Rset = 5 uA} 2640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 200 0 0 {name=CS model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 170 0 1 {name=l35 lab=rset}
 C {lab_pin.sym} 2900 230 0 1 {name=l36 lab=vssa}
 T {26u x 26u: 1 pF, dominant pole of the loop} 2940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 200 0 0 {name=MR1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 170 0 1 {name=l177 lab=rset}
+C {lab_pin.sym} 3220 230 0 1 {name=l178 lab=vref}
+C {lab_pin.sym} 3180 200 0 0 {name=l179 lab=pd}
+C {lab_pin.sym} 3220 200 0 1 {name=l180 lab=vssa}
+T {1u/0.5u: precharges rset to vref in power-down, so the loop starts balanced} 3240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 200 0 0 {name=MR2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 170 0 1 {name=l181 lab=rs_foot}
+C {lab_pin.sym} 3520 230 0 1 {name=l182 lab=vssa}
+C {lab_pin.sym} 3480 200 0 0 {name=l183 lab=pd_b}
+C {lab_pin.sym} 3520 200 0 1 {name=l184 lab=vssa}
+T {4u/0.5u: opens RS in power-down, so vref feeds no current; 400 ohm, 0.13 % of RS} 3540 240 0 0 0.2 0.2 {}
 T {Preamplifier} 200 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MP3 l=2u w=20u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 220 630 0 1 {name=l38 lab=tail}
+C {lab_pin.sym} 220 630 0 1 {name=l38 lab=tail_src}
 C {lab_pin.sym} 180 600 0 0 {name=l39 lab=pgate}
 C {lab_pin.sym} 220 600 0 1 {name=l40 lab=vdda}
-T {20u/2u ng=20: 2.5x MP1, 12.5 uA tail} 240 640 0 0 0.2 0.2 {}
+T {20u/2u ng=20: 2.5x MP1, 12.5 uA tail, steered by MT1/MT2} 240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 600 0 0 {name=MI1 l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 520 630 0 1 {name=l42 lab=pre_n}
@@ -118,7 +132,7 @@ C {lab_pin.sym} 2320 570 0 1 {name=l61 lab=pre_p}
 C {lab_pin.sym} 2320 630 0 1 {name=l62 lab=hold_p}
 C {lab_pin.sym} 2280 600 0 0 {name=l63 lab=pre_p}
 C {lab_pin.sym} 2320 600 0 1 {name=l64 lab=vssa}
-T {8u/0.45u: with MH3, holds pre_p near 1 V while the tail overshoots at power-up} 2340 640 0 0 0.2 0.2 {}
+T {8u/0.45u: with MH3, holds pre_p near 1 V should the tail overshoot} 2340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 760 0 0 {name=MH3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 730 0 1 {name=l65 lab=hold_p}
 C {lab_pin.sym} 2320 790 0 1 {name=l66 lab=vssa}
@@ -137,6 +151,26 @@ C {lab_pin.sym} 2720 790 0 1 {name=l74 lab=vssa}
 C {lab_pin.sym} 2680 760 0 0 {name=l75 lab=hold_n}
 C {lab_pin.sym} 2720 760 0 1 {name=l76 lab=vssa}
 T {8u/0.13u: matched to MH3} 2740 800 0 0 0.2 0.2 {}
+T {Preamplifier hold} 3000 480 0 0 0.3 0.3 {}
+T {While pd_preamp is high the tail current is dumped to vssa and the pair's sources are grounded, so RL1/RL2 hold both outputs at 0 V. MP3 keeps its current, so the loop sees almost no step when the hold ends.} 3000 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 600 0 0 {name=MT1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=l185 lab=tail_src}
+C {lab_pin.sym} 3020 630 0 1 {name=l186 lab=tail}
+C {lab_pin.sym} 2980 600 0 0 {name=l187 lab=pd_preamp}
+C {lab_pin.sym} 3020 600 0 1 {name=l188 lab=vdda}
+T {4u/0.45u: passes the tail to the pair, 25 mV at 12.5 uA} 3040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 600 0 0 {name=MT2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 570 0 1 {name=l189 lab=tail_src}
+C {lab_pin.sym} 3320 630 0 1 {name=l190 lab=vssa}
+C {lab_pin.sym} 3280 600 0 0 {name=l191 lab=pd_preamp_b}
+C {lab_pin.sym} 3320 600 0 1 {name=l192 lab=vdda}
+T {4u/0.45u: dumps the tail to vssa during the hold} 3340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 600 0 0 {name=MT3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=l193 lab=tail}
+C {lab_pin.sym} 3620 630 0 1 {name=l194 lab=vssa}
+C {lab_pin.sym} 3580 600 0 0 {name=l195 lab=pd_preamp}
+C {lab_pin.sym} 3620 600 0 1 {name=l196 lab=vssa}
+T {1u/0.5u: grounds the pair's sources during the hold} 3640 640 0 0 0.2 0.2 {}
 T {StrongARM latch} 200 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MS0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l61 lab=sa_t}

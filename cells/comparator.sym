@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -90 80 -90 {}
-L 4 80 -90 80 90 {}
-L 4 80 90 -80 90 {}
-L 4 -80 90 -80 -90 {}
+L 4 80 -90 80 110 {}
+L 4 80 110 -80 110 {}
+L 4 -80 110 -80 -90 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=inp dir=in}
 L 4 -100 -70 -80 -70 {}
 T {inp} -75 -76 0 0 0.15 0.15 {}
@@ -35,6 +35,12 @@ T {pd} -75 24 0 0 0.15 0.15 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=pd_b dir=in}
 L 4 -100 50 -80 50 {}
 T {pd_b} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=pd_preamp dir=in}
+L 4 -100 70 -80 70 {}
+T {pd_preamp} -75 64 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=pd_preamp_b dir=in}
+L 4 -100 90 -80 90 {}
+T {pd_preamp_b} -75 84 0 0 0.15 0.15 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=vdda dir=inout}
 L 4 80 -50 100 -50 {}
 T {vdda} 75 -56 0 1 0.15 0.15 {}
