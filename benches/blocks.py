@@ -728,7 +728,7 @@ def comparator_ramp(folder, header, netlist, center, span, name):
         f"vinp inp 0 pwl({ramp})",
         f"vclk clk_l 0 pulse(0 {{vddd}} {first - STROBE_WIDTH:.4e} 0.1n 0.1n {STROBE_WIDTH:.4e} {STROBE_PERIOD:.4e})",
         "xb_clk clk clk_l vddd 0 sg13g2_buf_2",
-        "xcmp inp vcm vcm icmp clk out pd pd_b vdda 0 vddd 0 comparator",
+        "xcmp inp vcm vcm icmp clk out pd pd_b 0 vdda vdda 0 vddd 0 comparator",
         ".csparam half_vddd={vddd / 2}",
         ".save v(inp) v(out) v(clk) v(vddd)",
         ".control",

@@ -19,7 +19,7 @@ vvcm vcm 0 {1.5 + 0}
 vclk clk 0 0
 vddd vddd 0 {vddd}
 xota vcm vcm out iota pd pd_b vdda 0 ota
-xcmp vcm vcm vcm icmp clk dout pd pd_b vdda 0 vddd 0 comparator
+xcmp vcm vcm vcm icmp clk dout pd pd_b 0 vdda vdda 0 vddd 0 comparator
 cout out 0 0.5p
 
 * stop the core with vdda steady and pd low: clamp its gates to their zero-current levels from 9 us
