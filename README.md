@@ -90,7 +90,7 @@ generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 
 | `ota` | `cells/ota.sch`, `layout/ota.tcl` | folded cascode, NMOS input pair, sg13_hv devices, power-down |
 | `caparray` | `cells/caparray.sch`, `layout/caparray.tcl` | Cs of 4 and Cint of 8 cap_cmim units of 126 fF (9.13 um), 18 dummies |
 | `tgate` | `cells/tgate.sch`, `layout/tgate.tcl` | HV transmission gate of one unit, placed once for each unit of a switch |
-| `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail, a clamp and a diode hold on each output, StrongARM, SR latch |
+| `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail that pd_preamp holds off, a clamp and a diode hold on each output, StrongARM, SR latch |
 | `bias` | `cells/bias.sch` | constant-gm reference on rppd, start-up that restarts a stopped core, power-down, 10 uA and 5 uA outputs |
 | `lshift` | `cells/lshift.sch` | 1.2 V to 3.3 V cross-coupled level shifter with both output polarities |
 | `integrator` | `spice/integrator.spice`, `layout/integrator.tcl` | OTA, capacitors and nine switches (27 units), drawn and extracted |

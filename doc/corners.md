@@ -26,11 +26,11 @@ benches hold no integrator, so they ran schematics. The noise row is read at 85 
 | `stage`, least non-overlap gap | 1 ns | 2.95 | 3.18 | 2.91 | 3.18 | 3.08 |
 | `stage`, xfer ahead of fb | 1 ns | 5.02 | 5.03 | 5.02 | 5.04 | 5.02 |
 | `startup`, start-up time | 1 us | 0.26 | 0.28 | 0.22 | 0.29 | 0.31 |
-| `comparator`, lowest preamplifier output | 0.25 V | 0.36 | 0.36 | 0.38 | 0.38 | 0.35 |
-| `comparator`, highest output through power-up | 1.1 V | 1.43, missed | 1.02 | 1.20, missed | 1.25, missed | 1.09 |
+| `comparator`, lowest preamplifier output | 0.25 V | 0.36 | 0.36 | 0.38 | 0.39 | 0.36 |
+| `comparator`, highest output through power-up | 1.1 V | 0.96 | 0.80 | 0.89 | 0.95 | 0.78 |
+| `comparator`, tail current error at the first strobe | 2 % | 0.07 | 0.01 | 0.10 | 0.03 | 0.14 |
 
-Every figure but one holds at the crossings. The comparator's output peak during a power-up misses
-1.1 V at three of them, as it does at the locked ss corners. It is the same failure, listed in
-`signoff/pending` with these figures, and the design failure notes ("Comparator output during
-power-up") record the attempts to mend it. No crossed case needed a row of its own, because the
-rows at the locked corners already cover every figure that missed.
+Every figure holds at the crossings. The comparator's output peak during a power-up missed 1.1 V at
+three of them (up to 1.43 V at ss_cold_high) until its preamplifier was held off through the tail
+loop's settling, as the design failure notes describe ("Comparator held through power-up"). No
+crossed case needed a row of its own.

@@ -305,3 +305,23 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    open as `ci_time`; the levers left are the transfer's block runs two at a time once the other
    benches have ended, and a cheaper tolerance for the held decks that keeps the model within its
    margin.
+
+## Comparator held through power-up
+
+The comparator now keeps its preamplifier off until the tail loop has settled. In power-down MR1
+precharges the loop's sense node rset to vref and MR2 opens RS, so the loop starts balanced and VCM
+feeds no current. While pd_preamp is high (with pd, and for 160 clock steps after pd falls), MT2
+dumps the tail current to vssa, MT1 keeps it from the pair and MT3 grounds the pair's sources, so
+RL1 and RL2 hold both outputs at 0 V. The `comparator` bench drives pd and pd_preamp through a kit
+buffer and `lshift` each, as the stage does. Over the four locked and five crossed corners the
+highest output is 0.78 to 0.96 V, the lowest 0.35 to 0.39 V, and the tail current at the first
+strobe is within 0.15 % of its settled value.
+
+The first tail figure failed as a measurement. It was the sum of the balanced copy's two output
+voltages, which follows the tail current only while the clamps and the output holds carry nothing.
+The clamps do carry nothing with both inputs at VCM, but a check with a 0 V source in series with MT1
+(gear, reltol = 1e-4, at tt, ss_cold and ff_hot) found the holds drawing 0.89 uA at ff, 85 C, 6 % of
+the 14.2 uA tail. They take part of every change, so the sum showed 0.030 % where the tail current
+moved 0.038 %. The bench now reads the channel current of MT1 (`ids` of its PSP instance), which
+matched the series source to five digits. The same runs, taken to 6 us, put the tail current 2 us
+after pd falls within 0.001 % of its final value.
