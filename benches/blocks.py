@@ -192,7 +192,7 @@ def phase_lines(starts, plan, stop):
     return points, times
 
 
-def gate_path(points, static=("pd",)):
+def gate_path(points, static=("pd", "pd_preamp")):
     """Phase lines from PWL sources through kit buffers, as the rig drives them from its logic."""
     text = []
     for name in [name for name in points if name not in static] + list(static):
@@ -281,7 +281,7 @@ def stage_deck(title, header, netlist, points, stimulus, saves, control, stop, n
         "rrefh vrefh_s vrefh 100",
         "rvcm vcm_s vcm 100",
         *stimulus,
-        "xdut col vrefl vrefh vcm vres smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp vdda 0 vddd 0 gilfi",
+        "xdut col vrefl vrefh vcm vres smp rfl rfh cmx sx az fin fb prf pd pd_preamp cmp_clk dcmp vdda 0 vddd 0 gilfi",
     ]
     if next_stage:
         lines += [

@@ -33,7 +33,8 @@ rvcm vcm_s vcm 100
 .include pixel.spice
 
 * stage under test
-xdut col vrefl vrefh vcm vres smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp vdda_dut 0 vddd_dut 0 gilfi
+xdut col vrefl vrefh vcm vres smp rfl rfh cmx sx az fin fb prf pd pd_preamp cmp_clk dcmp vdda_dut 0 vddd_dut 0
++ gilfi
 
 * next stage: HV switch on xfer into a 500 fF MIM sampling capacitor
 xls_ns xfer xfer_h xfer_hb vdda 0 vddd 0 lshift
@@ -54,9 +55,11 @@ vrst rst_a 0 pwl(0 {vddd} 1n {vddd} 1.1n 0 5n 0 5.1n {vddd})
 * sequencer and column logic, Verilated
 abridge_in [dcmp sleep_a mode_a start_a rst_a] [d_dcmp d_sleep d_mode d_start d_rst] bridge_in
 acosim [d_dcmp d_sleep d_mode d_start d_rst d_clk]
-+ [d_busy d_xfer d_dout2 d_dout1 d_dout0 d_pd d_cmp_clk d_prf d_fb d_fin d_az d_sx d_cmx d_rfh d_rfl d_smp] gilfi_logic
-abridge_out [d_smp d_rfl d_rfh d_cmx d_sx d_az d_fin d_fb d_prf d_pd d_cmp_clk d_xfer d_dout0 d_dout1 d_dout2 d_busy]
-+ [smp_l rfl_l rfh_l cmx_l sx_l az_l fin_l fb_l prf_l pd_l cmp_clk_l xfer_l dout0 dout1 dout2 busy] bridge_out
++ [d_busy d_xfer d_dout2 d_dout1 d_dout0 d_pd_preamp d_pd d_cmp_clk d_prf d_fb d_fin d_az d_sx d_cmx d_rfh d_rfl d_smp]
++ gilfi_logic
+abridge_out [d_smp d_rfl d_rfh d_cmx d_sx d_az d_fin d_fb d_prf d_pd d_pd_preamp d_cmp_clk d_xfer d_dout0 d_dout1 d_dout2
++ d_busy] [smp_l rfl_l rfh_l cmx_l sx_l az_l fin_l fb_l prf_l pd_l pd_preamp_l cmp_clk_l xfer_l dout0 dout1 dout2 busy]
++ bridge_out
 .model gilfi_logic d_cosim simulation="$ROOT/build/cosim/gilfi_cosim.so"
 .model bridge_in adc_bridge in_low={0.4 * vddd} in_high={0.6 * vddd} rise_delay=10p fall_delay=10p
 .model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p
@@ -72,5 +75,6 @@ xb_fin fin fin_l vddd 0 sg13g2_buf_2
 xb_fb fb fb_l vddd 0 sg13g2_buf_2
 xb_prf prf prf_l vddd 0 sg13g2_buf_2
 xb_pd pd pd_l vddd 0 sg13g2_buf_2
+xb_pd_preamp pd_preamp pd_preamp_l vddd 0 sg13g2_buf_2
 xb_cmp cmp_clk cmp_clk_l vddd 0 sg13g2_buf_2
 xb_xfer xfer xfer_l vddd 0 sg13g2_buf_2

@@ -16,18 +16,24 @@ TEMPLATE = ROOT / "doc/datasheet.in.md"
 OUTPUT = ROOT / "doc/datasheet.md"
 COLUMNS = 7680
 
+# Level shifters in the stage: nine switch lines, pd and pd_preamp
+SHIFTERS = 11
+
 # What each bench simulates: its figures come from the extracted integrator, the schematic cells
 # alone, the model against the extracted stage, or the logic
 SOURCES = {
     "stage": "extracted", "transfer": "extracted", "noise": "extracted, .noise estimate", "range": "extracted",
     "wake": "extracted", "sleep": "extracted", "power": "extracted", "loop": "extracted",
     "startup": "schematic", "comparator": "schematic", "ratio": "extracted",
-    "model": "model", "sequencer": "logic, Icarus", "flow": "logic, routed", "integrator": "drawn layout",
+    "sequencer": "logic, Icarus", "flow": "logic, routed", "integrator": "drawn layout",
 }
 EXTRACTED = "integrator, extracted by Magic"
 
-# Rows that compare the model with the extracted stage inside an extracted bench
-ROW_SOURCES = {"model_low_noise": "model against extracted", "model_fast": "model against extracted"}
+# Rows of the error model inside the transfer bench: the model against the extracted stage, and the
+# model alone over its ramp
+ROW_SOURCES = {"model_low_noise": "model against extracted", "model_fast": "model against extracted",
+               "model_ramp_low_noise": "model", "model_ramp_fast": "model", "model_residue_low": "model",
+               "model_residue_high": "model"}
 
 
 def load_rows(config):
@@ -112,7 +118,7 @@ def results_table(runs):
             unit = mine[0][2]
             typical = [value for where, value, _ in mine if where.split()[0] == "tt"]
             where, value = worst_of([(where, value) for where, value, _ in mine], low, high)
-            typical_text = f"{typical[0]:.4g}" if typical else ""
+            typical_text = f"{typical[0]:.4g} {unit}" if typical else ""
             source = ROW_SOURCES.get(name) or source_of(folder, bench, where)
             lines.append(f"| {name} | {limit} | {typical_text} | {value:.4g} {unit} | {where} | {source} | `{bench}` |")
     return "\n".join(lines)
@@ -156,7 +162,7 @@ def area_table(folder, integrator_folder):
     netlists = ROOT / "build/netlist"
     comparator = device_area(netlists / "comparator.spice")
     bias = device_area(netlists / "bias.spice")
-    shifters = 10 * device_area(netlists / "lshift.spice")
+    shifters = SHIFTERS * device_area(netlists / "lshift.spice")
     integrator = value(integrator_folder, "integrator_area")
     column = value(folder, "logic_column_area")
     timing = value(folder, "logic_timing_area") / COLUMNS
@@ -165,7 +171,7 @@ def area_table(folder, integrator_folder):
         ("integrator (OTA, capacitors, switches)", integrator, "drawn, bounding box", "`signoff run signoff/integrator.toml`"),
         ("comparator", comparator, "estimate from device areas", "`doc/datasheet.py`"),
         ("bias generator", bias, "estimate from device areas", "`doc/datasheet.py`"),
-        ("ten level shifters", shifters, "estimate from device areas", "`doc/datasheet.py`"),
+        (f"{SHIFTERS} level shifters", shifters, "estimate from device areas", "`doc/datasheet.py`"),
         ("column logic", column, "placed cells, routed", "`flow`"),
         (f"timing generator / {COLUMNS}", timing, "placed cells, routed, shared", "`flow`"),
     ]

@@ -3,7 +3,7 @@
 * The integrator is a cell of its own, drawn and extracted, so this level does not include it.
 
 .subckt gilfi vin vrefl vrefh vcm vres
-+ smp rfl rfh cmx sx az fin fb prf pd cmp_clk dcmp
++ smp rfl rfh cmx sx az fin fb prf pd pd_preamp cmp_clk dcmp
 + vdda vssa vddd vssd
 
 * integrator, with its summing node and the OTA's inverting input joined here
@@ -11,8 +11,8 @@ xint vin vrefl vrefh vcm vres f x x
 + smp_h smp_hb rfl_h rfl_hb rfh_h rfh_hb cmx_h cmx_hb sx_h sx_hb az_h az_hb fin_h fin_hb fb_h fb_hb prf_h prf_hb
 + iota pd_h pd_hb vdda vssa integrator
 
-* comparator reads F against VCM
-xcmp f vcm vcm icmp cmp_clk dcmp pd_h pd_hb vdda vssa vddd vssd comparator
+* comparator reads F against VCM; its preamplifier wakes 160 steps after the rest of the stage
+xcmp f vcm vcm icmp cmp_clk dcmp pd_h pd_hb pd_preamp_h pd_preamp_hb vdda vssa vddd vssd comparator
 
 * bias
 xbias pd_h pd_hb iota icmp vdda vssa bias
@@ -28,6 +28,7 @@ xls_fin fin fin_h fin_hb vdda vssa vddd vssd lshift
 xls_fb fb fb_h fb_hb vdda vssa vddd vssd lshift
 xls_prf prf prf_h prf_hb vdda vssa vddd vssd lshift
 xls_pd pd pd_h pd_hb vdda vssa vddd vssd lshift
+xls_pd_preamp pd_preamp pd_preamp_h pd_preamp_hb vdda vssa vddd vssd lshift
 
 .include gilfi_wires.spice
 

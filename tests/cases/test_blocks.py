@@ -144,14 +144,16 @@ def test_phase_lines_match_the_timing_generator(tmp_path, dcmp):
 
 # Control lines and logs
 
-def test_gate_path_drives_the_strobe_and_holds_pd():
+def test_gate_path_drives_the_strobe_and_holds_both_power_downs_low():
     points = {"smp": [(0.0, 0), (1e-9, 0), (1.1e-9, 1)], "cmp_clk": [(0.0, 0), (2e-9, 0), (2.1e-9, 1)]}
     text = blocks.gate_path(points)
     assert text[0] == "v_smp smp_l 0 pwl(0.000000000e+00 0 1.000000000e-09 0 1.100000000e-09 {vddd})"
     assert text[1] == "xb_smp smp smp_l vddd 0 sg13g2_buf_2"
     assert "v_cmp_clk cmp_clk_l 0 pwl(0.000000000e+00 0 2.000000000e-09 0 2.100000000e-09 {vddd})" in text
     assert "v_pd pd_l 0 pwl(0.000000000e+00 0)" in text
-    assert len(text) == 6
+    assert "v_pd_preamp pd_preamp_l 0 pwl(0.000000000e+00 0)" in text
+    assert "xb_pd_preamp pd_preamp pd_preamp_l vddd 0 sg13g2_buf_2" in text
+    assert len(text) == 8
 
 
 def test_instant_lines():

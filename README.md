@@ -14,10 +14,10 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 
 ```
  column (vin) --smp--+                   cmx--VCM
-                    CSB == Cs 400 fF == CST --sx--+-- X --(-)\
+                    CSB == Cs 504 fF == CST --sx--+-- X --(-)\
  VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vres --xfer--> next stage
                                                   +--az----------------+
-                                                  +== Cint 800 fF == F --fb-- vres
+                                                  +== Cint 1008 fF == F --fb-- vres
  vin --fin-- F     VREFL --prf-- F
  F --> preamplifier (3.3 V) --> StrongARM and SR latch (1.2 V) --> dcmp --> column logic
  timing generator --> phase lines --> level shifters --> switch gates

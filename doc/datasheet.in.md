@@ -33,12 +33,13 @@ M = 1 in 0.465 us.
 | vres | out | 3.3 V | Vres1, for a next stage of 500 fF |
 | smp, rfl, rfh, cmx, sx, az, fin, fb, prf | in | 1.2 V | switch phases from the logic |
 | pd | in | 1.2 V | power-down, high to sleep |
+| pd_preamp | in | 1.2 V | holds the comparator's preamplifier off, high with pd and for 160 steps after it falls |
 | cmp_clk | in | 1.2 V | comparator strobe |
 | dcmp | out | 1.2 V | decision to the column logic |
 | vdda, vssa, vddd, vssd | supply | | 3.3 V and 1.2 V, each within 10 % |
 
 The logic (`gilfi_timing`, one for the array, and `gilfi_column`, one a column) takes these inputs and
-drives the phase lines, cmp_clk, pd, dout[2:0], busy and xfer.
+drives the phase lines, cmp_clk, pd, pd_preamp, dout[2:0], busy and xfer.
 
 | signal | direction | use |
 |---|---|---|
@@ -65,6 +66,13 @@ held over and begins when the slot ends, in the mode it had at its pulse.
 Whenever pd falls (sleep released, or the first clock after a reset) the timing generator counts
 0.5 us before it lets a conversion begin. A start given earlier is held over and begins when the
 count ends. The first conversion after that meets the reconstruction limit (see `wake_up` below).
+
+pd_preamp rises with pd and falls 160 steps (0.4 us) after pd falls. While it is high the
+comparator's preamplifier has its tail current steered to ground and both outputs at 0 V, so the
+1.2 V StrongARM gates see no overshoot while the bias generator and the preamplifier's tail loop
+settle. The loop's sense node is precharged to VCM in power-down, so the loop starts balanced when
+pd falls. The first strobe of a conversion comes 243 steps (0.6075 us) after pd falls, by which time
+the tail current is within 2 % of its settled value (`comparator_tail_settling` below).
 
 ## Operating conditions
 
