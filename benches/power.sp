@@ -14,7 +14,7 @@ vstart start_a 0 pwl(0 0 {t1} 0 {t1 + 0.1n} {vddd} {t1 + 5n} {vddd} {t1 + 5.1n} 
 .save v(busy) i(vdut_a) i(vdut_d)
 
 .control
-tran 1n 2.55u 0 0.5n
+tran 1n 2.55u 0 1n
 meas tran slot_start when v(busy)=0.6 rise=1
 meas tran slot_end when v(busy)=0.6 fall=1
 meas tran analog_ua avg i(vdut_a) from=$&slot_start to=$&slot_end

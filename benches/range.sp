@@ -19,7 +19,7 @@ vstart start_a 0 pwl(0 0
 .save v(vres) v(col) v(cmp_clk) v(fin) v(xfer)
 
 .control
-tran 1n 4.45u 0 0.5n
+tran 1n 4.45u 0 1n
 
 * the integrator output at every strobe and at every transfer
 let lowest = 10

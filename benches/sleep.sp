@@ -12,7 +12,7 @@ vstart start_a 0 0
 .save v(pd) i(vdut_a) i(vdut_d)
 
 .control
-tran 2n 3u 0 0.5n
+tran 2n 3u 0 1n
 meas tran pd_level find v(pd) at=2u
 meas tran vdda_avg avg i(vdut_a) from=2u to=3u
 meas tran vddd_avg avg i(vdut_d) from=2u to=3u

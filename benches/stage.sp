@@ -23,7 +23,7 @@ vstart start_a 0 pwl(0 0
 .csparam half_vdd={vdd / 2}
 
 .control
-tran 1n 3.7u 0 0.5n
+tran 1n 3.7u 0 1n
 
 * sample the column at the end of INIT and the residue when the next stage lets go
 let k = 1

@@ -18,7 +18,7 @@ vstart start_a 0 pwl(0 0
 .save v(pd) v(busy) v(xfer) v(vns) v(dout0) v(dout1) v(dout2)
 
 .control
-tran 1n 2.8u 0 0.5n
+tran 1n 2.8u 0 1n
 
 * release and the start of the first conversion
 meas tran release_a when v(pd)=0.6 fall=1
