@@ -41,9 +41,8 @@ COMPARATOR_OPTIONS = [SHUNT, ".option reltol=1e-4"]
 # reltol = 1e-3 alone took steps between the edges that only the truncation error limited (Vres1
 # 5 mV low at ss, hot), and with trtol = 1 still left the outputs up to 1.2 mV from 1e-4 at 0.5 ns
 # steps (ff, hot), which moved the model's Vres1 by about 1.3 mV; 3e-4 came within 0.11 mV, 2e-4
-# within 0.07 mV, and 1e-4 at 2.5 ns steps within 0.38 mV (trtol left at 7). KLU solves them as the
-# rig's runs, the same to 10 uV in less time
-HELD_OPTIONS = [SHUNT, ".option reltol=3e-4 trtol=1 klu"]
+# within 0.07 mV, and 1e-4 at 2.5 ns steps within 0.38 mV (trtol left at 7)
+HELD_OPTIONS = [SHUNT, ".option reltol=3e-4 trtol=1"]
 TRAN_STEP = 2.5e-9
 
 # Starts as the conversion runs place them: a lead, and each slot followed by 20 ns

@@ -11,12 +11,13 @@
 * reltol = 1e-3 halves the run time. In decks whose phase lines are PWL sources it left Vres1 5 mV
 * low (held conversions at ss, hot, against 1e-4 and 1e-5), but here the logic's 400 MHz events and
 * the step limit set the steps: with trtol = 1 added, the transfer bench's 16 residues at tt came out
-* the same to six digits. KLU gave the same residues to 10 uV in about 6 % less CPU time.
+* the same to six digits. KLU gave the same residues to 10 uV in about 6 % less CPU time at tt, but
+* took more than three times as long as the default solver over four conversions at ff, hot.
 * The transfer bench's conversions take steps of at most 0.5 ns: at 1 ns its residues moved by up to
 * 0.32 mV at ss, hot, more than the reconstruction stretch row's margin there. The other benches,
-* whose rows have millivolts or nanoseconds to spare, take 1 ns, 17 % less CPU time. Steps of 2.5 ns
+* whose rows have millivolts or nanoseconds to spare, take 1 ns, 8 to 17 % less CPU time. Steps of 2.5 ns
 * ended in "timestep too small" where a level shifter flips.
-.option reltol=1e-3 klu
+.option reltol=1e-3
 
 * supplies, with the stage's own supply currents through vdut_a and vdut_d
 vdda vdda 0 {vdd}

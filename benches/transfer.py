@@ -14,22 +14,19 @@ from gilfi_model import errors, levels, measure  # noqa: E402
 VREFL = 1.0
 MODES = (("low_noise", 6), ("fast", 1))
 
-# Three simulations at a time: signoff runs this bench at every corner beside the other benches, and
-# a run beyond the machine's cores costs CPU time in every run beside it
-WORKERS = 3
+# Two simulations at a time, the conversions beside the block runs: signoff runs this bench at every
+# corner beside the other benches, and a run beyond the machine's cores costs CPU time in every run
+# beside it (19 to 28 % more with twelve runs on eight cores)
+WORKERS = 2
 
 
-def conversion_jobs(folder, header, netlist, columns):
-    """The conversion runs as jobs. The levels at M = 6 go in two runs and every level at M = 1 in a
-    third, each run starting from rest, and the conversions are numbered as one run would take them."""
+def conversion_job(folder, header, netlist, columns):
+    """The conversion run as a job: every level at M = 6, then every level at M = 1, in one run, so
+    that a full-scale conversion comes before the lowest level in both modes."""
     count = len(columns)
-    half = count // 2
-    parts = (("conversions_1", 6, range(half)), ("conversions_2", 6, range(half, count)),
-             ("conversions_3", 1, range(count)))
-    return [(name, blocks.converted_plates,
-             (folder, header, netlist, [columns[index] for index in chosen], [samples] * len(chosen),
-              [index + 1 + (0 if samples == 6 else count) for index in chosen], name))
-            for name, samples, chosen in parts]
+    return ("conversions", blocks.converted_plates,
+            (folder, header, netlist, list(columns) * 2, [6] * count + [1] * count, list(range(1, 2 * count + 1)),
+             "conversions"))
 
 
 def main():
@@ -37,17 +34,13 @@ def main():
     levels.check()
     print(f"transfer: integrator from the {conversions.integrator_source(netlist)}", flush=True)
 
-    # Convert the eight levels at M = 6 and at M = 1 beside the model's block runs, the longest first
+    # Convert the eight levels at M = 6, then at M = 1, beside the model's block runs
     columns = [VREFL + level for level in levels.TRANSFER]
     count = len(columns)
-    print(f"transfer: converting {count} levels at M = 6 and at M = 1, with the model's block runs", flush=True)
-    converting = conversion_jobs(folder, header, netlist, columns)
-    block = errormodel.block_jobs(folder, header, netlist)
-    runs = conversions.run_concurrently([converting[0], converting[1], block[0], converting[2], *block[1:]], WORKERS)
-    table, instants = [], {}
-    for name, _, _ in converting:
-        table += runs[name][0]
-        instants.update(runs[name][1])
+    print(f"transfer: converting {count} levels at M = 6, then at M = 1, beside the model's block runs", flush=True)
+    converting = conversion_job(folder, header, netlist, columns)
+    runs = conversions.run_concurrently([converting, *errormodel.block_jobs(folder, header, netlist)], WORKERS)
+    table, instants = runs["conversions"]
     parts = {"low_noise": table[:count], "fast": table[count:]}
     plates = blocks.sampling_result(columns, [6] * count + [1] * count, instants)
 

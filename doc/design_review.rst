@@ -41,15 +41,16 @@ and the run that covers it.
      - Breaks active power
      - Logic split into ``gilfi_timing``, shared by the array, and ``gilfi_column``, clocked by
        the strobe at decision rate.
-     - ``flow`` bench: OpenSTA's power at the typical corner for each block (1.65 mW for the
-       shared generator, 4.75 uW a column).
+     - ``flow`` bench: OpenSTA's power at the typical corner for each block (@@TIMING_POWER for the
+       shared generator, @@COLUMN_POWER a column).
    * - R5
      - The model missed the sampling gain of INIT and of the later samples, 2.5 to 12 mV of
        Vres1 at 0.9 V.
      - Breaks the model rows
      - The model takes the sampling gains from a block run at the same corner.
-     - Sampling run of the bench pixel, column and switches through the stage's own gate path
-       at each corner, in ``transfer`` and ``model``; rows ``model_low_noise`` and ``model_fast``.
+     - The plates of every sample read in ``transfer``'s own conversion runs, through the bench
+       pixel, column, switches and the stage's own gate path, at each corner; rows
+       ``model_low_noise`` and ``model_fast``.
    * - R6
      - CI time was undercounted, 21 to 28 minutes before the build.
      - Risks the CI time
@@ -137,8 +138,8 @@ that were closed with the corners.
    * - B2
      - During power-up the preamplifier outputs reached 2.7 to 3.3 V on the StrongARM's 1.2 V gates.
      - Breaks function (gate overstress)
-     - A weaker bias kick and a diode pair on each output bring the peak to 1.08 to 1.35 V. Not yet
-       within 1.1 V at ss, listed in ``signoff/pending``.
+     - A weaker bias kick and a diode pair on each output brought the peak to 1.08 to 1.35 V. The
+       preamplifier held off through power-up (U1) brings it within 1.1 V.
      - ``comparator`` with pd released at both input ends, rows ``comparator_window_low`` and
        ``comparator_window_high``.
    * - B3
@@ -169,18 +170,20 @@ mode was found beside them.
        with a time constant of about 13 ns, so each nanosecond of window moves Vres1 by about 3 mV,
        and the deficit bows between two levels.
      - Breaks the model rows at ss
-     - The sampling run drives the sampling path through the stage's own gate path (kit buffer,
-       level shifter, switch units) on the 2.5 ns grid, each window ending where the X-side switch
-       opens, and takes the deficit of every sample at each of the 8 levels.
+     - The plates are read in the conversion runs themselves, through the stage's own gate path
+       (kit buffer, level shifter, switch units) on the 2.5 ns grid, where each X-side switch
+       opens, at each of the 8 levels. A separate sampling run did the same with PWL phase lines
+       until the fourth step (U2).
      - Rows ``model_low_noise`` and ``model_fast`` of ``transfer`` at every corner, each level's
-       model and transistor Vres1 printed; both met in the clean-clone run (1.57 mV and 0.81 mV at
-       the worst corner).
+       model and transistor Vres1 printed; both met in the clean-clone run (@@MODEL_LOW and
+       @@MODEL_FAST at the worst corner).
    * - T2
      - The fast mode's INIT lasts 135 ns, and the column read at the end of INIT already carries
        INIT's deficit, so a model fed with it would count INIT twice.
      - Breaks the model rows
-     - The sampling run uses a 135 ns INIT window at M = 1. The model's input is the settled
-       column of the pixel calibration, and ``transfer`` prints the column just before each INIT.
+     - The plates at M = 1 are read at the end of its own 135 ns INIT. The model's input is the
+       settled column of the pixel calibration, and ``transfer`` prints the column just before
+       each INIT.
      - Rows ``model_low_noise`` and ``model_fast`` at every corner.
    * - T3
      - The column registers are clocked by a register output of the timing generator through an
@@ -207,9 +210,9 @@ mode was found beside them.
      - Both transfer modes in one run, the first conversion of every bench at 0.6 us, one release
        in ``wake``, the model's rows and faults at tt alone, a sampling run whose conversions end
        at their last sample in three parts, and the model bench's block runs side by side.
-     - ``.ci/run`` prints its wall time and the CPU time of the sign-off. The clean-clone run took
-       1553 s (inside 26 minutes) and 182 CPU minutes, so the CPU target is missed by 2 minutes
-       and listed as ``ci_time`` in ``signoff/pending``.
+     - ``.ci/run`` prints its wall time and the CPU time of the sign-off. The clean-clone run of the
+       third step took 1553 s and 182 CPU minutes, 2 minutes over. The fourth step's targets and
+       figures are under U2.
    * - Held mode
      - A start held over during a conversion took the mode on the pin at the slot end, so a mode
        change after the pulse changed the held conversion.
@@ -217,3 +220,66 @@ mode was found beside them.
      - The mode is stored at the pulse and a held start begins in that mode.
      - ``sequencer`` cases: held starts in the random conversions and in the start cases, with the
        mode pin changed after each pulse, every phase edge checked in the mode of the pulse.
+
+Fourth step
+-----------
+
+The plan for a sign-off that holds on any machine, the noise stretch row and the comparator held
+through power-up was reviewed in the same way after the third step was measured. Cases U1 to U5
+came from that review. U3 and U4 belong to the noise step, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - A delayed release of the whole comparator would bring the power-up overshoot back, because
+       the tail loop's sense node rested at 0 V in power-down, and a 0.3 us delay is shorter than
+       the bias generator's start-up.
+     - Breaks ``comparator_window_high`` at ss, cold and the crossed corners
+     - The sense node is precharged to VCM in power-down and the loop is released with pd. The
+       preamplifier's tail is steered to ground, both outputs at 0 V, while ``pd_preamp`` is high,
+       which the timing generator holds 160 steps (0.4 us) after pd falls through a level shifter
+       of its own.
+     - ``comparator`` bench with pd and ``pd_preamp`` through a kit buffer and a level shifter:
+       highest output @@PRE_MAX and tail current within @@TAIL of its settled value at the first
+       strobe at the worst corner of the clean-clone run, and 0.96 V at the worst crossed corner
+       (``make crossed``). ``wake`` (@@WAKE), ``decision_ns`` and ``sequencer``, which checks
+       every ``pd_preamp`` edge in both modes, through sleep and through reset.
+   * - U2
+     - Side-by-side runs shorten the longest chain but not the CPU time, so the sign-off would stay
+       near 195 CPU minutes and ``transfer`` near its time-out on a slower machine.
+     - Breaks the reconstruction and model rows on a slower machine, and CI on 2 cores
+     - The sampling run's three parts are gone: the plates are read in ``transfer``'s own
+       conversions. The ``model`` bench is folded into ``transfer``, which runs its conversions
+       beside its block runs, two simulations at a time. The benches other than ``transfer`` take
+       1 ns steps. The guards are at least three times each bench's longest run in the
+       clean-clone run (``transfer`` 45 minutes, ``flow`` 15).
+     - Clean-clone ``.ci/run``: @@CI_WALL wall and @@CI_CPU of sign-off CPU time, every bench
+       within a third of its minutes, as the README's table of bench times shows.
+   * - U3
+     - The noise plan scaled every term with the capacitors, but the transfer term is set by the
+       next stage's 500 fF, and the OTA's noise cannot fall below the floor set by its current
+       sources.
+     - The stretch row would pass by under 1 %
+     - Budget the noise phase by phase and limit the bandwidth that the next stage sees.
+     - Open: the noise step (``noise`` at every corner, each phase against the budget within
+       5 %) is not built yet.
+   * - U4
+     - A larger Cs raises the later sample's deficit, which the fixed windows cannot absorb.
+     - Breaks ``reconstruction_low_noise_stretch``, risks ``model_low_noise``
+     - Choose Cs from the plates and ``transfer`` at ss, hot and ss, cold with candidate units in
+       the schematic, before the array is redrawn.
+     - Open: the capacitor choice and the redrawn core belong to the noise step, not built yet.
+   * - U5
+     - A merged-finger netlist's acceptance test could not fail, and what a merge moves would go
+       unchecked.
+     - Every extracted figure untrustworthy
+     - No merged netlist: every bench runs Magic's netlist as signoff extracts it.
+     - None needed. Each extracted run's ``cells.spice`` says "integrator, extracted by Magic".
+

@@ -94,7 +94,7 @@ generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 
 | `bias` | `cells/bias.sch` | constant-gm reference on rppd, start-up that restarts a stopped core, power-down, 10 uA and 5 uA outputs |
 | `lshift` | `cells/lshift.sch` | 1.2 V to 3.3 V cross-coupled level shifter with both output polarities |
 | `integrator` | `spice/integrator.spice`, `layout/integrator.tcl` | OTA, capacitors and nine switches (27 units), drawn and extracted |
-| `gilfi` | `spice/gilfi.spice` | integrator, comparator, bias, ten level shifters |
+| `gilfi` | `spice/gilfi.spice` | integrator, comparator, bias, eleven level shifters |
 | `gilfi_timing` | `rtl/gilfi_timing.sv` | segment flags and small counters to registered phase lines on a 2.5 ns grid, mode and sleep, shared by the array |
 | `gilfi_column` | `rtl/gilfi_column.sv` | decision capture, reference select and DOUT counter, clocked by the strobe |
 
@@ -132,21 +132,21 @@ models and the extracted integrator:
 |---|---|
 | Cs, Cint and the summing node's parasitic Cx | AC currents into the summing node, the OTA running as a follower |
 | the OTA's input error against its output level (offset and finite gain) | DC sweep of the held integrator in integration, loop broken between x and xt |
-| sampled plates of INIT and of each later sample | the bench pixel, column line, level shifters, kit buffers and the integrator, driven on the 2.5 ns grid with the strobe running, at each of the 8 levels of `transfer` in both modes, each conversion ending three steps past its last sample; the plates are extrapolated to the instant each X-side switch opens |
+| sampled plates of INIT and of each later sample | read in `transfer`'s own conversion runs at each of the 8 levels in both modes, through the stage's own gate path and with the comparator's own decisions, 2 ns and 1 ns before each X-side switch opens and extrapolated to that instant |
 | charge injection, integration and transfer settling | four held M = 6 conversions (at 0.04, 0.25, 0.75 and 0.96, outputs over the whole range) and two held M = 1 conversions through the bench pixel with forced decisions, at reltol = 3e-4; the model's own recursion, restarted from each measured output, leaves a shift linear in the output level (and, for INIT and for M = 1, in the first decision) |
 | comparator offset | the comparator alone, its input ramped slowly about VCM with the strobe running |
 | source-follower noise and column bandwidth | .noise and .ac of the bench pixel |
 
-`transfer` converts the 8 levels in both modes, runs these block runs, feeds the model with the
-settled column of its pixel calibration, and prints the model's and the transistors' Vres1 at each
-level and the largest difference (`model_low_noise_mv`, `model_fast_mv`). The `model` bench runs
-the same block runs at tt and sweeps a 32-point ramp in both modes, interpolating the sampled
-plates between the 8 levels. Its project rows hold the ramp's reconstruction error after a best-fit
-line (4 mV) and its residue range without mismatch (within 20 mV of each end, the share of the
-range's 0.1 V margin that the budget gives charge injection). The CMS part (`cms.py`) takes the
-bench pixel's thermal and 1/f noise through a first-order low-pass and the transfer of equations
-(7) and (8) of the folding-integration paper for M = 1 to 8, with the 0.67 us window divided
-equally by M, and the `model` bench prints the result at each M.
+`transfer` converts the 8 levels in both modes in one run beside these block runs, two
+simulations at a time, and feeds the model with the settled column of its pixel calibration and the
+plates read in its conversions. It prints the model's and the transistors' Vres1 at each level and the largest
+difference (`model_low_noise_mv`, `model_fast_mv`). It then sweeps the model over a 32-point ramp in
+both modes, interpolating the sampled plates between the 8 levels. Project rows at tt hold the
+ramp's reconstruction error after a best-fit line (4 mV) and its residue range without mismatch
+(within 20 mV of each end, the share of the range's 0.1 V margin that the budget gives charge
+injection). The CMS part (`cms.py`) takes the bench pixel's thermal and 1/f noise through a
+first-order low-pass and the transfer of equations (7) and (8) of the folding-integration paper for
+M = 1 to 8, with the 0.67 us window divided equally by M, and `transfer` prints the result at each M.
 
 ## Ports
 
@@ -157,6 +157,7 @@ equally by M, and the `model` bench prints the result at each M.
 | vres | out | 3.3 V | Vres1, for a next stage of 500 fF |
 | smp, rfl, rfh, cmx, sx, az, fin, fb, prf | in | 1.2 V | switch phases |
 | pd | in | 1.2 V | power-down, high to sleep |
+| pd_preamp | in | 1.2 V | holds the comparator's preamplifier off, high with pd and for 160 steps after it falls |
 | cmp_clk | in | 1.2 V | comparator strobe |
 | dcmp | out | 1.2 V | decision to the column logic |
 | vdda, vssa, vddd, vssd | supply | | 3.3 V and 1.2 V, each within 10 % |
@@ -265,7 +266,7 @@ These targets are not part of CI, and their results are recorded in the document
 | `make timing` | Yosys and OpenSTA on the timing generator alone, slow Liberty, 2.5 ns, 5% derate |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml` (`doc/corners.md`) |
 | `make plots` | the layout picture in `doc/`, from `layout/plot.py` |
-| `make curves` | the datasheet's curves, from the tt runs of `model` and `transfer` in a sign-off run folder (`RUN`, default `build/signoff/gilfi`) |
+| `make curves` | the datasheet's curves, from the tt run of `transfer` in a sign-off run folder (`RUN`, default `build/signoff/gilfi`) |
 | `make datasheet` | the curves, then `doc/datasheet.md` from `doc/datasheet.in.md` and the `spec/values.csv` of both configurations' runs |
 
 With the extracted integrator the whole stage simulates at about 47 s of CPU per simulated

@@ -305,6 +305,31 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    open as `ci_time`; the levers left are the transfer's block runs two at a time once the other
    benches have ended, and a cheaper tolerance for the held decks that keeps the model within its
    margin.
+3. On a second 8-core machine the same clean clone timed out in `transfer` at every corner, so the
+   target became 150 CPU minutes with every bench within a third of its minutes. Runs of one
+   bench at tt (`signoff sim`) showed where the time went: a `transfer` corner took 478 s for its
+   16 conversions, 267 s for the two held decks and 368 s for the sampling run's three parts, and
+   the `model` bench and its planted fault ran the held decks and the sampling run twice more at
+   tt. Four changes followed:
+   - The sampling run is gone. Its plates are read in the conversion runs themselves, at the same
+     instants and through the same gate path, with the comparator's own decisions. At tt, ss_hot
+     and ff_hot the model then agreed with the transistors within 1.50, 1.40 and 1.23 mV.
+   - The `model` bench is folded into `transfer`, whose rows at tt now hold the model's ramp, so
+     the level-shifter fault reruns `transfer` at tt.
+   - `transfer` runs its conversions beside the held decks and the short block runs, two
+     simulations at a time. A first cut split the conversions into three runs (levels 1 to 4 and
+     5 to 8 at M = 6, every level at M = 1) and ran three simulations at a time: alone at tt it
+     took 6.1 minutes of wall time but 15.4 CPU minutes, and with all four corners side by side
+     each corner took 16.6 to 17.4 CPU minutes, because the extra leads cost time and every run
+     beyond the cores cost 19 to 28 % more in the runs beside it (the same held deck took 119 s
+     alone and 153 s with twelve runs on eight cores).
+   - Steps of at most 1 ns cost 8 to 17 % less than 0.5 ns, but moved the residues by up to
+     0.32 mV at ss, hot, so only the benches whose rows have millivolts or nanoseconds to spare
+     (`range`, `stage`, `wake`, `power`, `sleep`) take them. KLU gave the same 16 residues at tt
+     to 10 uV in 6 % less time, but its run of four conversions at ff, hot took more than three
+     times as long as the default solver's, so the default solver stays.
+
+   The clean-clone `.ci/run` that followed took @@CI_WALL and its sign-off @@CI_CPU.
 
 ## Comparator held through power-up
 
