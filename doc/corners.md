@@ -3,7 +3,7 @@
 The four locked corners pair slow devices with low supplies and fast devices with high ones. The
 specification's ranges also allow the crossings below, which you can run with `make crossed`. Each
 block's shortest bench was run once at each of them with `signoff sim corners/crossed.toml`, which
-adds these corners to the stage's own configuration. They are not part of CI.
+adds these corners to the stage's own configuration. They are not part of CI. The figures below come from such runs with the preamplifier held off through power-up (`pd_preamp`) and the `stage` bench's 1 ns steps.
 
 | corner | process | analog and logic supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -21,10 +21,10 @@ benches hold no integrator, so they ran schematics. The noise row is read at 85 
 | bench and figure | limit | ss_cold_high | ff_hot_low | ff_cold | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
 | `loop`, phase margin | 60 deg | 70.0 | 66.4 | 65.6 | 67.8 | 70.3 |
-| `noise`, CDS noise at 85 C | 160 uV | 121.3 | 128.8 | 128.2 | 131.5 | 119.6 |
-| `stage`, CDS gain error | 5 % | 0.42 | 0.64 | 0.26 | 0.85 | 0.76 |
-| `stage`, least non-overlap gap | 1 ns | 2.95 | 3.18 | 2.91 | 3.18 | 3.08 |
-| `stage`, xfer ahead of fb | 1 ns | 5.02 | 5.03 | 5.02 | 5.04 | 5.02 |
+| `noise`, CDS noise at 85 C | 160 uV | 121.2 | 128.8 | 128.1 | 131.5 | 119.6 |
+| `stage`, CDS gain error | 5 % | 0.42 | 0.64 | 0.27 | 0.87 | 0.74 |
+| `stage`, least non-overlap gap | 1 ns | 2.95 | 3.18 | 2.88 | 3.18 | 3.06 |
+| `stage`, xfer ahead of fb | 1 ns | 5.03 | 5.03 | 5.02 | 5.04 | 5.02 |
 | `startup`, start-up time | 1 us | 0.26 | 0.28 | 0.22 | 0.29 | 0.31 |
 | `comparator`, lowest preamplifier output | 0.25 V | 0.36 | 0.36 | 0.38 | 0.39 | 0.36 |
 | `comparator`, highest output through power-up | 1.1 V | 0.96 | 0.80 | 0.89 | 0.95 | 0.78 |
