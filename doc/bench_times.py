@@ -21,7 +21,9 @@ TICKS = 100.0
 SLACK = 2.0
 
 # Tools that each command bench runs besides ngspice, whose runs print no CPU time of their own
-TOOLS = {"sequencer": ("iverilog", "ivl", "vvp"), "flow": ("yosys", "yosys-abc", "openroad", "sta", "klayout")}
+# (process accounting names a wrapped tool by its binary, such as openroad.bin)
+TOOLS = {"sequencer": ("iverilog", "ivl", "vvp"),
+         "flow": ("yosys", "yosys-abc", "openroad", "openroad.bin", "sta", "sta.bin", "klayout", "klayout.bin")}
 TOOK = re.compile(r"^ngspice: \S+ took ([\d.]+) s of CPU$", re.M)
 TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.M | re.I)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -68,20 +70,25 @@ def stamps(folder, log):
         raise SystemExit(f"bench_times: {problem}") from None
 
 
-def deck_cpu(folder, table, taken):
-    """CPU seconds of the ngspice process that ran one deck, matched by its start and end."""
-    start, end = stamps(folder, "run.log")
-    best, miss = None, None
-    for index, (command, cpu, begun, ended) in enumerate(table):
-        if command != "ngspice" or index in taken:
-            continue
-        error = abs(begun - start) + abs(ended - end)
-        if abs(begun - start) <= SLACK and abs(ended - end) <= SLACK and (miss is None or error < miss):
-            best, miss = index, error
-    if best is None:
-        raise SystemExit(f"bench_times: no ngspice process ran {folder}")
-    taken.add(best)
-    return table[best][1]
+def deck_cpus(folders, table):
+    """{folder: CPU seconds} of the ngspice processes that ran the decks in folders, each matched by
+    its start and end. Pairs are taken closest first, so that runs started a second apart with
+    similar lengths do not take each other's process."""
+    pairs = []
+    for folder in folders:
+        start, end = stamps(folder, "run.log")
+        for index, (command, _, begun, ended) in enumerate(table):
+            if command == "ngspice" and abs(begun - start) <= SLACK and abs(ended - end) <= SLACK:
+                pairs.append((abs(begun - start) + abs(ended - end), str(folder), index))
+    found, taken = {}, set()
+    for _, folder, index in sorted(pairs):
+        if folder not in found and index not in taken:
+            found[folder] = table[index][1]
+            taken.add(index)
+    missing = [str(folder) for folder in folders if str(folder) not in found]
+    if missing:
+        raise SystemExit(f"bench_times: no ngspice process ran {missing[0]}")
+    return found
 
 
 def command_cpu(bench, folder, table):
@@ -102,19 +109,31 @@ def benches(config):
 
 
 def rows(run, text, config="signoff/gilfi.toml"):
-    """(bench, runs, simulated us a run, CPU s, longest wall s, minutes) of each bench of the run."""
-    table, taken, found = processes(text), set(), []
+    """(bench, runs, simulated us a run, CPU s, longest wall s, minutes) of each bench of the run, then
+    of each planted fault's rerun, named "fault NAME (BENCH)"."""
+    table, runs = processes(text), []
     for name, minutes, deck in benches(config):
         folders = sorted(path for path in (Path(run) / "spec" / name).glob("*") if path.is_dir())
         if not folders:
             raise SystemExit(f"bench_times: no runs of {name} in {run}")
+        runs.append((name, name, minutes, deck, folders))
+    kinds = {name: (minutes, deck) for name, minutes, deck in benches(config)}
+    for fault in sorted(path for path in (Path(run) / "faults").glob("*") if path.is_dir()):
+        for bench in sorted(path for path in (fault / "run/spec").glob("*") if path.is_dir()):
+            if bench.name not in kinds:
+                raise SystemExit(f"bench_times: fault {fault.name} ran an unknown bench {bench.name}")
+            folders = sorted(path for path in bench.glob("*") if path.is_dir())
+            runs.append((f"fault {fault.name} ({bench.name})", bench.name, *kinds[bench.name], folders))
+    decks = deck_cpus([folder for _, _, _, deck, folders in runs if deck for folder in folders], table)
+    found = []
+    for label, name, minutes, deck, folders in runs:
         cpu, wall, simulated = 0.0, 0.0, []
         for folder in folders:
             start, end = stamps(folder, "run.log" if deck else "command.log")
             wall = max(wall, end - start)
-            cpu += deck_cpu(folder, table, taken) if deck else command_cpu(name, folder, table)
+            cpu += decks[str(folder)] if deck else command_cpu(name, folder, table)
             simulated.append(simulated_us(folder))
-        found.append((name, len(folders), max(simulated), cpu, wall, minutes))
+        found.append((label, len(folders), max(simulated), cpu, wall, minutes))
     return found
 
 
@@ -122,7 +141,8 @@ def markdown(found):
     lines = ["| bench | runs | simulated us a run | CPU (min) | longest run (min) | minutes |",
              "|---|---|---|---|---|---|"]
     for name, count, simulated, cpu, wall, minutes in found:
-        lines.append(f"| `{name}` | {count} | {simulated:.1f} | {cpu / 60:.1f} | {wall / 60:.1f} | {minutes} |")
+        label = f"`{name}`" if " " not in name else name
+        lines.append(f"| {label} | {count} | {simulated:.1f} | {cpu / 60:.1f} | {wall / 60:.1f} | {minutes} |")
     total = sum(row[3] for row in found)
     lines.append(f"| all | {sum(row[1] for row in found)} | | {total / 60:.1f} | | |")
     return "\n".join(lines)

@@ -104,15 +104,17 @@ def main():
     flicker = (model["pixel_flicker_uv"] * 1e-6) ** 2
     bandwidth = model["pixel_bandwidth_mhz"] * 1e6
     dominated = cms.noise_against_samples(cms.source_follower_psd(thermal, FLICKER_SCALE * flicker), bandwidth)
+    dominated = np.array([1e6 * dominated[m] for m in samples])
     figure, axis = plt.subplots(figsize=(6, 3.4))
-    axis.plot(samples, noise, "o-", label="bench pixel (thermal noise dominates)")
-    axis.plot(samples, [1e6 * dominated[m] for m in samples], "s-",
-              label=f"same white level, 1/f noise x {FLICKER_SCALE:g}")
-    axis.set_yscale("log")
+    axis.plot(samples, noise / noise[0], "o-", label=f"bench pixel, {noise[0]:.1f} uV rms at M = 1")
+    axis.plot(samples, dominated / dominated[0], "s-",
+              label=f"1/f-dominated source (pixel's 1/f noise x {FLICKER_SCALE:g}), {dominated[0] / 1e3:.2f} mV rms at M = 1")
+    axis.set_title("noise after CMS and CDS", fontsize=9)
     axis.set_xlabel("M")
-    axis.set_ylabel("noise after CMS and CDS (uV rms)")
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both", alpha=0.3)
+    axis.set_ylabel("noise relative to M = 1")
+    axis.set_ylim(0, 1.05)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/noise_against_m.png", dpi=90)
     print("curves: wrote doc/noise_against_m.png")

@@ -41,8 +41,8 @@ and the run that covers it.
      - Breaks active power
      - Logic split into ``gilfi_timing``, shared by the array, and ``gilfi_column``, clocked by
        the strobe at decision rate.
-     - ``flow`` bench: OpenSTA's power at the typical corner for each block (@@TIMING_POWER for the
-       shared generator, @@COLUMN_POWER a column).
+     - ``flow`` bench: OpenSTA's power at the typical corner for each block (1.19 mW for the
+       shared generator, 4.75 uW a column).
    * - R5
      - The model missed the sampling gain of INIT and of the later samples, 2.5 to 12 mV of
        Vres1 at 0.9 V.
@@ -175,8 +175,8 @@ mode was found beside them.
        opens, at each of the 8 levels. A separate sampling run did the same with PWL phase lines
        until the fourth step (U2).
      - Rows ``model_low_noise`` and ``model_fast`` of ``transfer`` at every corner, each level's
-       model and transistor Vres1 printed; both met in the clean-clone run (@@MODEL_LOW and
-       @@MODEL_FAST at the worst corner).
+       model and transistor Vres1 printed; both met in the clean-clone run (1.51 mV and
+       0.78 mV at the worst corner).
    * - T2
      - The fast mode's INIT lasts 135 ns, and the column read at the end of INIT already carries
        INIT's deficit, so a model fed with it would count INIT twice.
@@ -247,9 +247,9 @@ came from that review. U3 and U4 belong to the noise step, which is not built ye
        which the timing generator holds 160 steps (0.4 us) after pd falls through a level shifter
        of its own.
      - ``comparator`` bench with pd and ``pd_preamp`` through a kit buffer and a level shifter:
-       highest output @@PRE_MAX and tail current within @@TAIL of its settled value at the first
+       highest output 0.95 V (ss_cold) and tail current within 0.11 % of its settled value at the first
        strobe at the worst corner of the clean-clone run, and 0.96 V at the worst crossed corner
-       (``make crossed``). ``wake`` (@@WAKE), ``decision_ns`` and ``sequencer``, which checks
+       (``make crossed``). ``wake`` (0.50 us, the first conversion within 0.18 mV of a settled one), ``decision_ns`` and ``sequencer``, which checks
        every ``pd_preamp`` edge in both modes, through sleep and through reset.
    * - U2
      - Side-by-side runs shorten the longest chain but not the CPU time, so the sign-off would stay
@@ -260,7 +260,7 @@ came from that review. U3 and U4 belong to the noise step, which is not built ye
        beside its block runs, two simulations at a time. The benches other than ``transfer`` take
        1 ns steps. The guards are at least three times each bench's longest run in the
        clean-clone run (``transfer`` 45 minutes, ``flow`` 15).
-     - Clean-clone ``.ci/run``: @@CI_WALL wall and @@CI_CPU of sign-off CPU time, every bench
+     - Clean-clone ``.ci/run``: 1548 s wall and 137 CPU minutes of sign-off CPU time, every bench
        within a third of its minutes, as the README's table of bench times shows.
    * - U3
      - The noise plan scaled every term with the capacitors, but the transfer term is set by the

@@ -60,24 +60,25 @@ def test_simulated_us_adds_every_transient(tmp_path):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_deck_cpu_takes_the_process_of_its_own_run(tmp_path, order):
-    run_folder(tmp_path, "run.log", 10, 200)
-    # one process of the same length that started 5 s later, and the deck's own
-    table = [("ngspice", 50.0, at(15), at(205)), ("ngspice", 180.0, at(10), at(200)), ("vvp", 99.0, at(10), at(200))]
-    table = table[::order]
-    taken = set()
-    assert bench_times.deck_cpu(tmp_path, table, taken) == 180.0
-    # a process is matched to one run only
-    with pytest.raises(SystemExit):
-        bench_times.deck_cpu(tmp_path, table, taken)
+def test_deck_cpus_take_each_run_its_own_process(tmp_path, order):
+    first, second = tmp_path / "tt", tmp_path / "ff_hot"
+    run_folder(first, "run.log", 10, 200)
+    run_folder(second, "run.log", 11, 201)
+    # two runs a second apart, each within reach of the other's process, and a process of another tool
+    table = [("ngspice", 50.0, at(11), at(201)), ("ngspice", 180.0, at(10), at(200)), ("vvp", 99.0, at(10), at(200))]
+    found = bench_times.deck_cpus([first, second][::order], table[::order])
+    assert found == {str(first): 180.0, str(second): 50.0}
 
 
-def test_deck_cpu_fails_without_its_process(tmp_path):
-    run_folder(tmp_path, "run.log", 10, 200)
+def test_deck_cpus_fail_without_a_process_for_every_run(tmp_path):
+    run_folder(tmp_path / "a", "run.log", 10, 200)
+    run_folder(tmp_path / "b", "run.log", 10, 200)
     with pytest.raises(SystemExit):
-        bench_times.deck_cpu(tmp_path, [("ngspice", 1.0, at(10), at(150))], set())
+        bench_times.deck_cpus([tmp_path / "a"], [("ngspice", 1.0, at(10), at(150))])
     with pytest.raises(SystemExit):
-        bench_times.deck_cpu(tmp_path / "missing", [("ngspice", 1.0, at(10), at(200))], set())
+        bench_times.deck_cpus([tmp_path / "a", tmp_path / "b"], [("ngspice", 1.0, at(10), at(200))])
+    with pytest.raises(SystemExit):
+        bench_times.deck_cpus([tmp_path / "missing"], [("ngspice", 1.0, at(10), at(200))])
 
 
 def test_command_cpu_adds_printed_runs_and_its_own_tools(tmp_path):

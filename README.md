@@ -39,48 +39,48 @@ row with its typical and worst value.
 | figure | limit | result | source | where |
 |---|---|---|---|---|
 | CDS gain error, worse mode, tt | 5 % | 0.54 % | extracted | `stage`, tt |
-| CDS gain error, worse mode, every corner | 5 % | 1.04 % | extracted | `stage`, ss_hot |
-| reconstruction error, M = 6 | 4 mV | 1.36 mV | extracted | `transfer`, ss_hot |
-| reconstruction error, M = 1 | 4 mV | 0.59 mV | extracted | `transfer`, ff_hot |
-| model against transistors, M = 6 | 2 mV | 1.57 mV | model against extracted | `transfer`, tt |
-| model against transistors, M = 1 | 2 mV | 0.81 mV | model against extracted | `transfer`, ff_hot |
+| CDS gain error, worse mode, every corner | 5 % | 1.03 % | extracted | `stage`, ss_hot |
+| reconstruction error, M = 6 | 4 mV | 1.44 mV | extracted | `transfer`, ss_cold |
+| reconstruction error, M = 1 | 4 mV | 0.63 mV | extracted | `transfer`, ff_hot |
+| model against transistors, M = 6 | 2 mV | 1.51 mV | model against extracted | `transfer`, tt |
+| model against transistors, M = 1 | 2 mV | 0.78 mV | model against extracted | `transfer`, ff_hot |
 | input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 128 uV rms | extracted | `noise`, ff_hot |
-| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.029 V | extracted | `range`, tt, 12 samples |
+| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.030 V | extracted | `range`, tt, 12 samples |
 | wake-up to a conversion within 4 mV | 1 us | 0.50 us | extracted | `wake`, every corner |
-| power-down current, 3.3 V supply | 0.2 uA | 0.027 uA | extracted | `sleep`, ff_hot |
-| power-down current, 1.2 V supply | reported | 0.055 uA | extracted | `sleep`, ff_hot |
+| power-down current, 3.3 V supply | 0.2 uA | 0.029 uA | extracted | `sleep`, ff_hot |
+| power-down current, 1.2 V supply | reported | 0.054 uA | extracted | `sleep`, ff_hot |
 | active power at M = 6, both supplies | 0.7 mW | 0.47 mW | extracted | `power`, tt |
 | OTA phase margin, least of INIT, integration and transfer | 60 deg | 66.0 deg | extracted | `loop`, ff_hot |
 | bias start-up after a supply ramp, a power-down release and a stopped core | 1 us | 0.34 us | schematic | `startup`, ss_hot |
-| comparator preamplifier output, any input, through power-up | 0.25 to 1.1 V | 0.35 to 1.35 V, missed | schematic | `comparator`, ss_cold |
-| comparator decision, 1 mV from VCM | 1.5 ns | 0.73 ns | schematic | `comparator`, ss_cold |
+| comparator preamplifier output, any input, through power-up | 0.25 to 1.1 V | 0.35 to 0.95 V | schematic | `comparator`, ss_cold |
+| comparator tail current at the first strobe against settled | 2 % | 0.11 % | schematic | `comparator`, ff_hot |
+| comparator decision, 1 mV from VCM | 1.5 ns | 0.75 ns | schematic | `comparator`, ss_cold |
 | xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | extracted | `stage`, ff_hot |
 | least non-overlap gap between switches on one node, at the gates | 1 ns | 2.96 ns | extracted | `stage`, ss_cold |
-| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.19 / 1.03 mV | model | `model`, tt |
-| model's ramp, Vres1 - VREFL without mismatch | -0.02 to 1.02 V | 0.005 to 1.003 V | model | `model`, tt |
+| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.19 / 1.03 mV | model | `transfer`, tt |
+| model's ramp, Vres1 - VREFL without mismatch | -0.02 to 1.02 V | 0.005 to 1.003 V | model | `transfer`, tt |
 | logic bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, Icarus | `sequencer` |
-| logic setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | +0.29 and +0.12 ns | logic, routed | `flow` |
+| logic setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | +0.29 and +0.13 ns | logic, routed | `flow` |
 | logic routing violations | 0 | 0 | logic, routed | `flow` |
 | extracted Cint / (2 Cs) - 1, 12 mismatch samples | -0.4 to 0.4 % | -0.10 to 0.18 % | extracted | `ratio`, tt |
 
 The wake-up figure is the wait of a start given 20 ns after the power-down release, which the
-timing generator holds over its 0.5 us wake count; that conversion is within 0.9 mV of a settled
-one at every corner (0.81 mV at the worst). The drawn integrator passes the kit's DRC with no error and matches its
-schematic in LVS. Four planted faults are caught: the comparator's clamp (`comparator_window_low`),
-a level shifter whose out inverter follows the wrong latch node (`model_residue_high`, 1.029 V
-against 1.02 V), the integrator's switch row (LVS) and the column logic's strobe edge
-(`sequencer_bench`).
+timing generator holds over its 0.5 us wake count; that conversion is within 0.18 mV of a settled
+one at every corner. The drawn integrator passes the kit's DRC with no error and matches its
+schematic in LVS. Four planted faults are caught: the comparator's clamp (`comparator_window_low`,
+0 V), a level shifter whose out inverter follows the wrong latch node (`model_residue_high`,
+1.029 V against 1.02 V), the integrator's switch row (LVS) and the column logic's strobe edge
+(`sequencer_bench`, 802 failures).
 
-The stretch rows stand at 1.36 mV and 0.59 mV for reconstruction (met, against 1.5 mV) and 128 uV
-for noise (missed, against 110 uV). Two rows are open in `signoff/pending`, so the run ends in
-SIGNOFF OPEN: the comparator's output through a power-up, which peaks above 1.1 V at three corners
-(up to 1.35 V at ss, cold) while its DC window alone is 0.35 to 0.95 V, and the same peak at the
-crossed corners. The model's agreement at M = 6 is met at every corner (1.21 to 1.57 mV) since the
-sixth recorded attempt (`doc/failures.md`). The list also keeps the CI time, whose CPU target is
-missed by 2 minutes (see "Running it").
+Both configurations end in SIGNOFF PASS. The stretch rows stand at 1.44 mV and 0.63 mV for
+reconstruction (met, against 1.5 mV) and 128 uV for noise (missed, against 110 uV). The noise
+stretch row gates nothing, and `signoff/pending` lists it until the noise step is built. The
+comparator's preamplifier is held off for 160 steps after each power-down release, so its output
+no longer overshoots while the stage wakes (0.95 V at the worst corner, 0.96 V at the worst crossed
+corner, against 1.1 V).
 
 Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The logic's power comes
-from the flow (`flow`, typical Liberty): 4.75 uW for the column logic and 1.17 mW for the timing
+from the flow (`flow`, typical Liberty): 4.75 uW for the column logic and 1.19 mW for the timing
 generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 mW in all.
 
 ## Blocks
@@ -214,15 +214,16 @@ because it fails as installed.
 
 | figure | `gilfi_timing` | `gilfi_column` |
 |---|---|---|
-| setup slack, slow / fast | 0.394 / 1.036 ns | 0.292 / 0.575 ns |
-| hold slack, slow / fast | 0.281 / 0.116 ns | 0.296 / 0.125 ns |
+| setup slack, slow / fast | 0.420 / 1.061 ns | 0.292 / 0.575 ns |
+| hold slack, slow / fast | 0.308 / 0.127 ns | 0.296 / 0.125 ns |
 | detailed routing violations | 0 | 0 |
-| cell area | 4,215 um2 | 455 um2 |
-| power at typical | 1,170 uW (0.15 uW a column over 7,680) | 4.75 uW |
+| cell area | 4,282 um2 | 455 um2 |
+| power at typical | 1,190 uW (0.15 uW a column over 7,680) | 4.75 uW |
 | leakage at typical | 48.1 nW | 5.8 nW |
 
-These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.5 minutes of
-wall time and of CPU time on one core, most of it in detailed routing.
+These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.2 minutes of
+wall time and of CPU time on one core (`flow_wall_s` and `flow_cpu_s`), most of it in detailed
+routing.
 
 ## Running it
 
@@ -268,20 +269,49 @@ These targets are not part of CI, and their results are recorded in the document
 | `make plots` | the layout picture in `doc/`, from `layout/plot.py` |
 | `make curves` | the datasheet's curves, from the tt run of `transfer` in a sign-off run folder (`RUN`, default `build/signoff/gilfi`) |
 | `make datasheet` | the curves, then `doc/datasheet.md` from `doc/datasheet.in.md` and the `spec/values.csv` of both configurations' runs |
+| `python3 doc/bench_times.py RUN ACCOUNTING` | the table of bench times below, from a sign-off run folder and the text of `dump-acct` over that run |
 
-With the extracted integrator the whole stage simulates at about 47 s of CPU per simulated
-microsecond at tt (`signoff sim` of `stage`, 3.7 us in 175 s on one core), because the extraction
-keeps every finger of the OTA as a device of its own. Most of that time goes into the phase edges:
-the sampling run's M = 1 part, whose conversions idle after their last sample, costs about half as
-much CPU per simulated microsecond as its M = 6 parts (22 against 42 s/us in CI). The longest run
-is `transfer`, 21 to 23 minutes at each corner in CI: 16 conversions in one run (about 9 CPU
-minutes), then the model's block runs one at a time, the two held decks and the sampling run's
-three parts (about 12 minutes together). The `model` bench runs the same block runs five at a
-time, about 3.5 minutes at tt. The clean-clone `.ci/run` of this release took 1553 s on 8 cores
-(spec check 1363 s, planted faults 169 s), and its sign-off 182 CPU minutes (10,912 s). That meets
-the 26-minute target and misses the 180 CPU minutes by 2 minutes, 1 %; `signoff/pending` keeps the
-miss as `ci_time`. On a 2-core machine the same work would take about 91 minutes (an estimate from
-its CPU time), inside CI's 120-minute limit.
+With the extracted integrator the whole stage simulates at about 40 to 50 s of CPU per simulated
+microsecond with 0.5 ns steps, because the extraction keeps every finger of the OTA as a device of
+its own, and most of that time goes into the phase edges. The clean-clone `.ci/run` of this release
+took 1548 s on 8 cores, and its two sign-offs 1526 s of wall time and 137 CPU minutes (8,175 s user
+and 50 s system, from GNU time). On a 2-core machine 1.5 times slower the same work would take
+about 103 minutes (an estimate from the CPU time), inside CI's 120 minutes.
+
+Every bench ends within a third of its `minutes`, the guard after which signoff stops a run, so a
+machine 1.5 times slower with crowded cores still passes. The table gives each bench of
+`signoff/gilfi.toml` in that run: its runs (corners and mismatch samples), the transient time that
+one run simulates (a count that no machine changes), the CPU time of all its runs and the wall time
+of its longest run. A deck's CPU time is that of its own ngspice process. A command's is what its
+simulations printed, plus the tools that it runs besides ngspice. The planted faults' reruns come
+last.
+
+| bench | runs | simulated us a run | CPU (min) | longest run (min) | minutes |
+|---|---|---|---|---|---|
+| `transfer` | 4 | 30.1 | 56.8 | 12.4 | 45 |
+| `range` | 12 | 4.5 | 39.8 | 4.3 | 25 |
+| `stage` | 4 | 3.7 | 9.9 | 4.0 | 20 |
+| `loop` | 4 | 0.0 | 0.3 | 0.1 | 30 |
+| `comparator` | 4 | 2.7 | 1.7 | 0.5 | 30 |
+| `power` | 1 | 2.5 | 1.7 | 1.7 | 20 |
+| `sleep` | 1 | 3.0 | 0.4 | 0.4 | 20 |
+| `startup` | 4 | 13.0 | 0.6 | 0.1 | 30 |
+| `wake` | 4 | 2.8 | 7.7 | 1.9 | 25 |
+| `noise` | 4 | 0.0 | 0.4 | 0.4 | 10 |
+| `sequencer` | 1 | 0.0 | 0.1 | 0.1 | 30 |
+| `flow` | 1 | 0.0 | 2.6 | 3.2 | 15 |
+| fault column_strobe_edge (sequencer) | 1 | 0.0 | 0.1 | 0.1 | 30 |
+| fault comparator_clamp_gate (comparator) | 4 | 2.7 | 1.5 | 0.4 | 30 |
+| fault lshift_output_node (transfer) | 1 | 30.1 | 11.4 | 7.6 | 45 |
+| all | 50 | | 135.0 | | |
+
+The table was made by `python3 doc/bench_times.py RUN ACCOUNTING` from the run folder and the
+machine's process accounting over the run (`accton` and `dump-acct`, from Debian's `acct`). The
+benches account for 135 of the 137 CPU minutes, and signoff's own work (extraction, DRC, LVS and
+the integrator's ratio samples) for the rest. `transfer` runs its conversions beside the model's
+block runs, two simulations at a time, 12.4 minutes a corner while the other benches crowd the
+cores and 7.6 minutes alone (the level-shifter fault at tt). Its guard is 45 minutes and the
+flow's 15, so that each is at least three times its longest run.
 
 ## Documents
 

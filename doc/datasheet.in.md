@@ -102,19 +102,23 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 
 {{results}}
 
-One row is not met. `comparator_window_high` is the preamplifier's output while the stage powers
-up, which peaks above the StrongARM's 1.1 V at the slow corners. `signoff/pending` gives the reason,
-and `doc/failures.md` records the attempts. The noise stretch row of 110 uV is also missed.
+Every binding row is met, and both configurations end in SIGNOFF PASS. The noise stretch row of
+110 uV is missed (128.1 uV at ff_hot, 85 C). It gates nothing, and `signoff/pending` lists it until
+the noise step (larger capacitors, a resized OTA and a bandwidth limit toward your next stage) is
+built.
 
 ## Curves
 
-The curves come from the `model` and `transfer` benches at tt of the same run (`make curves`).
+The curves come from the `transfer` bench at tt of the same run (`make curves`). The noise curve
+gives the noise after CMS and CDS against M, relative to M = 1: the bench pixel's keeps falling with
+M, and that of a source with the same white level and 10^4 times its 1/f noise levels off, because
+more samples cannot average out 1/f noise.
 
 ![Vres1 and DOUT against Vin](transfer_curve.png)
 
 ![Reconstruction error against Vin](reconstruction_error.png)
 
-![Pixel noise after CMS against M](noise_against_m.png)
+![Noise after CMS against M](noise_against_m.png)
 
 ![Integrator layout](integrator_layout.png)
 

@@ -34,12 +34,13 @@ M = 1 in 0.465 us.
 | vres | out | 3.3 V | Vres1, for a next stage of 500 fF |
 | smp, rfl, rfh, cmx, sx, az, fin, fb, prf | in | 1.2 V | switch phases from the logic |
 | pd | in | 1.2 V | power-down, high to sleep |
+| pd_preamp | in | 1.2 V | holds the comparator's preamplifier off, high with pd and for 160 steps after it falls |
 | cmp_clk | in | 1.2 V | comparator strobe |
 | dcmp | out | 1.2 V | decision to the column logic |
 | vdda, vssa, vddd, vssd | supply | | 3.3 V and 1.2 V, each within 10 % |
 
 The logic (`gilfi_timing`, one for the array, and `gilfi_column`, one a column) takes these inputs and
-drives the phase lines, cmp_clk, pd, dout[2:0], busy and xfer.
+drives the phase lines, cmp_clk, pd, pd_preamp, dout[2:0], busy and xfer.
 
 | signal | direction | use |
 |---|---|---|
@@ -66,6 +67,13 @@ held over and begins when the slot ends, in the mode it had at its pulse.
 Whenever pd falls (sleep released, or the first clock after a reset) the timing generator counts
 0.5 us before it lets a conversion begin. A start given earlier is held over and begins when the
 count ends. The first conversion after that meets the reconstruction limit (see `wake_up` below).
+
+pd_preamp rises with pd and falls 160 steps (0.4 us) after pd falls. While it is high the
+comparator's preamplifier has its tail current steered to ground and both outputs at 0 V, so the
+1.2 V StrongARM gates see no overshoot while the bias generator and the preamplifier's tail loop
+settle. The loop's sense node is precharged to VCM in power-down, so the loop starts balanced when
+pd falls. The first strobe of a conversion comes 243 steps (0.6075 us) after pd falls, by which time
+the tail current is within 2 % of its settled value (`comparator_tail_settling` below).
 
 ## Operating conditions
 
@@ -95,60 +103,65 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 
 | row | limit | typical (tt) | worst | at | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 5 % | 0.5422 | 0.5422 % | tt | extracted | `stage` |
-| function_corners | at most 5 % | 0.5422 | 1.044 % | ss_hot | extracted | `stage` |
-| reconstruction_low_noise | at most 4 mV | 1.073 | 1.362 mV | ss_hot | extracted | `transfer` |
-| reconstruction_fast | at most 4 mV | 0.554 | 0.5866 mV | ff_hot | extracted | `transfer` |
-| reconstruction_low_noise_stretch | at most 1.5 mV (stretch) | 1.073 | 1.362 mV | ss_hot | extracted | `transfer` |
-| reconstruction_fast_stretch | at most 1.5 mV (stretch) | 0.554 | 0.5866 mV | ff_hot | extracted | `transfer` |
-| noise | at most 160 uV rms | 124.5 | 128.2 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
-| noise_stretch | at most 110 uV rms (stretch) | 124.5 | 128.2 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
-| residue_low | at least -0.1 V | -0.004886 | -0.004886 V | tt sample 1 | extracted | `range` |
-| residue_high | at most 1.1 V | 0.9914 | 1.029 V | tt sample 6 | extracted | `range` |
-| wake_up | at most 1 us | 0.4999 | 0.4999 us | ff_hot | extracted | `wake` |
-| sleep_current | at most 0.2 uA |  | 0.02749 uA | ff_hot | extracted | `sleep` |
-| sleep_logic_leakage | reported |  | 0.05517 uA | ff_hot | extracted | `sleep` |
-| active_power | at most 0.7 mW | 0.4695 | 0.4695 mW | tt | extracted | `power` |
-| model_low_noise | at most 2 mV | 1.573 | 1.573 mV | tt | model against extracted | `transfer` |
-| model_fast | at most 2 mV | 0.5798 | 0.814 mV | ff_hot | model against extracted | `transfer` |
-| ota_phase_margin | at least 60 deg | 68.7 | 66.02 deg | ff_hot | extracted | `loop` |
-| bias_start_up | at most 1 us | 0.27 | 0.3382 us | ss_hot | schematic | `startup` |
-| sequencer_bench | at most 0 | 0 | 0  | tt | logic, Icarus | `sequencer` |
-| sequencer_reset | at most 0 | 0 | 0  | tt | logic, Icarus | `sequencer` |
-| sequencer_setup_slack | at least 0 ns | 0.2917 | 0.2917 ns | tt | logic, routed | `flow` |
-| sequencer_hold_slack | at least 0 ns | 0.1158 | 0.1158 ns | tt | logic, routed | `flow` |
-| sequencer_route | at most 0 | 0 | 0  | tt | logic, routed | `flow` |
-| model_ramp_low_noise | at most 4 mV | 1.194 | 1.194 mV | tt | model | `model` |
-| model_ramp_fast | at most 4 mV | 1.034 | 1.034 mV | tt | model | `model` |
-| model_residue_low | at least -0.02 V | 0.005422 | 0.005422 V | tt | model | `model` |
-| model_residue_high | at most 1.02 V | 1.003 | 1.003 V | tt | model | `model` |
-| comparator_window_low | at least 0.25 V | 0.3811 | 0.3549 V | ss_cold | schematic | `comparator` |
-| comparator_window_high | at most 1.1 V | 1.231 | 1.35 V | ss_cold | schematic | `comparator` |
-| transfer_strobe_lead | at least 1 ns | 5.025 | 5.023 ns | ff_hot | extracted | `stage` |
-| phase_gaps | at least 1 ns | 3.027 | 2.959 ns | ss_cold | extracted | `stage` |
-| comparator_decision | at most 1.5 ns | 0.4149 | 0.7346 ns | ss_cold | schematic | `comparator` |
-| logic_timing_area | reported | 4215 | 4215 um2 | tt | logic, routed | `flow` |
-| logic_column_area | reported | 455 | 455 um2 | tt | logic, routed | `flow` |
-| logic_timing_power | reported | 1170 | 1170 uW | tt | logic, routed | `flow` |
-| logic_column_power | reported | 4.75 | 4.75 uW | tt | logic, routed | `flow` |
-| logic_timing_leakage | reported | 48.1 | 48.1 nW | tt | logic, routed | `flow` |
-| logic_column_leakage | reported | 5.83 | 5.83 nW | tt | logic, routed | `flow` |
-| integrator_cap_ratio | -0.4 to 0.4 % | 0.03629 | 0.1817 % | tt sample 3 | extracted | `ratio` |
+| function_typical | at most 5 % | 0.5383 % | 0.5383 % | tt | extracted | `stage` |
+| function_corners | at most 5 % | 0.5383 % | 1.035 % | ss_hot | extracted | `stage` |
+| reconstruction_low_noise | at most 4 mV | 1.032 mV | 1.435 mV | ss_cold | extracted | `transfer` |
+| reconstruction_fast | at most 4 mV | 0.5437 mV | 0.6349 mV | ff_hot | extracted | `transfer` |
+| reconstruction_low_noise_stretch | at most 1.5 mV (stretch) | 1.032 mV | 1.435 mV | ss_cold | extracted | `transfer` |
+| reconstruction_fast_stretch | at most 1.5 mV (stretch) | 0.5437 mV | 0.6349 mV | ff_hot | extracted | `transfer` |
+| noise | at most 160 uV rms | 124.4 uV rms | 128.1 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
+| noise_stretch | at most 110 uV rms (stretch) | 124.4 uV rms | 128.1 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
+| residue_low | at least -0.1 V | -0.004923 V | -0.004923 V | tt sample 1 | extracted | `range` |
+| residue_high | at most 1.1 V | 0.9915 V | 1.03 V | tt sample 6 | extracted | `range` |
+| wake_up | at most 1 us | 0.4999 us | 0.4999 us | ff_hot | extracted | `wake` |
+| sleep_current | at most 0.2 uA |  | 0.02936 uA | ff_hot | extracted | `sleep` |
+| sleep_logic_leakage | reported |  | 0.05366 uA | ff_hot | extracted | `sleep` |
+| active_power | at most 0.7 mW | 0.4694 mW | 0.4694 mW | tt | extracted | `power` |
+| model_low_noise | at most 2 mV | 1.506 mV | 1.506 mV | tt | model against extracted | `transfer` |
+| model_fast | at most 2 mV | 0.5798 mV | 0.7836 mV | ff_hot | model against extracted | `transfer` |
+| ota_phase_margin | at least 60 deg | 68.68 deg | 65.99 deg | ff_hot | extracted | `loop` |
+| bias_start_up | at most 1 us | 0.2697 us | 0.3378 us | ss_hot | schematic | `startup` |
+| sequencer_bench | at most 0 | 0  | 0  | tt | logic, Icarus | `sequencer` |
+| sequencer_reset | at most 0 | 0  | 0  | tt | logic, Icarus | `sequencer` |
+| sequencer_setup_slack | at least 0 ns | 0.2917 ns | 0.2917 ns | tt | logic, routed | `flow` |
+| sequencer_hold_slack | at least 0 ns | 0.1254 ns | 0.1254 ns | tt | logic, routed | `flow` |
+| sequencer_route | at most 0 | 0  | 0  | tt | logic, routed | `flow` |
+| model_ramp_low_noise | at most 4 mV | 1.189 mV | 1.189 mV | tt | model | `transfer` |
+| model_ramp_fast | at most 4 mV | 1.026 mV | 1.026 mV | tt | model | `transfer` |
+| model_residue_low | at least -0.02 V | 0.005403 V | 0.005403 V | tt | model | `transfer` |
+| model_residue_high | at most 1.02 V | 1.003 V | 1.003 V | tt | model | `transfer` |
+| comparator_window_low | at least 0.25 V | 0.3813 V | 0.3541 V | ss_cold | schematic | `comparator` |
+| comparator_window_high | at most 1.1 V | 0.9107 V | 0.9526 V | ss_cold | schematic | `comparator` |
+| comparator_tail_settling | at most 2 % | 0.05428 % | 0.1088 % | ff_hot | schematic | `comparator` |
+| transfer_strobe_lead | at least 1 ns | 5.024 ns | 5.023 ns | ff_hot | extracted | `stage` |
+| phase_gaps | at least 1 ns | 3.028 ns | 2.956 ns | ss_cold | extracted | `stage` |
+| comparator_decision | at most 1.5 ns | 0.4254 ns | 0.7474 ns | ss_cold | schematic | `comparator` |
+| logic_timing_area | reported | 4282 um2 | 4282 um2 | tt | logic, routed | `flow` |
+| logic_column_area | reported | 455 um2 | 455 um2 | tt | logic, routed | `flow` |
+| logic_timing_power | reported | 1190 uW | 1190 uW | tt | logic, routed | `flow` |
+| logic_column_power | reported | 4.75 uW | 4.75 uW | tt | logic, routed | `flow` |
+| logic_timing_leakage | reported | 48.1 nW | 48.1 nW | tt | logic, routed | `flow` |
+| logic_column_leakage | reported | 5.83 nW | 5.83 nW | tt | logic, routed | `flow` |
+| integrator_cap_ratio | -0.4 to 0.4 % | 0.03629 % | 0.1817 % | tt sample 3 | extracted | `ratio` |
 | integrator_area | reported |  | 1.415e+04 um2 | the bounding box of integrator | drawn layout | `integrator` |
 
-One row is not met. `comparator_window_high` is the preamplifier's output while the stage powers
-up, which peaks above the StrongARM's 1.1 V at the slow corners. `signoff/pending` gives the reason,
-and `doc/failures.md` records the attempts. The noise stretch row of 110 uV is also missed.
+Every binding row is met, and both configurations end in SIGNOFF PASS. The noise stretch row of
+110 uV is missed (128.1 uV at ff_hot, 85 C). It gates nothing, and `signoff/pending` lists it until
+the noise step (larger capacitors, a resized OTA and a bandwidth limit toward your next stage) is
+built.
 
 ## Curves
 
-The curves come from the `model` and `transfer` benches at tt of the same run (`make curves`).
+The curves come from the `transfer` bench at tt of the same run (`make curves`). The noise curve
+gives the noise after CMS and CDS against M, relative to M = 1: the bench pixel's keeps falling with
+M, and that of a source with the same white level and 10^4 times its 1/f noise levels off, because
+more samples cannot average out 1/f noise.
 
 ![Vres1 and DOUT against Vin](transfer_curve.png)
 
 ![Reconstruction error against Vin](reconstruction_error.png)
 
-![Pixel noise after CMS against M](noise_against_m.png)
+![Noise after CMS against M](noise_against_m.png)
 
 ![Integrator layout](integrator_layout.png)
 
@@ -157,21 +170,21 @@ The curves come from the `model` and `transfer` benches at tt of the same run (`
 | part | area (um2) | source | run |
 |---|---|---|---|
 | integrator (OTA, capacitors, switches) | 14,150 | drawn, bounding box | `signoff run signoff/integrator.toml` |
-| comparator | 5,482 | estimate from device areas | `doc/datasheet.py` |
+| comparator | 5,538 | estimate from device areas | `doc/datasheet.py` |
 | bias generator | 1,612 | estimate from device areas | `doc/datasheet.py` |
-| ten level shifters | 997 | estimate from device areas | `doc/datasheet.py` |
+| 11 level shifters | 1,096 | estimate from device areas | `doc/datasheet.py` |
 | column logic | 455 | placed cells, routed | `flow` |
-| timing generator / 7680 | 0.55 | placed cells, routed, shared | `flow` |
-| column stage | 22,697 | sum, partly estimated | |
+| timing generator / 7680 | 0.56 | placed cells, routed, shared | `flow` |
+| column stage | 22,852 | sum, partly estimated | |
 
 ## Power
 
 | part | value | source | run |
 |---|---|---|---|
-| analog and level shifters, both supplies, M = 6 | 0.470 mW | extracted | `power`, tt |
+| analog and level shifters, both supplies, M = 6 | 0.469 mW | extracted | `power`, tt |
 | column logic at decision rate | 0.0047 mW | routed logic, typical Liberty | `flow` |
 | timing generator / 7680 | 0.00015 mW | routed logic, typical Liberty | `flow` |
 | active, column stage | 0.474 mW | sum |  |
-| power-down, 3.3 V supply | 0.027 uA | extracted | `sleep`, ff_hot |
-| power-down, 1.2 V supply of the stage | 0.055 uA | extracted | `sleep`, ff_hot |
+| power-down, 3.3 V supply | 0.029 uA | extracted | `sleep`, ff_hot |
+| power-down, 1.2 V supply of the stage | 0.054 uA | extracted | `sleep`, ff_hot |
 | logic leakage, column and share of the generator | 4.86 nA at 1.2 V | routed logic, typical Liberty | `flow` |

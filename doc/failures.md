@@ -329,7 +329,9 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
      to 10 uV in 6 % less time, but its run of four conversions at ff, hot took more than three
      times as long as the default solver's, so the default solver stays.
 
-   The clean-clone `.ci/run` that followed took @@CI_WALL and its sign-off @@CI_CPU.
+   The clean-clone `.ci/run` that followed took 1548 s on 8 cores and its sign-off 137 CPU minutes
+   (8,225 s), with every bench inside a third of its `minutes`; the longest run was a `transfer`
+   corner at 12.4 minutes against 45. `ci_time` has left `signoff/pending`.
 
 ## Comparator held through power-up
 
