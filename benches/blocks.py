@@ -367,7 +367,7 @@ def sampling_result(columns, modes, table):
               "low_noise": {"init_x": [], "init_csb": [], "init_f": [], "later_cst": [], "later_csb": []},
               "fast": {"init_x": [], "init_csb": [], "init_f": []}}
     if len(modes) != 2 * len(columns) or modes != [6] * len(columns) + [1] * len(columns):
-        raise ValueError("the sampling run converts every level at M = 6, then every level at M = 1")
+        raise ValueError("the plates come from every level at M = 6, then every level at M = 1")
     for index, samples in enumerate(modes):
         column = columns[index % len(columns)]
         mode = "low_noise" if samples == 6 else "fast"

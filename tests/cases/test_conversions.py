@@ -83,7 +83,7 @@ def test_a_failing_job_stops_the_runs_beside_it(tmp_path):
 def test_the_first_failure_ends_the_bench_not_the_runs_it_stopped(tmp_path):
     long_deck = RC.format(step="1p", stop="1m")
 
-    # The failure comes from a job that runs jobs of its own, as the sampling run's parts do
+    # The failure comes from a job that runs jobs of its own
     inner = [("failing", fail_once_another_run_starts, ())]
     with pytest.raises(SystemExit, match="planted failure") as raised:
         conversions.run_concurrently([("long", conversions.run_ngspice, (long_deck, tmp_path, "long")),
