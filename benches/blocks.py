@@ -48,9 +48,6 @@ TRAN_STEP = 2.5e-9
 # Starts as the conversion runs place them: a lead, and each slot followed by 20 ns
 LEAD, SPACING, SETTLE = 0.5e-6, 20e-9, 200e-9
 
-# Nodes that the conversion runs save for the sampled plates
-PLATE_NODES = ("xdut.x", "xdut.xint.cst", "xdut.xint.csb", "xdut.f", "xdut.az_h", "xdut.cmx_h")
-
 # A gate after level shifting must reach mid-swing within one step of its logic edge
 GATE_WINDOW = STEP
 
@@ -344,65 +341,6 @@ def extrapolate(table, tag, keys):
     """{key: value} at the opening from the readings 2 ns and 1 ns before it."""
     early, late = table[f"{tag}_early"], table[f"{tag}_late"]
     return {key: late[key] + (late[key] - early[key]) * LATE / (EARLY - LATE) for key in keys}
-
-
-def sampling_instants(modes, times, numbers=None):
-    """The instants before each conversion's X-side openings, as control lines and (tag, logic edge, keys read),
-    the conversions numbered as given or from 1."""
-    control, instants = [], []
-    numbers = list(numbers or range(1, len(modes) + 1))
-    if len(numbers) != len(modes):
-        raise ValueError(f"{len(modes)} conversions need as many numbers, not {numbers}")
-    for index, samples in enumerate(modes):
-        for tag, gate, edge, reads, before in sample_instants(samples, times[index], numbers[index], {"col": "col"}):
-            control += instant(tag, gate, edge, False, reads, before=before)
-            instants.append((tag, edge, tuple(reads)))
-    return control, instants
-
-
-def sampling_result(columns, modes, table):
-    """The held plates of every conversion above VREFL, by mode, from the instants read, and the
-    column's own deficit (settled column minus the column) at the same instants."""
-    result = {"columns": list(columns), "column_deficit": {"low_noise": [], "fast": []},
-              "low_noise": {"init_x": [], "init_csb": [], "init_f": [], "later_cst": [], "later_csb": []},
-              "fast": {"init_x": [], "init_csb": [], "init_f": []}}
-    if len(modes) != 2 * len(columns) or modes != [6] * len(columns) + [1] * len(columns):
-        raise ValueError("the plates come from every level at M = 6, then every level at M = 1")
-    for index, samples in enumerate(modes):
-        column = columns[index % len(columns)]
-        mode = "low_noise" if samples == 6 else "fast"
-        init = extrapolate(table, f"c{index + 1}_init", ("x", "csb", "f", "col"))
-        for key in ("x", "csb", "f"):
-            result[mode][f"init_{key}"].append(init[key] - VREFL)
-        own = [column - init["col"]]
-        if samples == 6:
-            later = [extrapolate(table, f"c{index + 1}_later{cycle + 1}", ("cst", "csb", "col")) for cycle in range(LATER)]
-            result[mode]["later_cst"].append([point["cst"] - VREFL for point in later])
-            result[mode]["later_csb"].append([point["csb"] - VREFL for point in later])
-            own += [column - point["col"] for point in later]
-        result["column_deficit"][mode].append(own)
-    return result
-
-
-def slot_times(starts, modes):
-    """When each step of each slot appears on the logic lines, for starts that the logic takes at
-    their own clock edge, as in the conversion runs."""
-    return [clock_edge(start) + OUTPUT_DELAY + STEP * np.arange(1, SLOT[samples] + 1)
-            for start, samples in zip(starts, modes)]
-
-
-def converted_plates(folder, header, netlist, columns, modes, numbers, name):
-    """Convert the column levels given, each in its mode, and read the plates before each X-side
-    opening: the conversion table and the instants read, the conversions numbered as given.
-
-    The plates are read in the conversion run itself, on the logic's own gate path and with the
-    comparator's own decisions, and the run goes in folder/name.
-    """
-    starts, _ = conversions.placement(modes)
-    control, instants = sampling_instants(modes, slot_times(starts, modes), numbers)
-    table, log = conversions.convert(Path(folder) / name, header, netlist, columns, modes, name=name,
-                                     control=control, saves=PLATE_NODES)
-    return table, read_instants(log, instants)
 
 
 def held_instants(times, modes):

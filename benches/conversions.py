@@ -129,27 +129,19 @@ def pulses(times, width=5e-9):
     return " ".join(points)
 
 
-def placement(modes, lead=0.6e-6):
-    """Start times of conversions in the given modes (6 or 1) and the run's end: the first after the
-    lead, each later one 20 ns after the slot before it, and the run 20 ns past the last slot."""
-    starts, time = [], lead
-    for samples in modes:
-        starts.append(time)
-        time += (LOW_NOISE_SLOT if samples == 6 else FAST_SLOT) + 20e-9
-    return starts, time + 20e-9
-
-
-def convert(folder, header, netlist, columns, modes, lead=0.6e-6, settle=0.2e-6, name="conversions", control=(),
-            saves=()):
-    """Convert column levels (V) one after another, each in its mode (6 or 1); return the measured table
-    and the run's log, in which control lines given run after the conversions are measured.
+def convert(folder, header, netlist, columns, modes, lead=0.6e-6, settle=0.2e-6, name="conversions"):
+    """Convert column levels (V) one after another, each in its mode (6 or 1); return the measured table.
 
     The first start comes after the timing generator's wake count of 0.5 us from reset. Every later
     start follows the slot before it by 20 ns, and the pixel moves to its next level during the
     previous transfer, 200 ns before the start.
     """
     gates = floating_diffusion(folder, header, columns, f"{name}_calibration")
-    starts, stop = placement(modes, lead)
+    starts, time = [], lead
+    for samples in modes:
+        starts.append(time)
+        time += (LOW_NOISE_SLOT if samples == 6 else FAST_SLOT) + 20e-9
+    stop = time + 20e-9
 
     fd = [f"0 {gates[0]:.5f}"]
     for start, gate, before in zip(starts[1:], gates[1:], gates[:-1]):
@@ -173,8 +165,7 @@ def convert(folder, header, netlist, columns, modes, lead=0.6e-6, settle=0.2e-6,
         "vmode mode_a 0 pwl(" + " ".join(mode) + ")",
         "vsleep sleep_a 0 0",
         "vstart start_a 0 pwl(" + pulses(starts) + ")",
-        ".csparam half_vdd={vdd / 2}",
-        ".save " + " ".join(f"v({node})" for node in ["col", "vns", "fin", "xfer", "dout0", "dout1", "dout2", *saves]),
+        ".save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2)",
         ".control",
         f"tran 1n {stop:.4e} 0 0.5n",
         "let k = 1",
@@ -192,12 +183,11 @@ def convert(folder, header, netlist, columns, modes, lead=0.6e-6, settle=0.2e-6,
         "  echo conversion $&k before $&before column $&colv code $&code residue $&resv",
         "  let k = k + 1",
         "end",
-        *control,
         ".endc",
         ".end",
     ])
     log = run_ngspice(deck, folder, name)
-    return read_conversions(log, count), log
+    return read_conversions(log, count)
 
 
 def read_conversions(log, count):

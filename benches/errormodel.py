@@ -32,13 +32,28 @@ def block_jobs(folder, header, netlist):
     ]
 
 
-def block_parameters(folder, runs, plates, measured_levels):
-    """Model parameters from the results of block_jobs() and the sampled plates, each printed."""
+def held_plates(records):
+    """{mode: (levels, plates)} of the held conversions' sampled plates, the levels rising, from the
+    records of blocks.held_conversions(): init_x, init_csb and init_f in both modes, and later_cst
+    and later_csb at M = 6."""
+    found = {}
+    for name, samples in MODES:
+        runs = sorted((record for record in records if len(record["decisions"]) == samples), key=lambda run: run["vin"])
+        if len(runs) < 2:
+            raise ValueError(f"the held conversions give {len(runs)} levels at M = {samples}, not two or more")
+        keys = ("init_x", "init_csb", "init_f") + (("later_cst", "later_csb") if samples > 1 else ())
+        found[name] = ([run["vin"] for run in runs], {key: [run[key] for run in runs] for key in keys})
+    return found
+
+
+def block_parameters(folder, runs):
+    """Model parameters and the sampled plates of each mode from the results of block_jobs(), each printed."""
     capacitance, ota, offset = (runs[name] for name in ("capacitance", "ota", "comparator"))
     held = [record for index in range(len(blocks.HELD_PARTS)) for record in runs[f"held {index + 1}"]]
+    plates = held_plates(held)
 
     # Keep the block runs' results beside the run's logs, for the datasheet's curves and for review
-    record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset, "plates": plates}
+    record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset}
     (Path(folder) / "block_parameters.json").write_text(json.dumps(record, indent=1, default=float))
 
     parameters = errors.from_blocks(capacitance, ota, held, offset, VREFL)
@@ -58,20 +73,21 @@ def block_parameters(folder, runs, plates, measured_levels):
         print(f"param_{name}_shift_decision_mv = {shift.c * 1e3:.4f}")
     print(f"param_comparator_offset_mv = {parameters.comparator_offset * 1e3:.4f}")
     for name, _ in MODES:
-        table = plates[name]
-        for index, level in enumerate(measured_levels):
-            print(f"param_{name}_{index + 1}_init_x_mv = {(table['init_x'][index] - errors.VCM) * 1e3:.4f}")
-            print(f"param_{name}_{index + 1}_init_csb_deficit_mv = {(level - table['init_csb'][index]) * 1e3:.4f}")
-            print(f"param_{name}_{index + 1}_init_f_deficit_mv = {(level - table['init_f'][index]) * 1e3:.4f}")
+        measured, table = plates[name]
+        for index, level in enumerate(measured):
+            print(f"param_{name}_held_{index + 1}_vin = {level:.4f}")
+            print(f"param_{name}_held_{index + 1}_init_x_mv = {(table['init_x'][index] - errors.VCM) * 1e3:.4f}")
+            print(f"param_{name}_held_{index + 1}_init_csb_deficit_mv = {(level - table['init_csb'][index]) * 1e3:.4f}")
+            print(f"param_{name}_held_{index + 1}_init_f_deficit_mv = {(level - table['init_f'][index]) * 1e3:.4f}")
             for k, (cst, csb) in enumerate(zip(table.get("later_cst", [[]] * (index + 1))[index],
                                                table.get("later_csb", [[]] * (index + 1))[index]), 1):
-                print(f"param_{name}_{index + 1}_later_{k}_cst_mv = {(cst - errors.VCM) * 1e3:.4f}")
-                print(f"param_{name}_{index + 1}_later_{k}_deficit_mv = {(level - csb) * 1e3:.4f}")
-    return parameters
+                print(f"param_{name}_held_{index + 1}_later_{k}_cst_mv = {(cst - errors.VCM) * 1e3:.4f}")
+                print(f"param_{name}_held_{index + 1}_later_{k}_deficit_mv = {(level - csb) * 1e3:.4f}")
+    return parameters, plates
 
 
-def ramp_sampling(plates, measured_levels, vin):
-    """Sampling at a ramp level: the input plates' deficits and the summing-node plates, each
+def sampling_at(plates, measured_levels, vin):
+    """Sampling at any level: the input plates' deficits and the summing-node plates, each
     interpolated between the measured levels."""
     measured = np.asarray(measured_levels, dtype=float)
 
@@ -90,15 +106,16 @@ def ramp_sampling(plates, measured_levels, vin):
                            later_cst or (), later_csb or ())
 
 
-def sweep_ramp(parameters, plates, measured_levels):
+def sweep_ramp(parameters, plates):
     """Convert the ramp in both modes with the model and print each point, the error after a best-fit
     line and the residue's range over every integration."""
     lowest, highest = np.inf, -np.inf
     for name, samples in MODES:
+        measured, table = plates[name]
         vres, codes = [], []
         for k, vin in enumerate(RAMP, 1):
             level, code, trace = errors.convert(vin, samples, parameters,
-                                                ramp_sampling(plates[name], measured_levels, vin))
+                                                sampling_at(table, measured, vin))
             vres.append(level + VREFL)
             codes.append(code)
             lowest, highest = min(lowest, *trace, level), max(highest, *trace, level)

@@ -6,7 +6,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import blocks  # noqa: E402
 import conversions  # noqa: E402
 import errormodel  # noqa: E402
 from gilfi_model import errors, levels, measure  # noqa: E402
@@ -24,9 +23,8 @@ def conversion_job(folder, header, netlist, columns):
     """The conversion run as a job: every level at M = 6, then every level at M = 1, in one run, so
     that a full-scale conversion comes before the lowest level in both modes."""
     count = len(columns)
-    return ("conversions", blocks.converted_plates,
-            (folder, header, netlist, list(columns) * 2, [6] * count + [1] * count, list(range(1, 2 * count + 1)),
-             "conversions"))
+    return ("conversions", conversions.convert,
+            (Path(folder) / "conversions", header, netlist, list(columns) * 2, [6] * count + [1] * count))
 
 
 def main():
@@ -40,9 +38,8 @@ def main():
     print(f"transfer: converting {count} levels at M = 6, then at M = 1, beside the model's block runs", flush=True)
     converting = conversion_job(folder, header, netlist, columns)
     runs = conversions.run_concurrently([converting, *errormodel.block_jobs(folder, header, netlist)], WORKERS)
-    table, instants = runs["conversions"]
+    table = runs["conversions"]
     parts = {"low_noise": table[:count], "fast": table[count:]}
-    plates = blocks.sampling_result(columns, [6] * count + [1] * count, instants)
 
     # Report each level and the error left after a best-fit line
     for name, part in parts.items():
@@ -59,12 +56,14 @@ def main():
         print(f"{name}_fit_offset = {offset:.6f}")
         print(f"recon_{name}_mv = {error * 1e3:.4f}")
 
-    # Run the error model from the block runs, fed only with the settled columns and the sampled plates
-    parameters = errormodel.block_parameters(folder, runs, plates, levels.TRANSFER)
+    # Run the error model from the block runs alone, at the settled columns; the held conversions' plates,
+    # interpolated between their levels, give each level's sampling
+    parameters, plates = errormodel.block_parameters(folder, runs)
     for name, samples in MODES:
         differences = []
+        measured, table = plates[name]
         for index, (level, (_, _, code, residue)) in enumerate(zip(levels.TRANSFER, parts[name])):
-            sampling = errors.sampling_of(plates[name], index)
+            sampling = errormodel.sampling_at(table, measured, level)
             model_vres, model_code, _ = errors.convert(level, samples, parameters, sampling)
             difference = model_vres - (residue - VREFL)
             differences.append(difference)
@@ -76,7 +75,7 @@ def main():
         print(f"model_{name}_mv = {measure.worst(differences) * 1e3:.4f}")
 
     # Sweep the model over a ramp in both modes, and take the bench pixel through the CMS transfer
-    errormodel.sweep_ramp(parameters, plates, levels.TRANSFER)
+    errormodel.sweep_ramp(parameters, plates)
     errormodel.pixel_cms(runs["pixel"])
 
 

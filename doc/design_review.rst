@@ -48,9 +48,9 @@ and the run that covers it.
        Vres1 at 0.9 V.
      - Breaks the model rows
      - The model takes the sampling gains from a block run at the same corner.
-     - The plates of every sample read in ``transfer``'s own conversion runs, through the bench
-       pixel, column, switches and the stage's own gate path, at each corner; rows
-       ``model_low_noise`` and ``model_fast``.
+     - The plates of every sample read in the held conversions, through the bench pixel, column,
+       switches and the stage's own gate path, at each corner; rows ``model_low_noise`` and
+       ``model_fast``.
    * - R6
      - CI time was undercounted, 21 to 28 minutes before the build.
      - Risks the CI time
@@ -170,10 +170,10 @@ mode was found beside them.
        with a time constant of about 13 ns, so each nanosecond of window moves Vres1 by about 3 mV,
        and the deficit bows between two levels.
      - Breaks the model rows at ss
-     - The plates are read in the conversion runs themselves, through the stage's own gate path
-       (kit buffer, level shifter, switch units) on the 2.5 ns grid, where each X-side switch
-       opens, at each of the 8 levels. A separate sampling run did the same with PWL phase lines
-       until the fourth step (U2).
+     - The plates are read where each X-side switch opens, through the stage's own gate path (kit
+       buffer, level shifter, switch units) on the 2.5 ns grid. A separate sampling run took them
+       at each of the 8 levels until the fourth step (U2). Since then they come from the held
+       conversions at their own levels (four at M = 6, two at M = 1), interpolated between them.
      - Rows ``model_low_noise`` and ``model_fast`` of ``transfer`` at every corner, each level's
        model and transistor Vres1 printed; both met in the clean-clone run (1.51 mV and
        0.78 mV at the worst corner).
@@ -181,9 +181,9 @@ mode was found beside them.
      - The fast mode's INIT lasts 135 ns, and the column read at the end of INIT already carries
        INIT's deficit, so a model fed with it would count INIT twice.
      - Breaks the model rows
-     - The plates at M = 1 are read at the end of its own 135 ns INIT. The model's input is the
-       settled column of the pixel calibration, and ``transfer`` prints the column just before
-       each INIT.
+     - The plates at M = 1 are read at the end of its own 135 ns INIT in the held conversions. The
+       model's input is the settled column of the pixel calibration, and ``transfer`` prints the
+       column just before each INIT.
      - Rows ``model_low_noise`` and ``model_fast`` at every corner.
    * - T3
      - The column registers are clocked by a register output of the timing generator through an
@@ -255,8 +255,8 @@ came from that review. U3 and U4 belong to the noise step, which is not built ye
      - Side-by-side runs shorten the longest chain but not the CPU time, so the sign-off would stay
        near 195 CPU minutes and ``transfer`` near its time-out on a slower machine.
      - Breaks the reconstruction and model rows on a slower machine, and CI on 2 cores
-     - The sampling run's three parts are gone: the plates are read in ``transfer``'s own
-       conversions. The ``model`` bench is folded into ``transfer``, which runs its conversions
+     - The sampling run's three parts are gone: the plates come from the held conversions, which
+       already read them. The ``model`` bench is folded into ``transfer``, which runs its conversions
        beside its block runs, two simulations at a time. The benches other than ``transfer`` take
        1 ns steps. The guards are at least three times each bench's longest run in the
        clean-clone run (``transfer`` 45 minutes, ``flow`` 15).

@@ -213,12 +213,12 @@ def test_read_instants_checks_the_gate_time():
         blocks.read_instants(LOG, [("c1_init", 6.22e-7, ("csb", "f"))])
 
 
-def test_sampling_instants_cover_every_sample():
+def test_held_instants_cover_every_sample():
     modes = [6, 6, 1, 1]
     starts, stop = blocks.slot_starts(modes)
     _, times = blocks.phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
-    control, instants = blocks.sampling_instants(modes, times)
-    tags = [tag for tag, _, _ in instants]
+    control, instants = blocks.held_instants(times, modes)
+    tags = [tag for tag, _, _ in instants if "_init_" in tag or "_later" in tag]
     assert tags[:4] == ["c1_init_early", "c1_init_late", "c1_later1_early", "c1_later1_late"]
     assert tags[-4:] == ["c3_init_early", "c3_init_late", "c4_init_early", "c4_init_late"]
     assert len(tags) == 2 * (2 * 6 + 2)
@@ -231,20 +231,6 @@ def test_sampling_instants_cover_every_sample():
     assert instants[0][1] == pytest.approx(times[0][blocks.step_index(6, "first")])
 
 
-# Plates read in the conversion runs
-
-def test_slot_times_match_the_phase_lines():
-    modes = [6, 1, 6]
-    starts, stop = conversions.placement(modes, lead=1e-6)
-    _, times = blocks.phase_lines(starts, [(samples, [0] * samples) for samples in modes], stop)
-    found = blocks.slot_times(starts, modes)
-    assert [len(steps) for steps in found] == [372, 186, 372]
-    for expected, got in zip(times, found):
-        assert got == pytest.approx(expected, abs=1e-15)
-    # the first step of a start at 1 us appears at 1000.9375 ns + 1 ns + 2.5 ns
-    assert found[0][0] == pytest.approx(1004.4375e-9, abs=1e-15)
-
-
 def test_pixel_steps_from_a_level_before():
     starts = [1e-6, 2e-6]
     assert blocks.pixel_steps([2.5, 3.0], starts) == (
@@ -252,15 +238,6 @@ def test_pixel_steps_from_a_level_before():
     assert blocks.pixel_steps([2.5, 3.0], starts, before=2.0) == (
         "0 2.000000 8.000000000e-07 2.000000 8.200000000e-07 2.500000 "
         "1.800000000e-06 2.500000 1.820000000e-06 3.000000")
-
-
-def test_sampling_instants_take_the_numbers_given():
-    modes = [1, 1]
-    starts, _ = conversions.placement(modes)
-    _, instants = blocks.sampling_instants(modes, blocks.slot_times(starts, modes), [9, 10])
-    assert [tag for tag, _, _ in instants] == ["c9_init_early", "c9_init_late", "c10_init_early", "c10_init_late"]
-    with pytest.raises(ValueError):
-        blocks.sampling_instants(modes, blocks.slot_times(starts, modes), [9])
 
 
 def test_extrapolate_follows_a_straight_line_to_the_opening():
@@ -278,31 +255,6 @@ def pair(tag, values, slope):
     """Readings 2 ns and 1 ns before an opening of nodes that move by slope (V) each nanosecond."""
     return {f"{tag}_early": {key: value - 2 * slope for key, value in values.items()},
             f"{tag}_late": {key: value - slope for key, value in values.items()}}
-
-
-def test_sampling_result_known_answer():
-    columns = [1.96, 1.04]
-    modes = [6, 6, 1, 1]
-    table = {}
-    for conversion in range(1, 5):
-        column = columns[(conversion - 1) % 2]
-        table.update(pair(f"c{conversion}_init", {"x": 1.5 + 1e-4 * conversion, "csb": column - 1e-3 * conversion,
-                                                  "f": column - 2e-3 * conversion, "col": column - 0.5e-3}, 1e-4))
-        for cycle in range(1, 6):
-            table.update(pair(f"c{conversion}_later{cycle}", {"cst": 1.49 + 1e-3 * cycle, "csb": column - 0.01 * cycle,
-                                                              "col": column - 0.001 * cycle}, -2e-4))
-    result = blocks.sampling_result(columns, modes, table)
-    assert result["low_noise"]["init_x"] == pytest.approx([0.5001, 0.5002])
-    assert result["low_noise"]["init_csb"] == pytest.approx([0.959, 0.038])
-    assert result["low_noise"]["init_f"] == pytest.approx([0.958, 0.036])
-    assert result["fast"]["init_csb"] == pytest.approx([0.957, 0.036])
-    assert result["fast"]["init_f"] == pytest.approx([0.954, 0.032])
-    assert result["low_noise"]["later_csb"][1] == pytest.approx([0.03, 0.02, 0.01, 0.0, -0.01])
-    assert result["low_noise"]["later_cst"][0] == pytest.approx([0.491, 0.492, 0.493, 0.494, 0.495])
-    assert result["column_deficit"]["low_noise"][0] == pytest.approx([0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
-    assert "later_csb" not in result["fast"]
-    with pytest.raises(ValueError):
-        blocks.sampling_result(columns, [1, 1, 6, 6], table)
 
 
 def test_held_runs_take_the_comparators_own_decisions_over_the_whole_range():

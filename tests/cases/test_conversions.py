@@ -91,10 +91,3 @@ def test_the_first_failure_ends_the_bench_not_the_runs_it_stopped(tmp_path):
     assert not isinstance(raised.value, conversions.Stopped)
     assert "finished" not in (tmp_path / "long.log").read_text()
 
-
-def test_placement_known_answer():
-    starts, stop = conversions.placement([6, 1, 6], lead=1e-6)
-    # each slot (930 ns at M = 6, 465 ns at M = 1) and 20 ns after it
-    assert starts == pytest.approx([1e-6, 1.95e-6, 2.435e-6], abs=1e-15)
-    assert stop == pytest.approx(2.435e-6 + 0.95e-6 + 20e-9, abs=1e-15)
-    assert conversions.placement([1])[0] == pytest.approx([0.6e-6])

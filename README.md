@@ -132,16 +132,16 @@ models and the extracted integrator:
 |---|---|
 | Cs, Cint and the summing node's parasitic Cx | AC currents into the summing node, the OTA running as a follower |
 | the OTA's input error against its output level (offset and finite gain) | DC sweep of the held integrator in integration, loop broken between x and xt |
-| sampled plates of INIT and of each later sample | read in `transfer`'s own conversion runs at each of the 8 levels in both modes, through the stage's own gate path and with the comparator's own decisions, 2 ns and 1 ns before each X-side switch opens and extrapolated to that instant |
+| sampled plates of INIT and of each later sample | the held conversions' own plates at their levels (0.04, 0.25, 0.75 and 0.96 at M = 6, 0.25 and 0.75 at M = 1), read 2 ns and 1 ns before each X-side switch opens and extrapolated to that instant, through the bench pixel and the stage's own gate path; each level's deficit is interpolated linearly between them |
 | charge injection, integration and transfer settling | four held M = 6 conversions (at 0.04, 0.25, 0.75 and 0.96, outputs over the whole range) and two held M = 1 conversions through the bench pixel with forced decisions, at reltol = 3e-4; the model's own recursion, restarted from each measured output, leaves a shift linear in the output level (and, for INIT and for M = 1, in the first decision) |
 | comparator offset | the comparator alone, its input ramped slowly about VCM with the strobe running |
 | source-follower noise and column bandwidth | .noise and .ac of the bench pixel |
 
 `transfer` converts the 8 levels in both modes in one run beside these block runs, two
-simulations at a time, and feeds the model with the settled column of its pixel calibration and the
-plates read in its conversions. It prints the model's and the transistors' Vres1 at each level and the largest
+simulations at a time. The model takes nothing from that run: its input is the settled column of
+the pixel calibration, and every parameter and plate comes from the block runs. It prints the model's and the transistors' Vres1 at each level and the largest
 difference (`model_low_noise_mv`, `model_fast_mv`). It then sweeps the model over a 32-point ramp in
-both modes, interpolating the sampled plates between the 8 levels. Project rows at tt hold the
+both modes, interpolating the held conversions' plates between their levels. Project rows at tt hold the
 ramp's reconstruction error after a best-fit line (4 mV) and its residue range without mismatch
 (within 20 mV of each end, the share of the range's 0.1 V margin that the budget gives charge
 injection). The CMS part (`cms.py`) takes the bench pixel's thermal and 1/f noise through a

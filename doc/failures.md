@@ -311,9 +311,15 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
    16 conversions, 267 s for the two held decks and 368 s for the sampling run's three parts, and
    the `model` bench and its planted fault ran the held decks and the sampling run twice more at
    tt. Four changes followed:
-   - The sampling run is gone. Its plates are read in the conversion runs themselves, at the same
-     instants and through the same gate path, with the comparator's own decisions. At tt, ss_hot
-     and ff_hot the model then agreed with the transistors within 1.50, 1.40 and 1.23 mV.
+   - The sampling run is gone. A first cut read its plates in the conversion runs themselves, at
+     the same instants and through the same gate path, and the model agreed with the transistors
+     within 1.51 mV. That fed the model with values from the very run that it is compared with,
+     so it was dropped. The held conversions already read the same plates at their own levels
+     (0.04, 0.25, 0.75 and 0.96 at M = 6, 0.25 and 0.75 at M = 1), and the model now
+     interpolates each level's deficit between them. Recomputed from the clean-clone run's block
+     runs, that put the model within 1.73 mV at tt, 1.24 mV at ss_cold, 1.47 mV at ss_hot and
+     1.45 mV at ff_hot (M = 1: 0.79 mV at worst), and the level-shifter fault still moves the
+     ramp's residue to 1.029 V.
    - The `model` bench is folded into `transfer`, whose rows at tt now hold the model's ramp, so
      the level-shifter fault reruns `transfer` at tt.
    - `transfer` runs its conversions beside the held decks and the short block runs, two
