@@ -52,7 +52,7 @@ def block_parameters(folder, runs):
     held = [record for index in range(len(blocks.HELD_PARTS)) for record in runs[f"held {index + 1}"]]
     plates = held_plates(held)
 
-    # Keep the block runs' results beside the run's logs, for the datasheet's curves and for review
+    # Keep the block runs' results beside the run's logs for review
     record = {"capacitance": capacitance, "ota": ota, "held": held, "comparator_offset": offset}
     (Path(folder) / "block_parameters.json").write_text(json.dumps(record, indent=1, default=float))
 

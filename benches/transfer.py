@@ -61,9 +61,9 @@ def main():
     parameters, plates = errormodel.block_parameters(folder, runs)
     for name, samples in MODES:
         differences = []
-        measured, table = plates[name]
+        measured, held = plates[name]
         for index, (level, (_, _, code, residue)) in enumerate(zip(levels.TRANSFER, parts[name])):
-            sampling = errormodel.sampling_at(table, measured, level)
+            sampling = errormodel.sampling_at(held, measured, level)
             model_vres, model_code, _ = errors.convert(level, samples, parameters, sampling)
             difference = model_vres - (residue - VREFL)
             differences.append(difference)

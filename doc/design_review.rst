@@ -175,8 +175,8 @@ mode was found beside them.
        at each of the 8 levels until the fourth step (U2). Since then they come from the held
        conversions at their own levels (four at M = 6, two at M = 1), interpolated between them.
      - Rows ``model_low_noise`` and ``model_fast`` of ``transfer`` at every corner, each level's
-       model and transistor Vres1 printed; both met in the clean-clone run (1.51 mV and
-       0.78 mV at the worst corner).
+       model and transistor Vres1 printed; both met in the clean-clone run (1.73 mV and
+       0.79 mV at the worst corner).
    * - T2
      - The fast mode's INIT lasts 135 ns, and the column read at the end of INIT already carries
        INIT's deficit, so a model fed with it would count INIT twice.
@@ -260,7 +260,7 @@ came from that review. U3 and U4 belong to the noise step, which is not built ye
        beside its block runs, two simulations at a time. The benches other than ``transfer`` take
        1 ns steps. The guards are at least three times each bench's longest run in the
        clean-clone run (``transfer`` 45 minutes, ``flow`` 15).
-     - Clean-clone ``.ci/run``: 1548 s wall and 137 CPU minutes of sign-off CPU time, every bench
+     - Clean-clone ``.ci/run``: 1652 s wall and 142 CPU minutes of sign-off CPU time, every bench
        within a third of its minutes, as the README's table of bench times shows.
    * - U3
      - The noise plan scaled every term with the capacitors, but the transfer term is set by the

@@ -282,14 +282,3 @@ def from_blocks(capacitance, ota, held_runs, comparator_offset, vrefl=1.0):
     return Parameters(base.cs, base.cint, base.cx, base.ota_level, base.ota_error, shifts["init"], shifts["later"],
                       shifts["transfer"], base.comparator_offset, shifts.get("fast"))
 
-
-def sampling_of(plates, index):
-    """Sampling of the level at index from a mode's table of plates (init_x, init_csb, init_f, and
-    later_cst and later_csb lists at M = 6), above VREFL."""
-    try:
-        later_cst = plates.get("later_cst", [[]] * (index + 1))[index]
-        later_csb = plates.get("later_csb", [[]] * (index + 1))[index]
-        return Sampling(plates["init_x"][index], plates["init_csb"][index], plates["init_f"][index],
-                        tuple(later_cst), tuple(later_csb))
-    except (KeyError, IndexError, TypeError, AttributeError):
-        raise ValueError(f"no plates for level {index} in {plates!r}") from None

@@ -194,19 +194,6 @@ def test_from_blocks_takes_levels_above_vrefl_and_fails_on_missing_parts():
         errors.from_blocks(capacitance, {"vout": [0.8, 2.2]}, runs, 0.0)
 
 
-def test_sampling_of_picks_the_level_and_fails_on_a_missing_one():
-    table = {"init_x": [0.5, 0.501], "init_csb": [0.1, 0.2], "init_f": [0.3, 0.4],
-             "later_cst": [[0.5] * 5, [0.502] * 5], "later_csb": [[0.1] * 5, [0.2] * 5]}
-    sampling = errors.sampling_of(table, 1)
-    assert (sampling.init_x, sampling.init_csb, sampling.init_f) == (0.501, 0.2, 0.4)
-    assert (sampling.later_cst[0], sampling.later_csb[0]) == (0.502, 0.2)
-    fast = errors.sampling_of({"init_x": [0.5], "init_csb": [0.1], "init_f": [0.3]}, 0)
-    assert fast.later_cst == ()
-    with pytest.raises(ValueError):
-        errors.sampling_of(table, 2)
-    with pytest.raises(ValueError):
-        errors.sampling_of({"init_csb": [1e-3]}, 0)
-
 
 def test_shift_fit_separates_level_and_decision():
     levels_seen = [0.375, 0.625, 0.675, 0.325]

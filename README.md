@@ -42,8 +42,8 @@ row with its typical and worst value.
 | CDS gain error, worse mode, every corner | 5 % | 1.03 % | extracted | `stage`, ss_hot |
 | reconstruction error, M = 6 | 4 mV | 1.44 mV | extracted | `transfer`, ss_cold |
 | reconstruction error, M = 1 | 4 mV | 0.63 mV | extracted | `transfer`, ff_hot |
-| model against transistors, M = 6 | 2 mV | 1.51 mV | model against extracted | `transfer`, tt |
-| model against transistors, M = 1 | 2 mV | 0.78 mV | model against extracted | `transfer`, ff_hot |
+| model against transistors, M = 6 | 2 mV | 1.73 mV | model against extracted | `transfer`, tt |
+| model against transistors, M = 1 | 2 mV | 0.79 mV | model against extracted | `transfer`, ff_hot |
 | input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 128 uV rms | extracted | `noise`, ff_hot |
 | Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.030 V | extracted | `range`, tt, 12 samples |
 | wake-up to a conversion within 4 mV | 1 us | 0.50 us | extracted | `wake`, every corner |
@@ -57,7 +57,7 @@ row with its typical and worst value.
 | comparator decision, 1 mV from VCM | 1.5 ns | 0.75 ns | schematic | `comparator`, ss_cold |
 | xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | extracted | `stage`, ff_hot |
 | least non-overlap gap between switches on one node, at the gates | 1 ns | 2.96 ns | extracted | `stage`, ss_cold |
-| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.19 / 1.03 mV | model | `transfer`, tt |
+| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.19 / 1.02 mV | model | `transfer`, tt |
 | model's ramp, Vres1 - VREFL without mismatch | -0.02 to 1.02 V | 0.005 to 1.003 V | model | `transfer`, tt |
 | logic bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, Icarus | `sequencer` |
 | logic setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | +0.29 and +0.13 ns | logic, routed | `flow` |
@@ -221,7 +221,7 @@ because it fails as installed.
 | power at typical | 1,190 uW (0.15 uW a column over 7,680) | 4.75 uW |
 | leakage at typical | 48.1 nW | 5.8 nW |
 
-These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.2 minutes of
+These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.3 minutes of
 wall time and of CPU time on one core (`flow_wall_s` and `flow_cpu_s`), most of it in detailed
 routing.
 
@@ -274,9 +274,9 @@ These targets are not part of CI, and their results are recorded in the document
 With the extracted integrator the whole stage simulates at about 40 to 50 s of CPU per simulated
 microsecond with 0.5 ns steps, because the extraction keeps every finger of the OTA as a device of
 its own, and most of that time goes into the phase edges. The clean-clone `.ci/run` of this release
-took 1548 s on 8 cores, and its two sign-offs 1526 s of wall time and 137 CPU minutes (8,175 s user
-and 50 s system, from GNU time). On a 2-core machine 1.5 times slower the same work would take
-about 103 minutes (an estimate from the CPU time), inside CI's 120 minutes.
+took 1652 s on 8 cores, and its two sign-offs 1634 s of wall time and 142 CPU minutes (8,485 s user
+and 52 s system, from GNU time). On a 2-core machine 1.5 times slower the same work would take
+about 107 minutes (an estimate from the CPU time), inside CI's 120 minutes.
 
 Every bench ends within a third of its `minutes`, the guard after which signoff stops a run, so a
 machine 1.5 times slower with crowded cores still passes. The table gives each bench of
@@ -288,29 +288,29 @@ last.
 
 | bench | runs | simulated us a run | CPU (min) | longest run (min) | minutes |
 |---|---|---|---|---|---|
-| `transfer` | 4 | 30.1 | 56.8 | 12.4 | 45 |
-| `range` | 12 | 4.5 | 39.8 | 4.3 | 25 |
-| `stage` | 4 | 3.7 | 9.9 | 4.0 | 20 |
+| `transfer` | 4 | 30.1 | 57.7 | 12.2 | 45 |
+| `range` | 12 | 4.5 | 38.5 | 4.9 | 25 |
+| `stage` | 4 | 3.7 | 10.0 | 4.1 | 20 |
 | `loop` | 4 | 0.0 | 0.3 | 0.1 | 30 |
-| `comparator` | 4 | 2.7 | 1.7 | 0.5 | 30 |
-| `power` | 1 | 2.5 | 1.7 | 1.7 | 20 |
+| `comparator` | 4 | 2.7 | 2.3 | 0.6 | 30 |
+| `power` | 1 | 2.5 | 1.8 | 1.9 | 20 |
 | `sleep` | 1 | 3.0 | 0.4 | 0.4 | 20 |
-| `startup` | 4 | 13.0 | 0.6 | 0.1 | 30 |
-| `wake` | 4 | 2.8 | 7.7 | 1.9 | 25 |
-| `noise` | 4 | 0.0 | 0.4 | 0.4 | 10 |
+| `startup` | 4 | 13.0 | 0.7 | 0.2 | 30 |
+| `wake` | 4 | 2.8 | 8.1 | 2.2 | 25 |
+| `noise` | 4 | 0.0 | 0.5 | 0.4 | 10 |
 | `sequencer` | 1 | 0.0 | 0.1 | 0.1 | 30 |
-| `flow` | 1 | 0.0 | 2.6 | 3.2 | 15 |
+| `flow` | 1 | 0.0 | 2.8 | 3.3 | 15 |
 | fault column_strobe_edge (sequencer) | 1 | 0.0 | 0.1 | 0.1 | 30 |
-| fault comparator_clamp_gate (comparator) | 4 | 2.7 | 1.5 | 0.4 | 30 |
-| fault lshift_output_node (transfer) | 1 | 30.1 | 11.4 | 7.6 | 45 |
-| all | 50 | | 135.0 | | |
+| fault comparator_clamp_gate (comparator) | 4 | 2.7 | 2.0 | 0.5 | 30 |
+| fault lshift_output_node (transfer) | 1 | 30.1 | 14.8 | 9.3 | 45 |
+| all | 50 | | 140.0 | | |
 
 The table was made by `python3 doc/bench_times.py RUN ACCOUNTING` from the run folder and the
 machine's process accounting over the run (`accton` and `dump-acct`, from Debian's `acct`). The
-benches account for 135 of the 137 CPU minutes, and signoff's own work (extraction, DRC, LVS and
+benches account for 140 of the 142 CPU minutes, and signoff's own work (extraction, DRC, LVS and
 the integrator's ratio samples) for the rest. `transfer` runs its conversions beside the model's
-block runs, two simulations at a time, 12.4 minutes a corner while the other benches crowd the
-cores and 7.6 minutes alone (the level-shifter fault at tt). Its guard is 45 minutes and the
+block runs, two simulations at a time, 12.2 minutes a corner while the other benches crowd the
+cores and 9.3 minutes alone (the level-shifter fault at tt). Its guard is 45 minutes and the
 flow's 15, so that each is at least three times its longest run.
 
 ## Documents

@@ -117,8 +117,8 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | sleep_current | at most 0.2 uA |  | 0.02936 uA | ff_hot | extracted | `sleep` |
 | sleep_logic_leakage | reported |  | 0.05366 uA | ff_hot | extracted | `sleep` |
 | active_power | at most 0.7 mW | 0.4694 mW | 0.4694 mW | tt | extracted | `power` |
-| model_low_noise | at most 2 mV | 1.506 mV | 1.506 mV | tt | model against extracted | `transfer` |
-| model_fast | at most 2 mV | 0.5798 mV | 0.7836 mV | ff_hot | model against extracted | `transfer` |
+| model_low_noise | at most 2 mV | 1.734 mV | 1.734 mV | tt | model against extracted | `transfer` |
+| model_fast | at most 2 mV | 0.5666 mV | 0.789 mV | ff_hot | model against extracted | `transfer` |
 | ota_phase_margin | at least 60 deg | 68.68 deg | 65.99 deg | ff_hot | extracted | `loop` |
 | bias_start_up | at most 1 us | 0.2697 us | 0.3378 us | ss_hot | schematic | `startup` |
 | sequencer_bench | at most 0 | 0  | 0  | tt | logic, Icarus | `sequencer` |
@@ -126,9 +126,9 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | sequencer_setup_slack | at least 0 ns | 0.2917 ns | 0.2917 ns | tt | logic, routed | `flow` |
 | sequencer_hold_slack | at least 0 ns | 0.1254 ns | 0.1254 ns | tt | logic, routed | `flow` |
 | sequencer_route | at most 0 | 0  | 0  | tt | logic, routed | `flow` |
-| model_ramp_low_noise | at most 4 mV | 1.189 mV | 1.189 mV | tt | model | `transfer` |
-| model_ramp_fast | at most 4 mV | 1.026 mV | 1.026 mV | tt | model | `transfer` |
-| model_residue_low | at least -0.02 V | 0.005403 V | 0.005403 V | tt | model | `transfer` |
+| model_ramp_low_noise | at most 4 mV | 1.192 mV | 1.192 mV | tt | model | `transfer` |
+| model_ramp_fast | at most 4 mV | 1.023 mV | 1.023 mV | tt | model | `transfer` |
+| model_residue_low | at least -0.02 V | 0.005407 V | 0.005407 V | tt | model | `transfer` |
 | model_residue_high | at most 1.02 V | 1.003 V | 1.003 V | tt | model | `transfer` |
 | comparator_window_low | at least 0.25 V | 0.3813 V | 0.3541 V | ss_cold | schematic | `comparator` |
 | comparator_window_high | at most 1.1 V | 0.9107 V | 0.9526 V | ss_cold | schematic | `comparator` |

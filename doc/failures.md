@@ -335,9 +335,13 @@ terms. Each attempt below was run with `signoff sim` at tt and compared with the
      to 10 uV in 6 % less time, but its run of four conversions at ff, hot took more than three
      times as long as the default solver's, so the default solver stays.
 
-   The clean-clone `.ci/run` that followed took 1548 s on 8 cores and its sign-off 137 CPU minutes
-   (8,225 s), with every bench inside a third of its `minutes`; the longest run was a `transfer`
-   corner at 12.4 minutes against 45. `ci_time` has left `signoff/pending`.
+   A clean-clone `.ci/run` with the plates read in the conversion run took 1548 s on 8 cores and
+   137 CPU minutes. The clean-clone `.ci/run` with the held conversions' plates took 1652 s and its
+   sign-off 142 CPU minutes (8,537 s), with every bench inside a third of its `minutes`. The
+   longest run was a `transfer` corner at 12.2 minutes against 45, and the model came within
+   1.73 mV (M = 6, tt) and 0.79 mV (M = 1, ff_hot). `ci_time` has left `signoff/pending`. The wall
+   time is 1.5 minutes over the 26 minutes of the third step's target, which the CPU-time target
+   replaced: the level-shifter fault's rerun of `transfer` alone at tt took 9.3 minutes at the end.
 
 ## Comparator held through power-up
 
