@@ -28,8 +28,8 @@ PHASES = {
     "integrate": "off on off on off off on off",
     "transfer": "off off off off off off on on",
 }
-# where the held noise is read: the summing node, or the output that the next stage samples
-OUTPUT = {"init": "x", "integrate": "x", "transfer": "out"}
+# where the held noise is read: the summing node, or the next stage's capacitor
+OUTPUT = {"init": "x", "integrate": "x", "transfer": "xi.vns"}
 
 
 def noise_deck(header, netlist, phase):
