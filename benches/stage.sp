@@ -26,12 +26,21 @@ vstart start_a 0 pwl(0 0
 tran 1n 3.7u 0 1n
 
 * sample the column at the end of INIT and the residue when the next stage lets go
+* The next stage's capacitor must hold its final value from the middle of the xfer pulse on,
+* because the output resistor slows it on purpose.
+let settle_worst = 0
 let k = 1
 while k <= 4
   meas tran tfin when v(fin)=0.6 fall=$&k
+  meas tran txon when v(xfer)=0.6 rise=$&k
   meas tran txfer when v(xfer)=0.6 fall=$&k
   meas tran colv find v(col) at=$&tfin
   meas tran resv find v(vns) at=$&txfer
+  let thalf = (txon + txfer) / 2
+  meas tran halfv find v(vns) at=$&thalf
+  if abs(resv - halfv) gt settle_worst
+    let settle_worst = abs(resv - halfv)
+  end
   meas tran b0 find v(dout0) at=$&txfer
   meas tran b1 find v(dout1) at=$&txfer
   meas tran b2 find v(dout2) at=$&txfer
@@ -56,6 +65,9 @@ while k <= 4
   echo conversion $&k column $&colv code $&code residue $&resv
   let k = k + 1
 end
+
+let xfer_settling_mv = 1000 * settle_worst
+print xfer_settling_mv
 
 * the next stage lets go before fb opens, both seen at the switch gates
 meas tran xfer_off when v(xfer_h)=$&half_vdd fall=1
