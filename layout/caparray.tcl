@@ -1,17 +1,31 @@
 # Capacitor array
 
 namespace eval caparray {
-    variable pitch 14.0
-    variable side 9.13
+    # 190 fF units. The gap lets the TopMetal1 join of the two Cint halves pass between two rows
+    # of top plates, 1.64 um wide and 1.64 um clear of each (TM1.a, TM1.b), which takes 4.52 um.
+    variable side 11.2
+    variable gap 4.8
+    variable pitch [expr {$side + $gap}]
+
+    # Plate half widths: the generator puts Metal5 0.6 um round the MIM (MIM.c) and the
+    # TopMetal1 plate on the Vmim, 0.2 um inside it
+    variable top [expr {$side / 2.0 - 0.2}]
+    variable bottom [expr {$side / 2.0 + 0.6}]
 
     # Units by row from the top: S = Cs, I = Cint, D = dummy
     variable plan {
         {D D D D D D}
-        {D I I S I D}
-        {D I S S I D}
         {D I S I I D}
+        {D I S S I D}
+        {D I I S I D}
         {D D D D D D}
     }
+
+    variable width [expr {([llength [lindex $plan 0]] - 1) * $pitch + 2 * $bottom}]
+    variable height [expr {([llength $plan] - 1) * $pitch + 2 * $bottom}]
+
+    # Pin boxes in the array's own coordinates, kept for the level above
+    variable pins {}
 }
 
 proc caparray::rect {layer x1 y1 x2 y2} {
@@ -20,18 +34,20 @@ proc caparray::rect {layer x1 y1 x2 y2} {
 }
 
 proc caparray::tag {name layer x1 y1 x2 y2 index} {
+    variable pins
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
     select area label
     port make $index
     select clear
+    dict set pins $name [list $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]]
 }
 
 # Unit centre, with the cell origin at the lower left corner of the bottom plates
 proc caparray::cx {i} {
     variable pitch
-    variable side
-    return [expr {$side / 2.0 + 0.6 + $i * $pitch}]
+    variable bottom
+    return [expr {$bottom + $i * $pitch}]
 }
 
 proc caparray::cy {j} {
@@ -68,25 +84,23 @@ proc caparray::beside {layer i j edge a1 b1 a2 b2} {
 # the TopMetal1 strap, so that no top plate wire lies over a bottom plate wire.
 proc caparray::strap {i j dir} {
     variable pitch
-    variable side
-    set top [expr {$side / 2.0 - 0.2}]
-    set bot [expr {$side / 2.0 + 0.6}]
+    variable top
+    variable bottom
     set x [cx $i]
     set y [cy $j]
     if {$dir eq "h"} {
         rect m6 [expr {$x + $top - 0.5}] [expr {$y - 1.0}] [expr {$x + $pitch - $top + 0.5}] [expr {$y + 1.0}]
-        rect m5 [expr {$x + $bot - 0.5}] [expr {$y + 2.0}] [expr {$x + $pitch - $bot + 0.5}] [expr {$y + 4.0}]
+        rect m5 [expr {$x + $bottom - 0.5}] [expr {$y + 2.0}] [expr {$x + $pitch - $bottom + 0.5}] [expr {$y + 4.0}]
     } else {
         rect m6 [expr {$x - 1.0}] [expr {$y + $top - 0.5}] [expr {$x + 1.0}] [expr {$y + $pitch - $top + 0.5}]
-        rect m5 [expr {$x + 2.0}] [expr {$y + $bot - 0.5}] [expr {$x + 4.0}] [expr {$y + $pitch - $bot + 0.5}]
+        rect m5 [expr {$x + 2.0}] [expr {$y + $bottom - 0.5}] [expr {$x + 4.0}] [expr {$y + $pitch - $bottom + 0.5}]
     }
 }
 
 # Tie two neighbouring dummies, with both plates on vssa through a TopVia1 in the gap
 proc caparray::tie {i j dir {via_shift 0.0}} {
     variable pitch
-    variable side
-    set top [expr {$side / 2.0 - 0.2}]
+    variable top
     set half [expr {$pitch / 2.0}]
     set x [cx $i]
     set y [cy $j]
@@ -105,16 +119,16 @@ proc caparray::tie {i j dir {via_shift 0.0}} {
 }
 
 # Take a top plate down to Metal2 in the gap beyond one edge of its unit, at
-# offset u along that edge. Returns the centre of the via stack. The TopVia1 keeps
-# 1.17 um from both units' Vmim and the Via4 0.81 um from both MIM edges.
+# offset u along that edge, and return the centre of the via stack. The TopMetal1
+# tab stops 1.64 um short of the next top plate and its Metal5 landing 0.6 um
+# short of both bottom plates.
 proc caparray::drop {i j edge u} {
     variable pitch
-    variable side
-    set top [expr {$side / 2.0 - 0.2}]
-    set bot [expr {$side / 2.0 + 0.6}]
+    variable top
+    variable bottom
     set mid [expr {$pitch / 2.0}]
     beside m6 $i $j $edge [expr {$top - 0.5}] [expr {$u - 1.25}] [expr {$pitch - $top - 1.64}] [expr {$u + 1.25}]
-    beside m5 $i $j $edge [expr {$bot + 0.6}] [expr {$u - 1.25}] [expr {$pitch - $bot - 0.6}] [expr {$u + 1.25}]
+    beside m5 $i $j $edge [expr {$bottom + 0.6}] [expr {$u - 1.25}] [expr {$pitch - $bottom - 0.6}] [expr {$u + 1.25}]
     beside via5 $i $j $edge [expr {$mid - 0.31}] [expr {$u - 0.8}] [expr {$mid + 0.31}] [expr {$u - 0.18}]
     foreach layer {via4 via3 via2} {
         beside $layer $i $j $edge [expr {$mid - 0.3}] [expr {$u + 0.2}] [expr {$mid + 0.3}] [expr {$u + 0.8}]
@@ -125,17 +139,23 @@ proc caparray::drop {i j edge u} {
 # Take a bottom plate down to Metal4 in the gap beyond one edge of its unit
 proc caparray::dive {i j edge u} {
     variable pitch
-    variable side
-    set bot [expr {$side / 2.0 + 0.6}]
+    variable bottom
     set mid [expr {$pitch / 2.0}]
-    beside m5 $i $j $edge [expr {$bot - 0.5}] [expr {$u - 1.0}] [expr {$mid + 0.4}] [expr {$u + 1.0}]
+    beside m5 $i $j $edge [expr {$bottom - 0.5}] [expr {$u - 1.0}] [expr {$mid + 0.4}] [expr {$u + 1.0}]
     beside via4 $i $j $edge [expr {$mid - 0.3}] [expr {$u - 0.3}] [expr {$mid + 0.3}] [expr {$u + 0.3}]
     return [spot $i $j $edge $mid $u]
+}
+
+# Run a pin from a via stack straight down to the lower edge of the array
+proc caparray::lead {name layer half x y index} {
+    rect $layer [expr {$x - $half}] 0 [expr {$x + $half}] $y
+    tag $name $layer [expr {$x - $half}] 0 [expr {$x + $half}] 1.0 $index
 }
 
 proc caparray::draw {} {
     variable pitch
     variable side
+    variable top
     variable plan
 
     # Draw once a session, since a second pass would stack every unit twice
@@ -166,7 +186,7 @@ proc caparray::draw {} {
                 if {[kind [expr {$i + $di}] [expr {$j + $dj}]] ne $k} {continue}
                 if {$k ne "D"} {
                     strap $i $j $dir
-                } elseif {$i == 0 && $j == 0 && $dir eq "h"} {
+                } elseif {$i == 2 && $j == 0 && $dir eq "h"} {
                     # Leave room for the substrate contact beside the TopVia1
                     tie $i $j $dir -0.9
                 } else {
@@ -177,11 +197,13 @@ proc caparray::draw {} {
     }
 
     set half [expr {$pitch / 2.0}]
-    set top [expr {$side / 2.0 - 0.2}]
     set tm1 1.64
 
-    # Tie the substrate under the corner strap
-    set x [expr {[cx 0] + $half + 0.8}]
+    # Offset of a drop beside a plate corner, whose TopMetal1 tab ends 0.15 um inside the plate
+    set corner [expr {$top - 1.4}]
+
+    # Tie the substrate under the strap left of the Cs pins
+    set x [expr {[cx 2] + $half + 0.8}]
     set y [cy 0]
     box values [format %.3fum [expr {$x - 0.25}]] [format %.3fum [expr {$y - 1.45}]] \
         [format %.3fum [expr {$x + 0.25}]] [format %.3fum [expr {$y - 0.95}]]
@@ -190,43 +212,40 @@ proc caparray::draw {} {
     foreach layer {via1 via2 via3 via4} {
         rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
-    tag vssa m5 [expr {$x - 0.7}] [expr {$y - 0.5}] [expr {$x - 0.4}] [expr {$y + 0.5}] 5
+    tag vssa m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] 5
 
     # Join the two Cint halves over the top of Cs, keeping to the dummy side
     set y0 [expr {[cy 3] + $pitch - $top - 2 * $tm1}]
     set y1 [expr {$y0 + $tm1}]
-    set xa [expr {[cx 2] + $top - $tm1}]
-    set xb [expr {[cx 4] - $top + $tm1}]
+    set xa [expr {[cx 1] + $top - $tm1}]
+    set xb [expr {[cx 3] - $top + $tm1}]
     rect m6 $xa [expr {[cy 3] + $top - 0.5}] [expr {$xa + $tm1}] $y1
     rect m6 [expr {$xb - $tm1}] [expr {[cy 3] + $top - 0.5}] $xb $y1
     rect m6 $xa $y0 $xb $y1
 
     # Join their bottom plates in Metal4 under the top dummy row
-    foreach {i u} {2 -2.5 4 2.5} {
+    foreach {i u} {1 -2.5 3 2.5} {
         lassign [dive $i 3 n $u] x y
         rect m4 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {[cy 4] + 0.2}]
     }
-    rect m4 [expr {[cx 2] - 2.7}] [expr {[cy 4] - 0.2}] [expr {[cx 4] + 2.7}] [expr {[cy 4] + 0.2}]
+    rect m4 [expr {[cx 1] - 2.7}] [expr {[cy 4] - 0.2}] [expr {[cx 3] + 2.7}] [expr {[cy 4] + 0.2}]
 
-    # Bring x out to the left in Metal2 under a dummy
-    lassign [drop 1 2 w 0.0] x y
-    rect m2 0 [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
-    tag x m2 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}] 3
+    # Bring cst down under the dummy below the lowest Cs unit
+    lassign [drop 3 1 s $corner] x y
+    lead cst m2 0.2 $x [expr {$y + 0.3}] 1
 
-    # Bring f out to the left in Metal4 under the next dummy down
-    lassign [dive 1 1 w 0.0] x y
-    rect m4 0 [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$y + 0.5}]
-    tag f m4 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}] 4
+    # Bring x and f down under the dummy below the Cint unit to its right
+    lassign [drop 4 1 s [expr {-$corner}]] x y
+    lead x m2 0.2 $x [expr {$y + 0.3}] 3
+    lassign [dive 4 1 s 1.5] x y
+    lead f m4 0.5 $x [expr {$y + 0.4}] 4
 
-    # Bring cst down in Metal2 under a dummy
-    lassign [drop 2 1 s -2.85] x y
-    rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$y + 0.3}]
-    tag cst m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0 1
-
-    # Bring csb down in Metal4 under the same dummy
-    lassign [dive 2 1 s 1.5] x y
-    rect m4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y + 0.4}]
-    tag csb m4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0 2
+    # Take csb under that Cint unit's bottom plate and down the next gap. Its pin then lies right
+    # of x and f, in the order of their runs in the switch row, so that no top plate wire crosses it.
+    lassign [dive 3 1 e -3.0] x y
+    set right [expr {$x + $pitch}]
+    rect m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$right + 0.5}] [expr {$y + 0.5}]
+    lead csb m4 0.5 $right [expr {$y + 0.5}] 2
 
     select clear
     box values 0 0 0 0

@@ -26,9 +26,12 @@ namespace eval integrator {
     # Landings in the unit: a, b, en, en_b (x, y)
     variable landing {a {0.255 3.49} b {1.085 4.11} en {0.67 0.46} en_b {0.67 11.64}}
 
-    # Capacitor array corner, above the row with a routing channel between
-    variable array_x 7.8
-    variable array_y 20.5
+    # OTA base, which centres its vssa rail on the row's
+    variable ota_base -0.5
+
+    # Capacitor array corner, set where the array is placed
+    variable array_x
+    variable array_y
 }
 
 proc integrator::rect {layer x1 y1 x2 y2} {
@@ -149,41 +152,36 @@ proc integrator::draw_row {} {
 # Join the switch row to the capacitor array. Verticals run on Metal4 and the channel between
 # row and array on Metal3, so no two nets share a layer where they cross.
 proc integrator::draw_array {} {
+    variable row
+    variable pitch
+    variable ota_base
     variable array_x
     variable array_y
+
+    # Place the array above the OTA and the row, its right edge on the row's end, so that the
+    # channel between the row and the array is left for its pins
+    set units 0
+    foreach {switch count anet bnet} $row {incr units $count}
+    set array_x [expr {$units * $pitch - $caparray::width}]
+    set array_y [expr {$ota_base + $ota::height + 1.0}]
 
     box values 0 0 0 0
     getcell caparray child 0 0 parent [format %.3fum $array_x] [format %.3fum $array_y]
     identify xcap
 
-    # x: up the left side of the array to its x pin, kept short and away from the other nets
-    lassign [at 4 a] x y
-    set top [expr {$array_y + 33.665}]
-    via via3 m3 m4 $x $y
-    wire m4 $x $y $x $top
-    set drop [expr {$array_x - 0.8}]
-    wire m4 $x $top $drop $top
-    stack m2 m4 $drop $top
-    wire m2 $drop $top [expr {$array_x + 0.6}] $top
-
-    # f: through the channel, then beside x to the array's f pin on Metal4
-    lassign [at 11 a] x y
-    set column 6.8
-    set pin [expr {$array_y + 19.165}]
-    dogleg $x $y 14.0 $column $pin
-    wire m4 $column $pin [expr {$array_x + 0.6}] $pin
-
-    # cst: channel to the array's cst pin on Metal2
-    lassign [at 7 b] x y
-    set pin_x [expr {$array_x + 30.815}]
-    set drop [expr {$array_y - 0.8}]
-    dogleg $x $y 16.5 $pin_x $drop
-    stack m2 m4 $pin_x $drop
-    wire m2 $pin_x $drop $pin_x [expr {$array_y + 0.6}]
-
-    # csb: channel to the array's csb pin on Metal4
-    lassign [at 26 a] x y
-    dogleg $x $y 18.0 [expr {$array_x + 34.665}] [expr {$array_y + 0.6}]
+    # Route each net from one landing on its run through its own channel level to its array pin,
+    # taking the Metal2 pins of the top plates up to Metal4 below the array
+    set below [expr {$array_y - 0.8}]
+    foreach {net unit kind level} {cst 3 b 14.0 x 7 a 15.0 f 13 a 16.0 csb 17 a 17.0} {
+        lassign [dict get $caparray::pins $net] layer x1 y1 x2 y2
+        set x [expr {$array_x + ($x1 + $x2) / 2.0}]
+        lassign [at $unit $kind] x0 y0
+        dogleg $x0 $y0 $level $x $below
+        if {$layer eq "m2"} {
+            stack m2 m4 $x $below
+        }
+        wire $layer $x $below $x [expr {$array_y + 0.6}]
+    }
 
     # vrefl: join the prf and rfl runs over the units between them
     lassign [at 14 b] x1 y
@@ -202,10 +200,11 @@ proc integrator::centre {box} {
 proc integrator::draw_ota {} {
     variable array_x
     variable array_y
+    variable ota_base
 
     set right -4.0
     set left [expr {$right - $ota::width}]
-    set base -0.5
+    set base $ota_base
     box values 0 0 0 0
     getcell ota child 0 0 parent [format %.3fum $left] [format %.3fum $base]
     identify xota
@@ -236,13 +235,12 @@ proc integrator::draw_ota {} {
     dogleg -1.0 $y 13.3 $x $by
     via via3 m3 m4 $x $by
 
-    # vssa of the array's substrate tie, round the row's left end to the rail
-    set tie_x [expr {$array_x + 12.965}]
-    set tie_y [expr {$array_y + 5.165}]
-    set lane 19.2
-    wire m2 $tie_x $tie_y $tie_x $lane
-    wire m2 $tie_x $lane -0.3 $lane
-    wire m2 -0.3 $lane -0.3 0
+    # vssa of the array's substrate tie, down beside the row's left end to the rail
+    lassign [dict get $caparray::pins vssa] layer x1 y1 x2 y2
+    set tie_x [expr {$array_x + ($x1 + $x2) / 2.0}]
+    set tie_y [expr {$array_y + ($y1 + $y2) / 2.0}]
+    wire m2 $tie_x $tie_y -0.3 $tie_y
+    wire m2 -0.3 $tie_y -0.3 0
     via via1 m1 m2 -0.3 0
 
     # Label the OTA's own pins in the top cell: its inverting input is the integrator's xt

@@ -88,7 +88,7 @@ generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 
 | cell | source | contents |
 |---|---|---|
 | `ota` | `cells/ota.sch`, `layout/ota.tcl` | folded cascode, NMOS input pair, sg13_hv devices, power-down |
-| `caparray` | `cells/caparray.sch`, `layout/caparray.tcl` | Cs of 4 and Cint of 8 cap_cmim units of 126 fF (9.13 um), 18 dummies |
+| `caparray` | `cells/caparray.sch`, `layout/caparray.tcl` | Cs of 4 and Cint of 8 cap_cmim units of 190 fF (11.2 um), 18 dummies |
 | `tgate` | `cells/tgate.sch`, `layout/tgate.tcl` | HV transmission gate of one unit, placed once for each unit of a switch |
 | `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail that pd_preamp holds off, a clamp and a diode hold on each output, StrongARM, SR latch |
 | `bias` | `cells/bias.sch` | constant-gm reference on rppd, start-up that restarts a stopped core, power-down, 10 uA and 5 uA outputs |
@@ -102,8 +102,9 @@ generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 
 
 The integrator is the only drawn part of the stage. `layout/integrator.tcl` places the OTA, a row of
 27 switch units and the capacitor array, draws their wiring and labels every port on metal. Each
-leaf has a script of its own, and `make layout` writes the GDS into `build/layout/`. The drawn core
-is 14,150 um2 (its bounding box, from `signoff run signoff/integrator.toml`).
+leaf has a script of its own, and `make layout` writes the GDS into `build/layout/`. The array is
+placed above the OTA and the switch row, and its pins reach the row through the channel between
+them. The drawn core is 13,714 um2 (its bounding box, from `signoff run signoff/integrator.toml`).
 
 ![Integrator layout](doc/integrator_layout.png)
 
@@ -115,11 +116,11 @@ is 14,150 um2 (its bounding box, from `signoff run signoff/integrator.toml`).
 | switches | one row of units, ordered so that neighbouring switches share a strap (cmx, sx, az, fb, prf, fin, smp, rfl, rfh) |
 | x and xt | two nets and two ports, joined by the instance line in `spice/gilfi.spice` |
 
-The summing node carries more wiring than its 5 fF estimate: 42 fF on x (15.6 fF of it inside the
-array) and 24 fF on the OTA's input xt, from the extracted netlist. Every row that uses the
-integrator runs on that netlist. `signoff/integrator.toml` checks the drawn core alone: DRC with the
-kit's KLayout deck, LVS against `spice/integrator.spice`, and the extracted Cint/Cs ratio over 12
-fixed-seed mismatch samples.
+The summing node carries more wiring than its 5 fF estimate: 44 fF on x (32 fF of it inside the
+array, mostly fringe to f and vssa) and 24 fF on the OTA's input xt, from the extracted netlist.
+Every row that uses the integrator runs on that netlist. `signoff/integrator.toml` checks the drawn
+core alone: DRC with the kit's KLayout deck, LVS against `spice/integrator.spice`, and the
+extracted Cint/Cs ratio over 12 fixed-seed mismatch samples.
 
 ## Error model
 
