@@ -14,7 +14,7 @@ xint vin vrefl vrefl vcm out f x xt
 + smp smp_b rfl rfl_b 0 vdda cmx cmx_b sx sx_b az az_b fin fin_b fb fb_b 0 vdda
 + ib pd pd_b vdda 0 integrator
 xcmp f vcm vcm icmp clk dout pd pd_b 0 vdda vdda 0 vddd 0 comparator
-xrout out outr 0 rppd w=1e-6 l=77e-6 b=0 m=1
+xrout out outr 0 rppd w=1e-6 l=58e-6 b=0 m=1
 xns_n outr ns vns 0 sg13_hv_nmos w=5u l=0.45u ng=2 m=1
 xns_p vns ns_b outr vdda sg13_hv_pmos w=14u l=0.45u ng=2 m=1
 xcns vns 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1

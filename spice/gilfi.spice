@@ -11,9 +11,9 @@ xint vin vrefl vrefh vcm vo f x x
 + smp_h smp_hb rfl_h rfl_hb rfh_h rfh_hb cmx_h cmx_hb sx_h sx_hb az_h az_hb fin_h fin_hb fb_h fb_hb prf_h prf_hb
 + iota pd_h pd_hb vdda vssa integrator
 
-* Limit the band in which the next stage samples the OTA's noise: 20 kOhm with its 500 fF is a
-* 10 ns pole, settled to well under 0.1 mV within half of the transfer
-xrout vo vres vssa rppd w=1e-6 l=77e-6 b=0 m=1
+* Limit the band in which the next stage samples the OTA's noise: 15 kOhm with its 500 fF is an
+* 8 ns pole. 20 kOhm left 0.22 mV to settle in the second half of the xfer pulse at ss, 85 C.
+xrout vo vres vssa rppd w=1e-6 l=58e-6 b=0 m=1
 
 * comparator reads F against VCM; its preamplifier wakes 160 steps after the rest of the stage
 xcmp f vcm vcm icmp cmp_clk dcmp pd_h pd_hb pd_preamp_h pd_preamp_hb vdda vssa vddd vssd comparator
