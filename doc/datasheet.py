@@ -163,15 +163,17 @@ def area_table(folder, integrator_folder):
     comparator = device_area(netlists / "comparator.spice")
     bias = device_area(netlists / "bias.spice")
     shifters = SHIFTERS * device_area(netlists / "lshift.spice")
+    output = device_area(ROOT / "spice/gilfi.spice")
     integrator = value(integrator_folder, "integrator_area")
     column = value(folder, "logic_column_area")
     timing = value(folder, "logic_timing_area") / COLUMNS
-    total = integrator + comparator + bias + shifters + column + timing
+    total = integrator + comparator + bias + shifters + output + column + timing
     rows = [
         ("integrator (OTA, capacitors, switches)", integrator, "drawn, bounding box", "`signoff run signoff/integrator.toml`"),
         ("comparator", comparator, "estimate from device areas", "`doc/datasheet.py`"),
         ("bias generator", bias, "estimate from device areas", "`doc/datasheet.py`"),
         (f"{SHIFTERS} level shifters", shifters, "estimate from device areas", "`doc/datasheet.py`"),
+        ("output resistor", output, "estimate from device areas", "`doc/datasheet.py`"),
         ("column logic", column, "placed cells, routed", "`flow`"),
         (f"timing generator / {COLUMNS}", timing, "placed cells, routed, shared", "`flow`"),
     ]
@@ -204,6 +206,55 @@ def power_table(folder):
     return "\n".join(lines)
 
 
+# Input-referred allowance of each noise term at 85 C, in uV rms: kT/C and the OTA's noise held at
+# INIT and at the integrations scaled from the 504 fF design by the square root of the capacitance,
+# the transfer term with the output resistor's band limit, the next stage's 500 fF and flicker noise
+# as they were
+BUDGET = {"ktc": 66.9, "ota_init": 42.0, "ota_integrate": 43.8, "ota_transfer": 25.0, "next_stage": 35.2,
+          "ota_flicker": 9.7}
+NOISE_TERMS = {"ktc": "kT/C of Cs and Cint", "ota_init": "OTA, held at INIT", "ota_integrate": "OTA, held at the integrations",
+               "ota_transfer": "OTA, sampled by the next stage", "next_stage": "kT/C of the next stage's 500 fF",
+               "ota_flicker": "OTA flicker, through CMS"}
+
+
+def noise_terms(folder):
+    """{corner folder: {term: uV rms}} from each corner's noise log; a missing or garbled log fails."""
+    found = {}
+    for log in sorted((Path(folder) / "spec/noise").glob("*/command.log")):
+        terms = {}
+        for name, number in re.findall(r"^noise_(\w+)_uv = (\S+)$", log.read_text(), re.M):
+            try:
+                terms[name] = float(number)
+            except ValueError:
+                raise SystemExit(f"datasheet: garbled noise term {name} in {log}") from None
+        total = re.search(r"^cds_noise_uv = (\S+)$", log.read_text(), re.M)
+        if set(terms) != set(BUDGET) or not total:
+            raise SystemExit(f"datasheet: {log} lacks noise terms or the total")
+        try:
+            terms["total"] = float(total[1])
+        except ValueError:
+            raise SystemExit(f"datasheet: garbled noise total in {log}") from None
+        found[log.parent.name] = terms
+    if not found:
+        raise SystemExit(f"datasheet: no noise logs in {folder}")
+    return found
+
+
+def noise_table(folder):
+    found = noise_terms(folder)
+    corners = list(found)
+    budget = dict(BUDGET, total=float(sum(value ** 2 for value in BUDGET.values()) ** 0.5))
+    header = "| term | budget | " + " | ".join(corner.replace("_temp_", ", ").replace("85", "85 C") for corner in corners)
+    lines = [header + " | largest against budget |", "|---|---" + "|---" * len(corners) + "|---|"]
+    for term in [*BUDGET, "total"]:
+        values = [found[corner][term] for corner in corners]
+        over = round(100 * (max(values) / budget[term] - 1)) + 0
+        name = NOISE_TERMS.get(term, "total after CDS")
+        cells = " | ".join(f"{value:.1f}" for value in values)
+        lines.append(f"| {name} | {budget[term]:.1f} | {cells} | {over:+d} % |")
+    return "\n".join(lines)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: python3 doc/datasheet.py RUN_FOLDER INTEGRATOR_RUN_FOLDER")
@@ -213,6 +264,7 @@ def main():
         "{{results}}": results_table([("signoff/gilfi.toml", folder), ("signoff/integrator.toml", integrator_folder)]),
         "{{area}}": area_table(folder, integrator_folder),
         "{{power}}": power_table(folder),
+        "{{noise}}": noise_table(folder),
     }
     for key, table in parts.items():
         if key not in text:

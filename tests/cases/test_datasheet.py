@@ -47,3 +47,40 @@ def test_device_area_counts_fingers_and_fails_without_sizes(tmp_path):
     netlist.write_text("XM1 a b c d sg13_hv_nmos l=1u ng=2 m=1\n")
     with pytest.raises(SystemExit):
         datasheet.device_area(netlist)
+
+
+def write_noise_log(folder, corner, terms, total):
+    log = folder / "spec/noise" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("noise: init held 60.0 uV rms\n" + "".join(f"noise_{name}_uv = {value}\n" for name, value in terms.items())
+                   + f"cds_noise_uv = {total}\n")
+    return log
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_table_takes_the_largest_term_against_its_budget(tmp_path, order):
+    low = dict(datasheet.BUDGET)
+    high = dict(datasheet.BUDGET, ota_init=2 * datasheet.BUDGET["ota_init"])
+    for corner, terms in [("tt_temp_85", low), ("ff_hot_temp_85", high)][::order]:
+        write_noise_log(tmp_path, corner, terms, 100.0)
+    table = datasheet.noise_table(tmp_path).splitlines()
+    init = next(line for line in table if line.startswith("| OTA, held at INIT"))
+    assert init.endswith("| +100 % |")
+    ktc = next(line for line in table if line.startswith("| kT/C of Cs"))
+    assert ktc.endswith("| +0 % |")
+
+
+def test_noise_terms_fail_without_a_term_a_total_or_a_log(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.noise_terms(tmp_path)
+    terms = dict(datasheet.BUDGET)
+    del terms["ota_transfer"]
+    write_noise_log(tmp_path, "tt_temp_85", terms, 100.0)
+    with pytest.raises(SystemExit):
+        datasheet.noise_terms(tmp_path)
+
+
+def test_noise_terms_fail_on_a_garbled_total(tmp_path):
+    write_noise_log(tmp_path, "tt_temp_85", datasheet.BUDGET, "high")
+    with pytest.raises(SystemExit):
+        datasheet.noise_terms(tmp_path)

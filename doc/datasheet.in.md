@@ -14,10 +14,10 @@ M = 1 in 0.465 us.
 
 ```
  column (vin) --smp--+                   cmx--VCM
-                    CSB == Cs 504 fF == CST --sx--+-- X --(-)\
- VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vres --xfer--> next stage
+                    CSB == Cs 756 fF == CST --sx--+-- X --(-)\
+ VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vo --15k-- vres --xfer--> next stage
                                                   +--az----------------+
-                                                  +== Cint 1008 fF == F --fb-- vres
+                                                  +== Cint 1512 fF == F --fb-- vo
  vin --fin-- F     VREFL --prf-- F
  F --> preamplifier (3.3 V) --> StrongARM and SR latch (1.2 V) --> dcmp --> column logic
  timing generator (one for the array) --> phase lines --> level shifters --> switch gates
@@ -30,7 +30,7 @@ M = 1 in 0.465 us.
 |---|---|---|---|
 | vin | in | 3.3 V | column line, VREFL to VREFL + 1 V |
 | vrefl, vrefh, vcm | in | 3.3 V | references of 1.0 V, 2.0 V and 1.5 V, each from a buffer of at most 100 Ohm |
-| vres | out | 3.3 V | Vres1, for a next stage of 500 fF |
+| vres | out | 3.3 V | Vres1 through a 15 kOhm rppd, for a next stage of 500 fF |
 | smp, rfl, rfh, cmx, sx, az, fin, fb, prf | in | 1.2 V | switch phases from the logic |
 | pd | in | 1.2 V | power-down, high to sleep |
 | pd_preamp | in | 1.2 V | holds the comparator's preamplifier off, high with pd and for 160 steps after it falls |
