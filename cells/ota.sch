@@ -19,12 +19,12 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vssa}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
 T {4u/2u: 10 uA reference, two 5 uA units} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=MNtail l=2u w=24u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=MNtail l=2u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 360 30 0 1 {name=l6 lab=vssa}
 C {lab_pin.sym} 320 0 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=vssa}
-T {24u/2u: 12 units, 60 uA tail for 1.5 times the capacitors at equal settling} 430 -10 0 0 0.2 0.2 {}
+T {32u/2u: 16 units, 80 uA, so the pair's gm is 2.7 times the current sources'} 430 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 0 0 0 {name=MNsp l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=vbpc}
 C {lab_pin.sym} 700 30 0 1 {name=l10 lab=vssa}
@@ -36,11 +36,11 @@ C {lab_pin.sym} 700 -470 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 700 -410 0 1 {name=l14 lab=vbp}
 C {lab_pin.sym} 660 -440 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 700 -440 0 1 {name=l16 lab=vdda}
-T {4u/4u: one of the ten MPtop fingers} 770 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 -220 0 0 {name=Rbp w=0.5e-6 l=96e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {4u/4u: one of the thirteen MPtop fingers} 770 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 -220 0 0 {name=Rbp w=0.5e-6 l=77e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -250 0 1 {name=l17 lab=vbp}
 C {lab_pin.sym} 1020 -190 0 1 {name=l18 lab=vbpc}
-T {50k: MPtop about 0.1 V above Vdsat} 1110 -230 0 0 0.2 0.2 {}
+T {40k: MPtop 0.08 V above Vdsat at ss, hot, so MPcas2 holds 2.1 V out} 1110 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -440 0 0 {name=MPsn l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -470 0 1 {name=l19 lab=vdda}
 C {lab_pin.sym} 1380 -410 0 1 {name=l20 lab=vbnc}
@@ -56,67 +56,67 @@ C {lab_pin.sym} 1380 -30 0 1 {name=l25 lab=nbd}
 C {lab_pin.sym} 1380 30 0 1 {name=l26 lab=vssa}
 C {lab_pin.sym} 1340 0 0 0 {name=l27 lab=nbd}
 C {lab_pin.sym} 1380 0 0 1 {name=l28 lab=vssa}
-T {1u/2u: 1/4 of MNbot} 1450 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MNin1 l=1u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1u/2u: a quarter of MNbot's W/L} 1450 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MNin1 l=0.6u w=96u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l29 lab=fold1}
 C {lab_pin.sym} 2060 30 0 1 {name=l30 lab=tail}
 C {lab_pin.sym} 2020 0 0 0 {name=l31 lab=inp}
 C {lab_pin.sym} 2060 0 0 1 {name=l32 lab=vssa}
-T {120u/1u: gm/Id about 16 against the current sources, for the held noise} 2130 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 0 0 0 {name=MNin2 l=1u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {96u/0.6u: gm/Id about 22 at 40 uA, short for little input and fold capacitance} 2130 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 0 0 0 {name=MNin2 l=0.6u w=96u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l33 lab=fold2}
 C {lab_pin.sym} 2400 30 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 2360 0 0 0 {name=l35 lab=inn}
 C {lab_pin.sym} 2400 0 0 1 {name=l36 lab=vssa}
-T {120u/1u: matches MNin1} 2470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -660 0 0 {name=MPtop1 l=4u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {96u/0.6u: matches MNin1} 2470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -660 0 0 {name=MPtop1 l=4u w=52u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -690 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 2060 -630 0 1 {name=l38 lab=fold1}
 C {lab_pin.sym} 2020 -660 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 2060 -660 0 1 {name=l40 lab=vdda}
-T {40u/4u: 50 uA, long for low gm} 2130 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -660 0 0 {name=MPtop2 l=4u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {52u/4u: 65 uA, the slew into the capacitors and CC} 2130 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -660 0 0 {name=MPtop2 l=4u w=52u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 -690 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 2400 -630 0 1 {name=l42 lab=fold2}
 C {lab_pin.sym} 2360 -660 0 0 {name=l43 lab=vbp}
 C {lab_pin.sym} 2400 -660 0 1 {name=l44 lab=vdda}
-T {40u/4u: matches MPtop1} 2470 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -440 0 0 {name=MPcas1 l=0.45u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {52u/4u: matches MPtop1} 2470 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -440 0 0 {name=MPcas1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -470 0 1 {name=l45 lab=fold1}
 C {lab_pin.sym} 2060 -410 0 1 {name=l46 lab=mir}
 C {lab_pin.sym} 2020 -440 0 0 {name=l47 lab=vbpc}
 C {lab_pin.sym} 2060 -440 0 1 {name=l48 lab=vdda}
-T {18u/0.45u: minimum L for the fold pole} 2130 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -440 0 0 {name=MPcas2 l=0.45u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20u/0.45u: minimum L for the fold pole} 2130 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -440 0 0 {name=MPcas2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 -470 0 1 {name=l49 lab=fold2}
 C {lab_pin.sym} 2400 -410 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 2360 -440 0 0 {name=l51 lab=vbpc}
 C {lab_pin.sym} 2400 -440 0 1 {name=l52 lab=vdda}
-T {18u/0.45u: matches MPcas1} 2470 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 440 0 0 {name=MNcas1 l=1u w=13u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {20u/0.45u: matches MPcas1} 2470 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 440 0 0 {name=MNcas1 l=1u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 410 0 1 {name=l53 lab=mir}
 C {lab_pin.sym} 2060 470 0 1 {name=l54 lab=src1}
 C {lab_pin.sym} 2020 440 0 0 {name=l55 lab=vbnc}
 C {lab_pin.sym} 2060 440 0 1 {name=l56 lab=vssa}
-T {13u/1u: 20 uA, 1u for output resistance} 2130 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 440 0 0 {name=MNcas2 l=1u w=13u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {14u/1u: 25 uA, 1u for output resistance} 2130 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 440 0 0 {name=MNcas2 l=1u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 410 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 2400 470 0 1 {name=l58 lab=src2}
 C {lab_pin.sym} 2360 440 0 0 {name=l59 lab=vbnc}
 C {lab_pin.sym} 2400 440 0 1 {name=l60 lab=vssa}
-T {13u/1u: matches MNcas1} 2470 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 660 0 0 {name=MNbot1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {14u/1u: matches MNcas1} 2470 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 660 0 0 {name=MNbot1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 630 0 1 {name=l61 lab=src1}
 C {lab_pin.sym} 2060 690 0 1 {name=l62 lab=vssa}
 C {lab_pin.sym} 2020 660 0 0 {name=l63 lab=mir}
 C {lab_pin.sym} 2060 660 0 1 {name=l64 lab=vssa}
-T {4u/2u: 20 uA at a high Vdsat for low gm, short for the mirror pole} 2130 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 660 0 0 {name=MNbot2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2u/1u: 25 uA at a high Vdsat for low gm, 1u for the mirror pole} 2130 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 660 0 0 {name=MNbot2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 630 0 1 {name=l65 lab=src2}
 C {lab_pin.sym} 2400 690 0 1 {name=l66 lab=vssa}
 C {lab_pin.sym} 2360 660 0 0 {name=l67 lab=mir}
 C {lab_pin.sym} 2400 660 0 1 {name=l68 lab=vssa}
-T {4u/2u: matches MNbot1} 2470 650 0 0 0.2 0.2 {}
+T {2u/1u: matches MNbot1} 2470 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=MNoff1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l69 lab=ibias}
 C {lab_pin.sym} 20 470 0 1 {name=l70 lab=vssa}
@@ -153,3 +153,9 @@ C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CBN model=cap_cmim w=36.5e-6 l=36.
 C {lab_pin.sym} 100 970 0 1 {name=l100 lab=ibias}
 C {lab_pin.sym} 100 1030 0 1 {name=l101 lab=vssa}
 T {2 pF: 8 MHz pole with the 10 uA diode} 140 1040 0 0 0.2 0.2 {}
+T {Output capacitor} 1700 860 0 0 0.3 0.3 {}
+T {The 20 kOhm toward the next stage leaves the output almost unloaded in the transfer, where the loop would cross near the fold and mirror poles. CC holds that crossover near 150 MHz. It also narrows the noise band at INIT and in the integrations.} 1700 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2040 1040 0 0 {name=CC model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2040 1010 0 1 {name=l102 lab=out}
+C {lab_pin.sym} 2040 1070 0 1 {name=l103 lab=vssa}
+T {0.66 pF: 63 deg or more in the transfer at every corner} 2080 1080 0 0 0.2 0.2 {}

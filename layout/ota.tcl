@@ -4,9 +4,9 @@ namespace eval ota {
     # The NMOS core and both cascode pairs are centred on xn, branch 1 on its left and
     # branch 2 on its right. The top current sources are centred on xm.
     variable xn 51.5
-    variable xm 47.4
-    variable width 69.9
-    variable height 46.45
+    variable xm 61.5
+    variable width 97.4
+    variable height 51.45
 }
 
 proc ota::rect {layer x1 y1 x2 y2} {
@@ -103,10 +103,10 @@ proc ota::link {x y} {
 }
 
 # Run a Metal3 bus over a device row, with Via2 down to the given columns and Via3 up at xf
-proc ota::bus {y xs xf} {
+proc ota::bus {y xs xf {half 0.4}} {
     set left [tcl::mathfunc::min $xf {*}$xs]
     set right [tcl::mathfunc::max $xf {*}$xs]
-    rect metal3 [expr {$left - 0.3}] [expr {$y - 0.4}] [expr {$right + 0.3}] [expr {$y + 0.4}]
+    rect metal3 [expr {$left - 0.3}] [expr {$y - $half}] [expr {$right + 0.3}] [expr {$y + $half}]
     foreach x $xs {
         square via2 $x $y 0.1
     }
@@ -126,12 +126,14 @@ proc ota::draw {} {
     set ypair1 7.0
     set ypair2 12.85
     set ybot 18.7
-    set yncas 23.55
-    set ypcas 30.85
-    set ytop1 38.2
-    set ytop2 42.64
+    set yncas 24.55
+    set ypcas 34.35
+    set ytop1 43.2
+    set ytop2 47.64
+    set ydio 38.2
     set fold1 [expr {$xn - 2.38}]
     set fold2 [expr {$xn + 2.38}]
+    set rail [expr {$height - 1.45}]
 
     # Start from an empty cell
     if {[cellname list exists ota] == 0} {
@@ -139,41 +141,44 @@ proc ota::draw {} {
     }
     pushbox
     magic::pushstack ota
-    box values -10um -10um 90um 60um
+    box values -10um -10um 120um 70um
     select area
     delete
     select clear
 
-    # Draw the vssa rail and the ptap ring round the input pair
+    # Draw the vssa rail and the ptap ring round the input pair and tail
     rect metal1 0 0 $width 1.0
     tap p 0.3 0.3 [expr {$width - 0.3}] 0.75
-    foreach x [list [expr {$xn - 14.2}] [expr {$xn + 13.6}]] {
+    foreach x [list [expr {$xn - 23.4}] [expr {$xn + 22.8}]] {
         tap p $x 0.3 [expr {$x + 0.6}] 16.4
         rect metal1 [expr {$x - 0.1}] 0 [expr {$x + 0.7}] 16.55
     }
-    tap p [expr {$xn - 14.2}] 16.0 [expr {$xn + 14.2}] 16.4
-    rect metal1 [expr {$xn - 14.3}] 15.9 [expr {$xn + 14.3}] 16.55
+    tap p [expr {$xn - 23.4}] 16.0 [expr {$xn + 23.4}] 16.4
+    rect metal1 [expr {$xn - 23.5}] 15.9 [expr {$xn + 23.5}] 16.55
 
     # Draw the NWell, vdda rail and ntaps
-    rect nwell 9.0 26.7 [expr {$xm + 22.22}] $height
-    rect metal1 0 45.0 $width 46.0
-    tap n 9.7 45.2 [expr {$xm + 21.6}] 45.8
-    tap n 9.7 35.2 [expr {$xm + 21.6}] 35.6
-    rect metal1 9.6 35.05 [expr {$xm + 21.7}] 35.75
-    foreach x [list [expr {$xm - 21.6}] [expr {$xm + 21.0}]] {
-        tap n $x 35.2 [expr {$x + 0.6}] 45.8
-        rect metal1 [expr {$x - 0.1}] 35.05 [expr {$x + 0.7}] 46.0
+    # The bias PMOS strip on the left joins the top sources' left tie, which runs down to it.
+    rect nwell 9.0 28.7 [expr {$xm + 35.36}] $height
+    rect metal1 0 $rail $width [expr {$rail + 1.0}]
+    tap n 9.7 [expr {$rail + 0.2}] [expr {$xm + 34.74}] [expr {$rail + 0.8}]
+    tap n [expr {$xm - 34.74}] 40.2 [expr {$xm + 34.74}] 40.6
+    rect metal1 [expr {$xm - 34.84}] 40.05 [expr {$xm + 34.84}] 40.75
+    tap n 9.7 35.2 [expr {$xm - 34.14}] 35.6
+    rect metal1 9.6 35.05 [expr {$xm - 34.04}] 35.75
+    foreach {x bottom} [list [expr {$xm - 34.74}] 35.2 [expr {$xm + 34.14}] 40.2] {
+        tap n $x $bottom [expr {$x + 0.6}] [expr {$rail + 0.8}]
+        rect metal1 [expr {$x - 0.1}] [expr {$bottom - 0.15}] [expr {$x + 0.7}] [expr {$rail + 1.0}]
     }
     puts "ota: rails and ties drawn"
 
     # Place the tail row, one MNdio finger at each end of MNtail and all gates on ibias
-    nmos $xn $ytail w 2 l 2 nf 10 conn_gates 1 viagate 0 topc 1 botc 0
+    nmos $xn $ytail w 2 l 2 nf 18 conn_gates 1 viagate 0 topc 1 botc 0
     set tails {}
-    for {set k 0} {$k <= 10} {incr k} {
-        set x [col $xn 2 10 $k]
+    for {set k 0} {$k <= 18} {incr k} {
+        set x [col $xn 2 18 $k]
         if {$k % 2} {
             rect metal1 [expr {$x - 0.15}] 0.5 [expr {$x + 0.15}] 1.6
-        } elseif {$k == 0 || $k == 10} {
+        } elseif {$k == 0 || $k == 18} {
             rect metal1 [expr {$x - 0.15}] 3.4 [expr {$x + 0.15}] 3.7
         } else {
             lappend tails $x
@@ -182,109 +187,114 @@ proc ota::draw {} {
     bus $ytail $tails $xn
 
     # Bring ibias out past the left end of the row
-    rect metal1 [expr {$xn - 13.2}] 3.615 [col $xn 2 10 0] 3.825
-    stack [expr {$xn - 13.0}] 3.72 1 2
+    rect metal1 [expr {$xn - 22.35}] 3.615 [col $xn 2 18 0] 3.825
+    stack [expr {$xn - 22.15}] 3.72 1 2
 
     # Place the input pair as two rows of ABBA units, each two fingers round its drain
     # A is MNin1 (inp, fold1) and B is MNin2 (inn, fold2). Every finger is contacted on one
     # side only, inp along the outer edges of the rows and inn on the bus between them,
-    # which keeps unused gate pads away from inn.
+    # which keeps unused gate pads away from inn. The fingers are 3 um wide, so the three
+    # Metal3 buses over each row are narrow.
     array set column [list A $fold1 B $fold2]
-    foreach {y units below above} [list $ypair1 {A B B A A B B A} A B $ypair2 {B A A B B A A B} B A] {
+    set row1 [lrepeat 4 A B B A]
+    set row2 [lrepeat 4 B A A B]
+    foreach {y units below above} [list $ypair1 [concat {*}$row1] A B $ypair2 [concat {*}$row2] B A] {
         set drains(A) {}
         set drains(B) {}
-        for {set u 0} {$u < 8} {incr u} {
+        for {set u 0} {$u < 16} {incr u} {
             set kind [lindex $units $u]
-            set x [col $xn 1 16 [expr {2 * $u + 1}]]
+            set x [col $xn 0.6 32 [expr {2 * $u + 1}]]
             lappend drains($kind) $x
             if {$kind eq $below} {
-                nmos $x $y w 5 l 1 nf 2 topc 0 botc 1
+                nmos $x $y w 3 l 0.6 nf 2 topc 0 botc 1
             } else {
-                nmos $x $y w 5 l 1 nf 2 topc 1 botc 0
+                nmos $x $y w 3 l 0.6 nf 2 topc 1 botc 0
             }
         }
 
-        # Add dummies contacted on the outer side and tied to the ring
+        # Add dummies contacted on the outer side and strap them to the ring
         set side [expr {$below eq "A" ? -1 : 1}]
-        foreach x [list [expr {$xn - 12.33}] [expr {$xn + 12.33}]] {
+        foreach x [list [expr {$xn - 16.77}] [expr {$xn + 16.77}]] {
             if {$side < 0} {
-                nmos $x $y w 5 l 1 nf 1 viagate 0 topc 0 botc 1
+                nmos $x $y w 3 l 0.6 nf 1 viagate 0 topc 0 botc 1
             } else {
-                nmos $x $y w 5 l 1 nf 1 viagate 0 topc 1 botc 0
+                nmos $x $y w 3 l 0.6 nf 1 viagate 0 topc 1 botc 0
             }
-            rect metal1 [expr {$x - 0.84}] [expr {$y + $side * 2.3}] [expr {$x + 0.84}] [expr {$y + $side * 2.825}]
+            rect metal1 [expr {$x - 0.64}] [expr {$y + $side * 1.3}] [expr {$x + 0.64}] [expr {$y + $side * 1.825}]
         }
-        rect metal1 [expr {$xn - 13.5}] [expr {$y - 1}] [expr {$xn - 12.9}] [expr {$y + 1}]
-        rect metal1 [expr {$xn + 12.9}] [expr {$y - 1}] [expr {$xn + 13.5}] [expr {$y + 1}]
+        rect metal1 [expr {$xn - 22.7}] [expr {$y - 0.5}] [expr {$xn - 17.1}] [expr {$y + 0.5}]
+        rect metal1 [expr {$xn + 17.1}] [expr {$y - 0.5}] [expr {$xn + 22.7}] [expr {$y + 0.5}]
 
         # Collect tail, fold1 and fold2 on Metal3
         set sources {}
-        for {set k 0} {$k <= 16} {incr k 2} {
-            lappend sources [col $xn 1 16 $k]
+        for {set k 0} {$k <= 32} {incr k 2} {
+            lappend sources [col $xn 0.6 32 $k]
         }
-        bus $y $sources $xn
-        bus [expr {$y - 1.9}] $drains($below) $column($below)
-        bus [expr {$y + 1.9}] $drains($above) $column($above)
+        bus $y $sources $xn 0.2
+        bus [expr {$y - 0.95}] $drains($below) $column($below) 0.2
+        bus [expr {$y + 0.95}] $drains($above) $column($above) 0.2
     }
 
     # Run the input buses on Metal2 and join the two inp buses past the left end of inn
-    rect metal2 [expr {$xn - 12.5}] [expr {$ypair1 - 3.0}] $width [expr {$ypair1 - 2.69}]
-    rect metal2 [expr {[gate $xn 1 16 0] - 0.39}] [expr {$ypair1 + 2.69}] $width [expr {$ypair2 - 2.69}]
-    rect metal2 [expr {$xn - 12.5}] [expr {$ypair2 + 2.69}] [expr {[gate $xn 1 16 13] + 0.39}] [expr {$ypair2 + 3.0}]
-    rect metal3 [expr {$xn - 12.5}] [expr {$ypair1 - 3.0}] [expr {$xn - 12.1}] [expr {$ypair2 + 3.0}]
-    square via2 [expr {$xn - 12.3}] [expr {$ypair1 - 2.845}] 0.1
-    square via2 [expr {$xn - 12.3}] [expr {$ypair2 + 2.845}] 0.1
+    rect metal2 [expr {$xn - 18.5}] [expr {$ypair1 - 2.0}] $width [expr {$ypair1 - 1.69}]
+    rect metal2 [expr {[gate $xn 0.6 32 0] - 0.39}] [expr {$ypair1 + 1.69}] $width [expr {$ypair2 - 1.69}]
+    rect metal2 [expr {$xn - 18.5}] [expr {$ypair2 + 1.69}] [expr {[gate $xn 0.6 32 29] + 0.39}] [expr {$ypair2 + 2.0}]
+    rect metal3 [expr {$xn - 18.5}] [expr {$ypair1 - 2.0}] [expr {$xn - 18.1}] [expr {$ypair2 + 2.0}]
+    square via2 [expr {$xn - 18.3}] [expr {$ypair1 - 1.845}] 0.1
+    square via2 [expr {$xn - 18.3}] [expr {$ypair2 + 1.845}] 0.1
     puts "ota: input pair and tail drawn"
 
     # Place the bottom mirror, MNbot1 and MNbot2 sharing their source, with dummies at both ends
-    nmos $xn $ybot w 3 l 2 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
-    rect metal1 [expr {$xn - 0.15}] 16.2 [expr {$xn + 0.15}] 17.3
-    foreach x [list [expr {$xn - 4.17}] [expr {$xn + 4.17}]] {
-        nmos $x $ybot w 3 l 2 nf 1 topc 1 botc 0
-        rect metal1 [expr {$x - 1.34}] [expr {$ybot + 1.3}] [expr {$x + 1.34}] [expr {$ybot + 1.825}]
-        foreach s {-1.19 1.19} {
-            rect metal1 [expr {$x + $s - 0.15}] 16.2 [expr {$x + $s + 0.15}] 17.3
+    nmos $xn $ybot w 2 l 1 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
+    rect metal1 [expr {$xn - 0.15}] 16.2 [expr {$xn + 0.15}] 18.0
+    foreach x [list [expr {$xn - 2.67}] [expr {$xn + 2.67}]] {
+        nmos $x $ybot w 2 l 1 nf 1 topc 1 botc 0
+        rect metal1 [expr {$x - 0.84}] [expr {$ybot + 0.8}] [expr {$x + 0.84}] [expr {$ybot + 1.325}]
+        foreach s {-0.69 0.69} {
+            rect metal1 [expr {$x + $s - 0.15}] 16.2 [expr {$x + $s + 0.15}] 18.0
         }
     }
 
     # Stack each branch's cascodes over its mirror device and raise src1 and src2 on Metal3
-    foreach c [list $fold1 $fold2] {
-        nmos $c $yncas w 5 l 1 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
-        pmos $c $ypcas w 7 l 0.45 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
-        square via2 $c [expr {$ybot + 1.1}] 0.1
-        square via2 $c [expr {$yncas - 2.2}] 0.1
-        rect metal3 [expr {$c - 0.2}] [expr {$ybot + 0.9}] [expr {$c + 0.2}] [expr {$yncas - 2.0}]
+    # The mirror's drains sit 1 um inside the fold columns, so each rises through a short jog.
+    foreach c [list $fold1 $fold2] d [list [col $xn 1 2 0] [col $xn 1 2 2]] {
+        nmos $c $yncas w 7 l 1 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
+        pmos $c $ypcas w 10 l 0.45 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
+        square via2 $d [expr {$ybot - 0.3}] 0.1
+        rect metal3 [expr {min($c, $d) - 0.2}] [expr {$ybot - 0.5}] [expr {max($c, $d) + 0.2}] [expr {$ybot - 0.1}]
+        square via2 $c [expr {$yncas - 3.2}] 0.1
+        rect metal3 [expr {$c - 0.2}] [expr {$ybot - 0.5}] [expr {$c + 0.2}] [expr {$yncas - 3.0}]
         foreach s {-1.38 1.38} {
-            square via2 [expr {$c + $s}] [expr {$yncas + 1.85}] 0.1
+            square via2 [expr {$c + $s}] [expr {$yncas + 2.85}] 0.1
         }
         foreach s {-0.83 0.83} {
-            square via2 [expr {$c + $s}] [expr {$ypcas - 2.85}] 0.1
+            square via2 [expr {$c + $s}] [expr {$ypcas - 4.35}] 0.1
         }
-        stack $c [expr {$ypcas + 2.75}] 2 4
+        stack $c [expr {$ypcas + 4.25}] 2 4
     }
 
     # Route mir and out on Metal3 and drop mir to the mirror gates
-    set mirror [expr {$xn - 1.19}]
-    set ncas_drains [expr {$yncas + 1.85}]
-    set pcas_drains [expr {$ypcas - 2.85}]
+    set mirror [gate $xn 1 2 0]
+    set ncas_drains [expr {$yncas + 2.85}]
+    set pcas_drains [expr {$ypcas - 4.35}]
     rect metal3 [expr {$xn - 7.46}] [expr {$ncas_drains - 0.4}] [expr {$xn - 0.8}] [expr {$ncas_drains + 0.4}]
     rect metal3 [expr {$xn + 0.8}] [expr {$ncas_drains - 0.4}] $width [expr {$ncas_drains + 0.4}]
-    rect metal3 [expr {$xn - 3.41}] [expr {$pcas_drains - 0.4}] [expr {$xn - 0.99}] [expr {$pcas_drains + 0.4}]
+    rect metal3 [expr {$xn - 3.41}] [expr {$pcas_drains - 0.4}] [expr {$mirror + 0.2}] [expr {$pcas_drains + 0.4}]
     rect metal3 [expr {$xn + 0.99}] [expr {$pcas_drains - 0.4}] [expr {$xn + 3.41}] [expr {$pcas_drains + 0.4}]
-    rect metal3 [expr {$xn - 1.39}] [expr {$ybot + 1.52}] [expr {$xn - 0.99}] [expr {$pcas_drains + 0.4}]
+    rect metal3 [expr {$mirror - 0.2}] [expr {$ybot + 1.02}] [expr {$mirror + 0.2}] [expr {$pcas_drains + 0.4}]
     rect metal3 [expr {$xn + 0.99}] [expr {$ncas_drains - 0.4}] [expr {$xn + 1.39}] [expr {$pcas_drains + 0.4}]
-    rect metal1 [expr {$mirror - 0.3}] [expr {$ybot + 1.56}] [expr {$mirror + 0.3}] [expr {$ybot + 1.88}]
-    rect metal2 [expr {$mirror - 0.3}] [expr {$ybot + 1.575}] [expr {$mirror + 0.3}] [expr {$ybot + 1.865}]
-    square via1 $mirror [expr {$ybot + 1.72}] 0.1
-    square via2 $mirror [expr {$ybot + 1.72}] 0.1
+    rect metal1 [expr {$mirror - 0.3}] [expr {$ybot + 1.06}] [expr {$mirror + 0.3}] [expr {$ybot + 1.38}]
+    rect metal2 [expr {$mirror - 0.3}] [expr {$ybot + 1.075}] [expr {$mirror + 0.3}] [expr {$ybot + 1.365}]
+    square via1 $mirror [expr {$ybot + 1.22}] 0.1
+    square via2 $mirror [expr {$ybot + 1.22}] 0.1
 
     # Join the cascode gate bars across the centre and land them left of branch 1
-    set vbnc [expr {$yncas + 2.72}]
-    set vbpc [expr {$ypcas + 3.72}]
+    set vbnc [expr {$yncas + 3.72}]
+    set vbpc [expr {$ypcas + 5.22}]
     rect metal1 [expr {$xn - 4.65}] [expr {$vbnc - 0.105}] [expr {$xn + 1.0}] [expr {$vbnc + 0.105}]
     stack [expr {$xn - 4.4}] $vbnc 1 2
     rect metal1 [expr {$xn - 4.25}] [expr {$vbpc - 0.105}] [expr {$xn + 1.55}] [expr {$vbpc + 0.105}]
-    stack [expr {$xn - 4.0}] $vbpc 1 2
+    stack [expr {$xn - 4.0}] $vbpc 1 3
 
     # Place MNoff3 on mir
     set xoff3 [expr {$xn - 7.7}]
@@ -294,64 +304,73 @@ proc ota::draw {} {
     rect metal3 [expr {$xoff3 + 0.24}] [expr {$yncas - 1.65}] [expr {$xoff3 + 0.64}] [expr {$ncas_drains + 0.4}]
     puts "ota: mirror and cascodes drawn"
 
-    # Place the top current sources as rows AABBAAB and BBAABBA (A is MPtop1 on fold1)
+    # Place the top current sources as rows AABBAABBAABBA and BBAABBAABBAAB (A is MPtop1 on fold1)
     # The rows share one gate contact row. Row 1 sources drop to the ntap strip and
     # row 2 sources rise to the rail.
-    pmos $xm $ytop1 w 4 l 4 nf 7 conn_gates 1 viagate 0 topc 1 botc 0
-    pmos $xm $ytop2 w 4 l 4 nf 7 conn_gates 1 viagate 0 topc 0 botc 1
-    foreach x [list [expr {$xm - 18.12}] [expr {$xm + 18.12}]] {
+    pmos $xm $ytop1 w 4 l 4 nf 13 conn_gates 1 viagate 0 topc 1 botc 0
+    pmos $xm $ytop2 w 4 l 4 nf 13 conn_gates 1 viagate 0 topc 0 botc 1
+    foreach x [list [expr {$xm - 31.26}] [expr {$xm + 31.26}]] {
         pmos $x $ytop1 w 4 l 4 nf 1 topc 1 botc 0
         pmos $x $ytop2 w 4 l 4 nf 1 topc 0 botc 1
         rect metal1 [expr {$x - 2.34}] [expr {$ytop1 + 1.8}] [expr {$x + 2.34}] [expr {$ytop2 - 1.84}]
         foreach s {-2.19 2.19} {
-            rect metal1 [expr {$x + $s - 0.15}] 35.6 [expr {$x + $s + 0.15}] 36.3
-            rect metal1 [expr {$x + $s - 0.15}] 44.5 [expr {$x + $s + 0.15}] 45.1
+            rect metal1 [expr {$x + $s - 0.15}] 40.6 [expr {$x + $s + 0.15}] 41.3
+            rect metal1 [expr {$x + $s - 0.15}] [expr {$rail - 0.5}] [expr {$x + $s + 0.15}] [expr {$rail + 0.1}]
         }
     }
-    foreach {y units} [list $ytop1 {A A B B A A B} $ytop2 {B B A A B B A}] {
+    foreach {y units} [list $ytop1 {A A B B A A B B A A B B A} $ytop2 {B B A A B B A A B B A A B}] {
         set drains(A) {}
         set drains(B) {}
-        for {set k 0} {$k <= 7} {incr k} {
-            set x [col $xm 4 7 $k]
+        for {set k 0} {$k <= 13} {incr k} {
+            set x [col $xm 4 13 $k]
             if {$k % 2} {
                 lappend drains([lindex $units [expr {$k - 1}]]) $x
-            } elseif {$y < 40} {
-                rect metal1 [expr {$x - 0.15}] 35.6 [expr {$x + 0.15}] 36.3
+            } elseif {$y < $ytop2} {
+                rect metal1 [expr {$x - 0.15}] 40.6 [expr {$x + 0.15}] 41.3
             } else {
-                rect metal1 [expr {$x - 0.15}] 44.5 [expr {$x + 0.15}] 45.1
+                rect metal1 [expr {$x - 0.15}] [expr {$rail - 0.5}] [expr {$x + 0.15}] [expr {$rail + 0.1}]
             }
         }
         bus [expr {$y - 1.3}] $drains(B) $fold2
         bus [expr {$y + 1.3}] $drains(A) $fold1
     }
     set vbp [expr {$ytop1 + 2.22}]
-    rect metal1 [expr {$xm - 14.7}] [expr {$vbp - 0.16}] [expr {$xm - 14.3}] [expr {$vbp + 0.16}]
-    square via1 [expr {$xm - 14.5}] $vbp 0.1
-    stack [expr {$xm - 14.5}] $vbp 2 3
+    set landing [expr {[col $xm 4 13 0] + 0.83}]
+    rect metal1 [expr {$landing - 0.2}] [expr {$vbp - 0.16}] [expr {$landing + 0.2}] [expr {$vbp + 0.16}]
+    square via1 $landing $vbp 0.1
+    stack $landing $vbp 2 3
 
     # Run fold1, tail and fold2 up the core on Metal4
-    rect metal4 [expr {$fold1 - 0.25}] [expr {$ypair1 - 2.2}] [expr {$fold1 + 0.25}] [expr {$ytop2 + 1.6}]
+    rect metal4 [expr {$fold1 - 0.25}] [expr {$ypair1 - 1.3}] [expr {$fold1 + 0.25}] [expr {$ytop2 + 1.6}]
     rect metal4 [expr {$xn - 0.25}] [expr {$ytail - 0.3}] [expr {$xn + 0.25}] [expr {$ypair2 + 0.3}]
-    rect metal4 [expr {$fold2 - 0.25}] [expr {$ypair1 - 2.2}] [expr {$fold2 + 0.25}] [expr {$ytop2 + 1.6}]
+    rect metal4 [expr {$fold2 - 0.25}] [expr {$ypair1 - 1.3}] [expr {$fold2 + 0.25}] [expr {$ytop2 + 1.6}]
     puts "ota: top sources drawn"
 
     # Place MPdio and MPsn
-    pmos 20.77 $ytop1 w 4 l 4 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
-    rect metal1 16.24 [expr {$ytop1 + 1.8}] 16.54 [expr {$vbp + 0.1}]
+    set vbp_dio [expr {$ydio + 2.22}]
+    pmos 20.77 $ydio w 4 l 4 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
+    rect metal1 16.24 [expr {$ydio + 1.8}] 16.54 [expr {$vbp_dio + 0.1}]
     rect metal1 20.62 35.6 20.92 36.3
-    square via2 25.15 [expr {$ytop1 - 0.6}] 0.1
-    rect metal3 24.95 [expr {$vbnc - 0.2}] 25.35 [expr {$ytop1 - 0.4}]
+    square via2 25.15 [expr {$ydio - 0.6}] 0.1
+    rect metal3 24.95 [expr {$vbnc - 0.2}] 25.35 [expr {$ydio - 0.4}]
     square via2 25.15 $vbnc 0.1
-    rect metal1 17.8 [expr {$vbp - 0.16}] 18.2 [expr {$vbp + 0.16}]
-    square via1 18.0 $vbp 0.1
-    stack 18.0 $vbp 2 3
+    rect metal1 17.8 [expr {$vbp_dio - 0.16}] 18.2 [expr {$vbp_dio + 0.16}]
+    square via1 18.0 $vbp_dio 0.1
+    stack 18.0 $vbp_dio 2 3
+
+    # Take vbp from MPdio up round the top sources' left tie to their gate row
+    rect metal3 12.91 [expr {$vbp_dio - 0.2}] 26.3 [expr {$vbp_dio + 0.2}]
+    rect metal3 25.9 [expr {$vbp_dio - 0.2}] 26.3 [expr {$vbp + 0.2}]
+    rect metal3 25.9 [expr {$vbp - 0.2}] [expr {$landing + 0.2}] [expr {$vbp + 0.2}]
 
     # Place MPoff1 and MPoff2
-    set pd_b [expr {$ytop1 - 0.78}]
-    pmos 12.23 [expr {$ytop1 - 1.5}] w 1 l 0.5 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
+    # vbpc crosses to the core below the bias PMOS and rises to the cascode gates there.
+    set pd_b [expr {$ydio - 0.78}]
+    set vbpc_route 34.57
+    pmos 12.23 [expr {$ydio - 1.5}] w 1 l 0.5 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
     rect metal1 12.08 35.6 12.38 36.3
-    rect metal2 11.25 [expr {$vbpc - 0.15}] 11.45 36.3
-    square via2 13.11 [expr {$ytop1 - 1.5}] 0.1
+    rect metal2 11.25 [expr {$vbpc_route - 0.15}] 11.45 36.3
+    square via2 13.11 [expr {$ydio - 1.5}] 0.1
     rect metal1 10.1 [expr {$pd_b - 0.105}] 11.35 [expr {$pd_b + 0.105}]
     stack 10.3 $pd_b 1 2
 
@@ -372,60 +391,78 @@ proc ota::draw {} {
     rect metal1 21.36 2.3 21.8 2.825
     rect metal1 20.25 2.3 21.66 3.475
 
-    # Chain Rbp (5 x 19.2 um, vbpc at the lower left, vbp at the upper right) and
+    # Chain Rbp (5 x 15.4 um, vbpc at the lower left, vbp at the upper right) and
     # Rbn (7 x 22 um, vbnc at the upper left, nbd at the lower right)
-    resistor 11.15 15.97 19.2 5
+    resistor 11.15 15.97 15.4 5
     resistor 17.54 14.57 22 7
     for {set p 0} {$p < 4} {incr p} {
-        link [expr {9.19 + $p * 0.98}] [expr {$p % 2 ? 6.13 : 25.81}]
+        link [expr {9.19 + $p * 0.98}] [expr {$p % 2 ? 8.03 : 23.91}]
     }
     for {set p 0} {$p < 6} {incr p} {
         link [expr {14.6 + $p * 0.98}] [expr {$p % 2 ? 25.81 : 3.33}]
     }
-    stack 9.19 6.13 1 3
-    rect metal1 12.96 25.7 13.26 28.0
-    stack 13.11 27.8 1 3
+    stack 9.19 8.03 1 3
+    rect metal1 12.96 23.8 13.26 25.7
+    stack 13.11 25.5 1 3
     stack 14.6 25.81 1 2
     rect metal2 14.4 25.61 14.8 [expr {$vbnc + 0.15}]
     puts "ota: bias branches drawn"
 
     # Route the bias lines
     set pd [expr {$yncas - 0.6}]
-    rect metal2 0 3.7 [expr {$xn - 12.8}] 4.0
+    rect metal2 0 3.7 [expr {$xn - 21.95}] 4.0
     rect metal2 0 [expr {$pd - 0.15}] [expr {$xoff3 + 0.14}] [expr {$pd + 0.15}]
     rect metal2 5.18 [expr {$vbnc - 0.15}] [expr {$xn - 4.2}] [expr {$vbnc + 0.15}]
-    rect metal2 8.99 [expr {$vbpc - 0.15}] [expr {$xn - 3.8}] [expr {$vbpc + 0.15}]
+    rect metal2 8.99 [expr {$vbpc_route - 0.15}] [expr {$xn - 3.8}] [expr {$vbpc_route + 0.15}]
+    stack [expr {$xn - 4.0}] $vbpc_route 2 3
+    rect metal3 [expr {$xn - 4.2}] [expr {$vbpc_route - 0.2}] [expr {$xn - 3.8}] [expr {$vbpc + 0.2}]
     rect metal2 0 [expr {$pd_b - 0.15}] 10.5 [expr {$pd_b + 0.15}]
-    rect metal3 12.91 [expr {$vbp - 0.2}] [expr {$xm - 14.3}] [expr {$vbp + 0.2}]
     rect metal3 5.18 1.8 5.58 [expr {$vbnc + 0.2}]
     square via2 5.38 $vbnc 0.1
     rect metal3 6.0 2.52 6.4 [expr {$pd + 0.2}]
     square via2 6.2 $pd 0.1
-    rect metal3 8.99 2.3 9.39 [expr {$vbpc + 0.2}]
-    square via2 9.19 $vbpc 0.1
-    rect metal3 12.91 27.6 13.31 [expr {$vbp + 0.2}]
+    rect metal3 8.99 2.3 9.39 [expr {$vbpc_route + 0.2}]
+    square via2 9.19 $vbpc_route 0.1
+    rect metal3 12.91 25.3 13.31 [expr {$vbp_dio + 0.2}]
 
     # Place CBN over the bias branches and drop its top plate to ibias at the lower left
+    # Its bottom plate ties to vssa at the rail and on the ring's left side.
     place [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5 m 1 guard 0 doports 0] 19.15 21.45
     rect metal6 1.1 0.5 2.74 3.6
     rect metal5 1.2 0.6 3.2 2.0
     rect via5 1.61 0.9 2.23 1.52
     stack 2.85 1.3 2 5
     rect metal2 2.65 1.1 3.05 4.0
-    foreach x {0.9 26.0 31.0 35.5} {
+    foreach x {0.9 26.0} {
         rect metal1 [expr {$x - 0.2}] 0.5 [expr {$x + 0.2}] 3.1
         stack $x 2.9 1 5
+    }
+    foreach y {8.0 13.0} {
+        stack [expr {$xn - 23.1}] $y 1 5
+    }
+
+    # Place CC right of the core, its bottom plate on vssa and its top plate up to out
+    set xc [expr {$width - 11.6}]
+    set yc [expr {$ncas_drains - 12.3}]
+    place [magic::gencell_makecell sg13g2::cap_cmim w 21 l 21 m 1 guard 0 doports 0] $xc $yc
+    rect metal6 [expr {$xc - 0.82}] [expr {$yc + 8.5}] [expr {$xc + 0.82}] [expr {$yc + 13.2}]
+    rect metal5 [expr {$xc - 1.0}] [expr {$yc + 11.7}] [expr {$xc + 1.0}] [expr {$yc + 13.1}]
+    rect via5 [expr {$xc - 0.31}] [expr {$yc + 12.0}] [expr {$xc + 0.31}] [expr {$yc + 12.62}]
+    stack $xc $ncas_drains 3 5
+    foreach x [list [expr {$xc - 8.0}] $xc [expr {$xc + 8.0}]] {
+        rect metal1 [expr {$x - 0.2}] 0.5 [expr {$x + 0.2}] [expr {$yc - 10.4}]
+        stack $x [expr {$yc - 10.6}] 1 5
     }
 
     # Label the ports
     set right [expr {$width - 0.4}]
-    pin inp 1 metal2 $right [expr {$ypair1 - 3.0}] $width [expr {$ypair1 - 2.69}]
-    pin inn 2 metal2 $right [expr {$ypair1 + 2.69}] $width [expr {$ypair2 - 2.69}]
+    pin inp 1 metal2 $right [expr {$ypair1 - 2.0}] $width [expr {$ypair1 - 1.69}]
+    pin inn 2 metal2 $right [expr {$ypair1 + 1.69}] $width [expr {$ypair2 - 1.69}]
     pin out 3 metal3 $right [expr {$ncas_drains - 0.4}] $width [expr {$ncas_drains + 0.4}]
     pin ibias 4 metal2 0 3.7 0.4 4.0
     pin pd 5 metal2 0 [expr {$pd - 0.15}] 0.4 [expr {$pd + 0.15}]
     pin pd_b 6 metal2 0 [expr {$pd_b - 0.15}] 0.4 [expr {$pd_b + 0.15}]
-    pin vdda 7 metal1 0 45.0 $width 46.0
+    pin vdda 7 metal1 0 $rail $width [expr {$rail + 1.0}]
     pin vssa 8 metal1 0 0 $width 1.0
 
     # Attach the EXTBlock hints in um
