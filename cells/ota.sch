@@ -31,22 +31,22 @@ C {lab_pin.sym} 700 30 0 1 {name=l10 lab=vssa}
 C {lab_pin.sym} 660 0 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=vssa}
 T {2u/2u: 5 uA for vbp and vbpc} 770 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -440 0 0 {name=MPdio l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -440 0 0 {name=MPdio l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -470 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 700 -410 0 1 {name=l14 lab=vbp}
 C {lab_pin.sym} 660 -440 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 700 -440 0 1 {name=l16 lab=vdda}
-T {4u/4u: one of the thirteen MPtop fingers} 770 -450 0 0 0.2 0.2 {}
+T {3u/3u: one of the thirteen MPtop fingers} 770 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 -220 0 0 {name=Rbp w=0.5e-6 l=77e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -250 0 1 {name=l17 lab=vbp}
 C {lab_pin.sym} 1020 -190 0 1 {name=l18 lab=vbpc}
 T {40k: MPtop 0.08 V above Vdsat at ss, hot, so MPcas2 holds 2.1 V out} 1110 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -440 0 0 {name=MPsn l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -440 0 0 {name=MPsn l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -470 0 1 {name=l19 lab=vdda}
 C {lab_pin.sym} 1380 -410 0 1 {name=l20 lab=vbnc}
 C {lab_pin.sym} 1340 -440 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 1380 -440 0 1 {name=l22 lab=vdda}
-T {4u/4u: 5 uA for vbnc} 1450 -450 0 0 0.2 0.2 {}
+T {3u/3u: 5 uA for vbnc} 1450 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 -220 0 0 {name=Rbn w=0.5e-6 l=154e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 -250 0 1 {name=l23 lab=vbnc}
 C {lab_pin.sym} 1360 -190 0 1 {name=l24 lab=nbd}
@@ -69,18 +69,18 @@ C {lab_pin.sym} 2400 30 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 2360 0 0 0 {name=l35 lab=inn}
 C {lab_pin.sym} 2400 0 0 1 {name=l36 lab=vssa}
 T {96u/0.6u: matches MNin1} 2470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -660 0 0 {name=MPtop1 l=4u w=52u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -660 0 0 {name=MPtop1 l=3u w=39u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -690 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 2060 -630 0 1 {name=l38 lab=fold1}
 C {lab_pin.sym} 2020 -660 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 2060 -660 0 1 {name=l40 lab=vdda}
-T {52u/4u: 65 uA, the slew into the capacitors and CC} 2130 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -660 0 0 {name=MPtop2 l=4u w=52u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {39u/3u: 65 uA for the slew into the capacitors and CC, 3u so that vbp settles within the wake count} 2130 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -660 0 0 {name=MPtop2 l=3u w=39u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 -690 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 2400 -630 0 1 {name=l42 lab=fold2}
 C {lab_pin.sym} 2360 -660 0 0 {name=l43 lab=vbp}
 C {lab_pin.sym} 2400 -660 0 1 {name=l44 lab=vdda}
-T {52u/4u: matches MPtop1} 2470 -670 0 0 0.2 0.2 {}
+T {39u/3u: matches MPtop1} 2470 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -440 0 0 {name=MPcas1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -470 0 1 {name=l45 lab=fold1}
 C {lab_pin.sym} 2060 -410 0 1 {name=l46 lab=mir}

@@ -6,7 +6,7 @@ namespace eval ota {
     variable xn 51.5
     variable xm 61.5
     variable width 97.4
-    variable height 51.45
+    variable height 49.45
 }
 
 proc ota::rect {layer x1 y1 x2 y2} {
@@ -128,8 +128,8 @@ proc ota::draw {} {
     set ybot 18.7
     set yncas 24.55
     set ypcas 34.35
-    set ytop1 43.2
-    set ytop2 47.64
+    set ytop1 42.7
+    set ytop2 46.14
     set ydio 38.2
     set fold1 [expr {$xn - 2.38}]
     set fold2 [expr {$xn + 2.38}]
@@ -158,14 +158,14 @@ proc ota::draw {} {
 
     # Draw the NWell, vdda rail and ntaps
     # The bias PMOS strip on the left joins the top sources' left tie, which runs down to it.
-    rect nwell 9.0 28.7 [expr {$xm + 35.36}] $height
+    rect nwell 9.0 28.7 [expr {$xm + 27.86}] $height
     rect metal1 0 $rail $width [expr {$rail + 1.0}]
-    tap n 9.7 [expr {$rail + 0.2}] [expr {$xm + 34.74}] [expr {$rail + 0.8}]
-    tap n [expr {$xm - 34.74}] 40.2 [expr {$xm + 34.74}] 40.6
-    rect metal1 [expr {$xm - 34.84}] 40.05 [expr {$xm + 34.84}] 40.75
-    tap n 9.7 35.2 [expr {$xm - 34.14}] 35.6
-    rect metal1 9.6 35.05 [expr {$xm - 34.04}] 35.75
-    foreach {x bottom} [list [expr {$xm - 34.74}] 35.2 [expr {$xm + 34.14}] 40.2] {
+    tap n 9.7 [expr {$rail + 0.2}] [expr {$xm + 27.24}] [expr {$rail + 0.8}]
+    tap n [expr {$xm - 27.24}] 40.2 [expr {$xm + 27.24}] 40.6
+    rect metal1 [expr {$xm - 27.34}] 40.05 [expr {$xm + 27.34}] 40.75
+    tap n 9.7 35.2 [expr {$xm - 26.64}] 35.6
+    rect metal1 9.6 35.05 [expr {$xm - 26.54}] 35.75
+    foreach {x bottom} [list [expr {$xm - 27.24}] 35.2 [expr {$xm + 26.64}] 40.2] {
         tap n $x $bottom [expr {$x + 0.6}] [expr {$rail + 0.8}]
         rect metal1 [expr {$x - 0.1}] [expr {$bottom - 0.15}] [expr {$x + 0.7}] [expr {$rail + 1.0}]
     }
@@ -307,13 +307,13 @@ proc ota::draw {} {
     # Place the top current sources as rows AABBAABBAABBA and BBAABBAABBAAB (A is MPtop1 on fold1)
     # The rows share one gate contact row. Row 1 sources drop to the ntap strip and
     # row 2 sources rise to the rail.
-    pmos $xm $ytop1 w 4 l 4 nf 13 conn_gates 1 viagate 0 topc 1 botc 0
-    pmos $xm $ytop2 w 4 l 4 nf 13 conn_gates 1 viagate 0 topc 0 botc 1
-    foreach x [list [expr {$xm - 31.26}] [expr {$xm + 31.26}]] {
-        pmos $x $ytop1 w 4 l 4 nf 1 topc 1 botc 0
-        pmos $x $ytop2 w 4 l 4 nf 1 topc 0 botc 1
-        rect metal1 [expr {$x - 2.34}] [expr {$ytop1 + 1.8}] [expr {$x + 2.34}] [expr {$ytop2 - 1.84}]
-        foreach s {-2.19 2.19} {
+    pmos $xm $ytop1 w 3 l 3 nf 13 conn_gates 1 viagate 0 topc 1 botc 0
+    pmos $xm $ytop2 w 3 l 3 nf 13 conn_gates 1 viagate 0 topc 0 botc 1
+    foreach x [list [expr {$xm - 24.26}] [expr {$xm + 24.26}]] {
+        pmos $x $ytop1 w 3 l 3 nf 1 topc 1 botc 0
+        pmos $x $ytop2 w 3 l 3 nf 1 topc 0 botc 1
+        rect metal1 [expr {$x - 1.84}] [expr {$ytop1 + 1.3}] [expr {$x + 1.84}] [expr {$ytop2 - 1.34}]
+        foreach s {-1.69 1.69} {
             rect metal1 [expr {$x + $s - 0.15}] 40.6 [expr {$x + $s + 0.15}] 41.3
             rect metal1 [expr {$x + $s - 0.15}] [expr {$rail - 0.5}] [expr {$x + $s + 0.15}] [expr {$rail + 0.1}]
         }
@@ -322,7 +322,7 @@ proc ota::draw {} {
         set drains(A) {}
         set drains(B) {}
         for {set k 0} {$k <= 13} {incr k} {
-            set x [col $xm 4 13 $k]
+            set x [col $xm 3 13 $k]
             if {$k % 2} {
                 lappend drains([lindex $units [expr {$k - 1}]]) $x
             } elseif {$y < $ytop2} {
@@ -331,11 +331,11 @@ proc ota::draw {} {
                 rect metal1 [expr {$x - 0.15}] [expr {$rail - 0.5}] [expr {$x + 0.15}] [expr {$rail + 0.1}]
             }
         }
-        bus [expr {$y - 1.3}] $drains(B) $fold2
-        bus [expr {$y + 1.3}] $drains(A) $fold1
+        bus [expr {$y - 0.8}] $drains(B) $fold2
+        bus [expr {$y + 0.8}] $drains(A) $fold1
     }
-    set vbp [expr {$ytop1 + 2.22}]
-    set landing [expr {[col $xm 4 13 0] + 0.83}]
+    set vbp [expr {$ytop1 + 1.72}]
+    set landing [expr {[col $xm 3 13 0] + 0.83}]
     rect metal1 [expr {$landing - 0.2}] [expr {$vbp - 0.16}] [expr {$landing + 0.2}] [expr {$vbp + 0.16}]
     square via1 $landing $vbp 0.1
     stack $landing $vbp 2 3
@@ -347,13 +347,13 @@ proc ota::draw {} {
     puts "ota: top sources drawn"
 
     # Place MPdio and MPsn
-    set vbp_dio [expr {$ydio + 2.22}]
-    pmos 20.77 $ydio w 4 l 4 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
-    rect metal1 16.24 [expr {$ydio + 1.8}] 16.54 [expr {$vbp_dio + 0.1}]
-    rect metal1 20.62 35.6 20.92 36.3
-    square via2 25.15 [expr {$ydio - 0.6}] 0.1
-    rect metal3 24.95 [expr {$vbnc - 0.2}] 25.35 [expr {$ydio - 0.4}]
-    square via2 25.15 $vbnc 0.1
+    set vbp_dio [expr {$ydio + 1.72}]
+    pmos 20.77 $ydio w 3 l 3 nf 2 conn_gates 1 viagate 0 topc 1 botc 0
+    rect metal1 17.24 [expr {$ydio + 1.3}] 17.54 [expr {$vbp_dio + 0.1}]
+    rect metal1 20.62 35.6 20.92 36.8
+    square via2 24.15 [expr {$ydio - 0.6}] 0.1
+    rect metal3 23.95 [expr {$vbnc - 0.2}] 24.35 [expr {$ydio - 0.4}]
+    square via2 24.15 $vbnc 0.1
     rect metal1 17.8 [expr {$vbp_dio - 0.16}] 18.2 [expr {$vbp_dio + 0.16}]
     square via1 18.0 $vbp_dio 0.1
     stack 18.0 $vbp_dio 2 3
