@@ -18,16 +18,19 @@ vstart start_a 0 pwl(0 0
 + {t3} 0 {t3 + 0.1n} {vddd} {t3 + 5n} {vddd} {t3 + 5.1n} 0
 + {t4} 0 {t4 + 0.1n} {vddd} {t4 + 5n} {vddd} {t4 + 5.1n} 0)
 
-.save v(col) v(vns) v(fin) v(xfer) v(dout0) v(dout1) v(dout2) v(xfer_h) v(vdda)
+.save v(col) v(vns) v(xdut.vo) v(fin) v(xfer) v(dout0) v(dout1) v(dout2) v(xfer_h) v(vdda)
 + v(xdut.smp_h) v(xdut.rfl_h) v(xdut.rfh_h) v(xdut.cmx_h) v(xdut.sx_h) v(xdut.az_h) v(xdut.fin_h) v(xdut.fb_h) v(xdut.prf_h)
++ v(xdut.smp_hb) v(xdut.rfl_hb) v(xdut.rfh_hb) v(xdut.cmx_hb) v(xdut.sx_hb) v(xdut.az_hb) v(xdut.fin_hb) v(xdut.fb_hb) v(xdut.prf_hb)
 .csparam half_vdd={vdd / 2}
 
 .control
 tran 1n 3.7u 0 1n
 
 * sample the column at the end of INIT and the residue when the next stage lets go
-* The next stage's capacitor must hold its final value from the middle of the xfer pulse on,
-* because the output resistor slows it on purpose.
+* The output resistor slows the next stage on purpose, so its capacitor must have caught up with
+* the OTA's output by the middle of the xfer pulse. The lag is read against the OTA's output and not
+* against the end of the pulse, because the column's next step reaches the held residue through the
+* open switches while the pulse lasts.
 let settle_worst = 0
 let k = 1
 while k <= 4
@@ -38,8 +41,9 @@ while k <= 4
   meas tran resv find v(vns) at=$&txfer
   let thalf = (txon + txfer) / 2
   meas tran halfv find v(vns) at=$&thalf
-  if abs(resv - halfv) gt settle_worst
-    let settle_worst = abs(resv - halfv)
+  meas tran halfo find v(xdut.vo) at=$&thalf
+  if abs(halfo - halfv) gt settle_worst
+    let settle_worst = abs(halfo - halfv)
   end
   meas tran b0 find v(dout0) at=$&txfer
   meas tran b1 find v(dout1) at=$&txfer
@@ -75,8 +79,9 @@ meas tran fb_off when v(xdut.fb_h)=$&half_vdd fall=1
 let xfer_lead_ns = 1e9 * (fb_off - xfer_off)
 print xfer_lead_ns
 
-* switch gates after level shifting, for the non-overlap gaps
-wrdata gates.txt v(xdut.smp_h) v(xdut.rfl_h) v(xdut.rfh_h) v(xdut.cmx_h) v(xdut.sx_h) v(xdut.az_h) v(xdut.fin_h) v(xdut.fb_h) v(xdut.prf_h) v(vdda)
+* switch gates after level shifting, for the non-overlap gaps and each switch's gate skew
+wrdata gates.txt v(xdut.smp_h) v(xdut.rfl_h) v(xdut.rfh_h) v(xdut.cmx_h) v(xdut.sx_h) v(xdut.az_h) v(xdut.fin_h) v(xdut.fb_h) v(xdut.prf_h)
++ v(xdut.smp_hb) v(xdut.rfl_hb) v(xdut.rfh_hb) v(xdut.cmx_hb) v(xdut.sx_hb) v(xdut.az_hb) v(xdut.fin_hb) v(xdut.fb_hb) v(xdut.prf_hb) v(vdda)
 
 * digital CDS against the column-line step times the gain of (M+2)/2
 let error_low_noise = (recon1 - recon2) / (4 * (col1 - col2)) - 1

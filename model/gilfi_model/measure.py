@@ -78,3 +78,31 @@ def switch_gaps(time, gates, groups, level, window):
     if least is None:
         raise ValueError("no switch opened next to another closing on its node")
     return least
+
+
+def gate_skew(time, nmos, pmos, level, window):
+    """Largest time between a switch's NMOS and PMOS gates crossing level in opposite directions.
+
+    nmos and pmos map each switch to its two gate waveforms. Every NMOS edge is paired with the
+    PMOS edge of the other direction nearest to it within window; an NMOS edge without one fails,
+    because a switch whose PMOS never follows is not a transmission gate. Returns (skew, switch),
+    the skew positive where the NMOS gate crosses later.
+    """
+    if not nmos:
+        raise ValueError("no switches to measure")
+    largest = None
+    for name, wave in nmos.items():
+        if name not in pmos:
+            raise ValueError(f"no PMOS gate waveform for {name}")
+        for rising in (True, False):
+            edges = crossings(time, wave, level, rising)
+            opposite = crossings(time, pmos[name], level, not rising)
+            for edge in edges:
+                if len(opposite) == 0 or np.min(np.abs(opposite - edge)) > window:
+                    raise ValueError(f"{name}'s NMOS gate at {edge:.4g} s has no PMOS edge within {window:g} s")
+                skew = float(edge - opposite[np.argmin(np.abs(opposite - edge))])
+                if largest is None or abs(skew) > abs(largest[0]):
+                    largest = (skew, name)
+    if largest is None:
+        raise ValueError("no switch gate crossed the level")
+    return largest

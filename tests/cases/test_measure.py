@@ -140,3 +140,33 @@ def test_crossings_fail_on_garbled_time():
         measure.crossings([0.0, 0.0, 1.0], [0.0, 1.0, 0.0], 0.5, True)
     with pytest.raises(ValueError):
         measure.crossings([0.0, 1.0], [0.0, float("nan")], 0.5, True)
+
+
+def _inverse(time, closes, opens):
+    return 1.0 - _gate(time, closes, opens)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_skew_known_answer_sign_and_worst_in_either_order(order):
+    time = np.linspace(0, 100e-9, 20001)
+    # smp's NMOS opens 0.8 ns after its PMOS; fb's NMOS closes 0.2 ns before its PMOS
+    switches = [("smp", _gate(time, [10e-9], [40e-9]), _inverse(time, [10e-9], [39.2e-9])),
+                ("fb", _gate(time, [50e-9], [70e-9]), _inverse(time, [50.2e-9], [70e-9]))][::order]
+    nmos = {name: n for name, n, _ in switches}
+    pmos = {name: p for name, _, p in switches}
+    skew, name = measure.gate_skew(time, nmos, pmos, 0.5, 5e-9)
+    assert skew == pytest.approx(0.8e-9, abs=1e-12)
+    assert name == "smp"
+    skew, name = measure.gate_skew(time, {"fb": nmos["fb"]}, {"fb": pmos["fb"]}, 0.5, 5e-9)
+    assert skew == pytest.approx(-0.2e-9, abs=1e-12)
+
+
+def test_gate_skew_fails_without_a_pmos_edge_or_gate():
+    time = np.linspace(0, 100e-9, 20001)
+    nmos = {"az": _gate(time, [10e-9], [40e-9])}
+    with pytest.raises(ValueError):
+        measure.gate_skew(time, nmos, {"az": _inverse(time, [10e-9], [60e-9])}, 0.5, 5e-9)
+    with pytest.raises(ValueError):
+        measure.gate_skew(time, nmos, {}, 0.5, 5e-9)
+    with pytest.raises(ValueError):
+        measure.gate_skew(time, {}, {}, 0.5, 5e-9)

@@ -14,10 +14,10 @@ correlated multiple sampling. Its main figure is the input-referred noise at M =
 
 ```
  column (vin) --smp--+                   cmx--VCM
-                    CSB == Cs 504 fF == CST --sx--+-- X --(-)\
- VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vres --xfer--> next stage
+                    CSB == Cs 756 fF == CST --sx--+-- X --(-)\
+ VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vo --15k-- vres --xfer--> next stage
                                                   +--az----------------+
-                                                  +== Cint 1008 fF == F --fb-- vres
+                                                  +== Cint 1512 fF == F --fb-- vo
  vin --fin-- F     VREFL --prf-- F
  F --> preamplifier (3.3 V) --> StrongARM and SR latch (1.2 V) --> dcmp --> column logic
  timing generator --> phase lines --> level shifters --> switch gates
@@ -87,14 +87,14 @@ generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 
 
 | cell | source | contents |
 |---|---|---|
-| `ota` | `cells/ota.sch`, `layout/ota.tcl` | folded cascode, NMOS input pair, sg13_hv devices, power-down |
+| `ota` | `cells/ota.sch`, `layout/ota.tcl` | folded cascode, NMOS input pair, 0.66 pF output capacitor, sg13_hv devices, power-down |
 | `caparray` | `cells/caparray.sch`, `layout/caparray.tcl` | Cs of 4 and Cint of 8 cap_cmim units of 190 fF (11.2 um), 18 dummies |
 | `tgate` | `cells/tgate.sch`, `layout/tgate.tcl` | HV transmission gate of one unit, placed once for each unit of a switch |
 | `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail that pd_preamp holds off, a clamp and a diode hold on each output, StrongARM, SR latch |
 | `bias` | `cells/bias.sch` | constant-gm reference on rppd, start-up that restarts a stopped core, power-down, 10 uA and 5 uA outputs |
 | `lshift` | `cells/lshift.sch` | 1.2 V to 3.3 V cross-coupled level shifter with both output polarities |
 | `integrator` | `spice/integrator.spice`, `layout/integrator.tcl` | OTA, capacitors and nine switches (27 units), drawn and extracted |
-| `gilfi` | `spice/gilfi.spice` | integrator, comparator, bias, eleven level shifters |
+| `gilfi` | `spice/gilfi.spice` | integrator, 15 kOhm rppd toward the next stage, comparator, bias, eleven level shifters |
 | `gilfi_timing` | `rtl/gilfi_timing.sv` | segment flags and small counters to registered phase lines on a 2.5 ns grid, mode and sleep, shared by the array |
 | `gilfi_column` | `rtl/gilfi_column.sv` | decision capture, reference select and DOUT counter, clocked by the strobe |
 
@@ -111,8 +111,8 @@ them. The drawn core is 13,714 um2 (its bounding box, from `signoff run signoff/
 | part | arrangement |
 |---|---|
 | capacitor array | a 3 x 4 core of Cs and Cint units in common centroid inside a full ring of dummies, top plates on cst and x, bottom plates on csb and f |
-| OTA input pair | two rows of eight two-finger units, ABBA ABBA over BAAB BAAB, dummies at both ends |
-| OTA top sources and mirror | interdigitated, dummies at both ends, branches mirrored about the core's centre |
+| OTA input pair | two rows of sixteen two-finger units in ABBA order, dummies at both ends |
+| OTA top sources and mirror | top sources in two rows of 13 fingers, AABBAABBAABBA over BBAABBAABBAAB, on one gate contact row; the mirror on a shared source with dummies at both ends |
 | switches | one row of units, ordered so that neighbouring switches share a strap (cmx, sx, az, fb, prf, fin, smp, rfl, rfh) |
 | x and xt | two nets and two ports, joined by the instance line in `spice/gilfi.spice` |
 

@@ -362,3 +362,71 @@ the 14.2 uA tail. They take part of every change, so the sum showed 0.030 % wher
 moved 0.038 %. The bench now reads the channel current of MT1 (`ids` of its PSP instance), which
 matched the series source to five digits. The same runs, taken to 6 us, put the tail current 2 us
 after pd falls within 0.001 % of its final value.
+
+## Noise to the stretch row
+
+The clean-clone run of the third step gave 128.1 uV at ff, 85 C against the 110 uV stretch row. Its
+terms were kT/C 81.9 uV, the OTA's noise held at INIT 51.4, at the integrations 53.6 and at the
+transfer 53.6 uV, the next stage's 500 fF 35.2 and flicker 9.7 uV. Three changes were made
+together: larger capacitors, an OTA resized for them, and a kit rppd between the OTA and vres that
+limits the band in which the next stage samples the OTA's noise.
+
+### Capacitor candidates
+
+The capacitors were chosen before the array was redrawn, from `transfer` at ss_hot and ss_cold and
+`noise` at 85 C, each a `signoff sim --schematic` with the candidate units in `cells/caparray.sch`,
+the OTA scaled to 1.5 times its current and a 20 kOhm output resistor. A larger Cs leaves a larger
+part of the column's step unsettled in the later samples, but on the schematic the reconstruction
+error stayed where it was.
+
+| units | Cs, Cint | reconstruction, M = 6 (ss_hot, ss_cold) | model, M = 6 (ss_hot, ss_cold) | noise (tt, ff_hot) |
+|---|---|---|---|---|
+| 126 fF (before, 85 uA OTA, no resistor) | 504, 1008 fF | 0.73, 0.59 mV | 1.62, 0.85 mV | 128.2 uV at tt |
+| 158 fF (10.21 um) | 630, 1260 fF | 0.70, 0.60 mV | 1.14, 1.01 mV | 113.9, 116.8 uV |
+| 190 fF (11.2 um) | 756, 1512 fF | 0.57, 0.78 mV | 0.95, 1.13 mV | 108.3, 110.6 uV |
+
+The 190 fF units were kept. They cost 1,730 um2 of array and leave the reconstruction and model rows
+with their margins.
+
+### Output resistor
+
+With 20 kOhm (rppd, 1 um x 77 um) the next stage's capacitor still moved by 0.216 mV in the second
+half of the xfer pulse at ss_hot (`stage`, schematic), against 0.027 mV with the resistor shorted,
+because at ss, 85 C the resistor, the transmission gate and the 500 fF give about 16 ns and the
+largest steps are over 0.5 V. At 15 kOhm (1 um x 58 um) the same run gives 0.030 mV, and the
+transfer term rises from 17.6 to 19.9 uV at tt (`noise`, schematic). The `stage` bench now prints this figure and a project
+row holds it to 0.1 mV at every corner.
+
+### Held noise does not fall with the capacitors
+
+With 1.5 times the capacitors and the OTA scaled with them, the OTA's noise held at INIT fell only
+from 57.1 to 54.0 uV at tt on the schematic, where the plan expected 47 uV. The bench reads the
+summing node x against ground and integrates to 10 GHz. Above about 100 MHz x and F move together
+on the switches' resistance, and that part of the reading does not shrink with the capacitors. A
+wider input pair (80 um against 120 um) changed the figure by 0.3 uV. The capacitors hold only the
+difference across them: read as v(x) - v(F), the same run gives 63.5 instead of 101.9 uV held at INIT
+and 70.6 instead of 129.1 uV at the integrations, before the sampling transfer. The bench keeps the
+reading against ground, which is an upper bound, so the INIT and integration terms stand above their
+budget.
+
+### OTA for the larger capacitors
+
+The first cut scaled the OTA to 1.5 times its current (60 uA tail, 50 uA top sources). With the
+output resistor in place the output sees only tens of fF in the transfer, and the loop crossed at
+about 316 MHz, near the fold and mirror poles, with 15 deg of margin (`loop`, tt, schematic). No
+sizing alone fixed that, so a 0.66 pF MIM capacitor CC now loads the output to vssa. It holds the
+transfer's crossover near 145 MHz and narrows the band of the noise held at INIT and in the
+integrations, which fell from 54.0 and 56.0 uV to about 42 and 40 uV at tt on the schematic. The tail
+went to 80 uA and the top sources to 65 uA for the slew into the capacitors and CC, and a shorter
+input pair (96u/0.6u, gm/Id about 22) keeps the input and fold capacitance low. The current sources'
+gm against the input pair's fell from 0.44 to 0.37. Going to 0.3 would take less current in the
+bottom sources against the pair's, which slows the slewing and lowers the fold pole, so it was not
+done.
+
+Drawn 4 um long, the top sources' heavier gate line slewed for so long after power-down that the
+first conversion after wake-up missed a settled one by 3.7 mV at ss_cold, against 4 mV. At 3 um the
+same run gives 0.06 mV.
+
+The extracted transfer phase keeps 62.6 deg at ff_hot, the least of the four corners, and 61.1 deg
+at the crossed corner ff_hot_low (`loop`, extracted). A larger CC was tried at 0.8 pF, but the
+grown plate shorted vres to the substrate's net in the drawn OTA, and it was put back.
