@@ -226,7 +226,7 @@ Fourth step
 
 The plan for a sign-off that holds on any machine, the noise stretch row and the comparator held
 through power-up was reviewed in the same way after the third step was measured. Cases U1 to U5
-came from that review. U3 and U4 belong to the noise step, which is not built yet.
+came from that review.
 
 .. list-table::
    :header-rows: 1
@@ -267,15 +267,26 @@ came from that review. U3 and U4 belong to the noise step, which is not built ye
        next stage's 500 fF, and the OTA's noise cannot fall below the floor set by its current
        sources.
      - The stretch row would pass by under 1 %
-     - Budget the noise phase by phase and limit the bandwidth that the next stage sees.
-     - Open: the noise step (``noise`` at every corner, each phase against the budget within
-       5 %) is not built yet.
+     - Budget the noise phase by phase and limit the bandwidth that the next stage sees. The
+       capacitors grew 1.5 times (190 fF units), a 15 kOhm rppd now sits between the OTA and vres,
+       and the OTA was resized with a 0.66 pF output capacitor, which the transfer's phase margin
+       needed and which also narrows the band of the noise held at INIT and in the integrations.
+     - ``noise`` at every corner at 85 C on the redrawn, extracted core, each term printed and set
+       against its budget in the datasheet: 86.4 to 92.0 uV against the 110 uV stretch row. kT/C
+       meets its budget (66.9 uV at ff_hot), the OTA's held and sampled terms come out 15 to 45 %
+       under it, and flicker noise 13 to 23 % over it. The first cut, with the capacitors scaled alone,
+       showed that the held noise read at the summing node does not fall with the capacitors
+       (``doc/failures.md``, "Noise to the stretch row").
    * - U4
      - A larger Cs raises the later sample's deficit, which the fixed windows cannot absorb.
      - Breaks ``reconstruction_low_noise_stretch``, risks ``model_low_noise``
      - Choose Cs from the plates and ``transfer`` at ss, hot and ss, cold with candidate units in
-       the schematic, before the array is redrawn.
-     - Open: the capacitor choice and the redrawn core belong to the noise step, not built yet.
+       the schematic, before the array is redrawn. Units of 158 fF and 190 fF were run against the
+       126 fF of the third step, and 190 fF was kept.
+     - ``transfer`` at ss_hot and ss_cold with each candidate in the schematic (the table in
+       ``doc/failures.md``): reconstruction 0.57 to 0.78 mV and the model within 1.13 mV at M = 6.
+       ``transfer`` at every corner on the redrawn, extracted core, with both stretch rows, in the
+       clean-clone run (README).
    * - U5
      - A merged-finger netlist's acceptance test could not fail, and what a merge moves would go
        unchecked.

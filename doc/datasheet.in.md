@@ -102,10 +102,25 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 
 {{results}}
 
-Every binding row is met, and both configurations end in SIGNOFF PASS. The noise stretch row of
-110 uV is missed (128.1 uV at ff_hot, 85 C). It gates nothing, and `signoff/pending` lists it until
-the noise step (larger capacitors, a resized OTA and a bandwidth limit toward your next stage) is
-built.
+Every row is met, the stretch rows included, and both configurations end in SIGNOFF PASS.
+
+## Noise
+
+The `noise` bench runs .noise on the extracted integrator held in each phase (INIT, integration and
+transfer) with its loads, keeps the thermal noise of the OTA and the bias generator, adds the kT/C
+of Cs, Cint and your next stage's 500 fF, and takes every part to the input through the sampling
+transfer at M = 6. Each term below is in uV rms at the input after CDS, at 85 C, from the same run,
+against the budget that the capacitors, the OTA and the output resistor were sized to. The ss
+corners give the same figure, because both run at 85 C.
+
+{{noise}}
+
+The output capacitor CC narrows the band in which the OTA's noise is held at INIT and in the
+integrations, so those terms come out below their budget, which scaled them with the capacitors
+alone. The 15 kOhm output resistor limits the band in which your next stage samples the OTA's
+noise, and that term falls to well under its budget. kT/C is set by the capacitors as extracted at
+each corner, which are smallest at ff_hot. Flicker noise stands above its budget, mostly because the
+input pair has less gate area than before (96 um x 0.6 um against 80 um x 1 um).
 
 ## Curves
 
