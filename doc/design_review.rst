@@ -269,7 +269,7 @@ came from that review.
      - The stretch row would pass by under 1 %
      - Budget the noise phase by phase and limit the bandwidth that the next stage sees. The
        capacitors grew 1.5 times (190 fF units), a 15 kOhm rppd now sits between the OTA and vres,
-       and the OTA was resized with a 0.66 pF output capacitor, which the transfer's phase margin
+       and the OTA was resized with a 0.85 pF output capacitor, which the transfer's phase margin
        needed and which also narrows the band of the noise held at INIT and in the integrations.
      - ``noise`` at every corner at 85 C on the redrawn, extracted core, each term printed and set
        against its budget in the datasheet: 86.4 to 92.0 uV against the 110 uV stretch row. kT/C

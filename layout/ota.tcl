@@ -5,7 +5,7 @@ namespace eval ota {
     # branch 2 on its right. The top current sources are centred on xm.
     variable xn 51.5
     variable xm 61.5
-    variable width 97.4
+    variable width 103.4
     variable height 49.45
 }
 
@@ -442,9 +442,9 @@ proc ota::draw {} {
     }
 
     # Place CC right of the core, its bottom plate on vssa and its top plate up to out
-    set xc [expr {$width - 11.6}]
+    set xc [expr {$width - 14.6}]
     set yc [expr {$ncas_drains - 12.3}]
-    place [magic::gencell_makecell sg13g2::cap_cmim w 21 l 21 m 1 guard 0 doports 0] $xc $yc
+    place [magic::gencell_makecell sg13g2::cap_cmim w 27 l 21 m 1 guard 0 doports 0] $xc $yc
     rect metal6 [expr {$xc - 0.82}] [expr {$yc + 8.5}] [expr {$xc + 0.82}] [expr {$yc + 13.2}]
     rect metal5 [expr {$xc - 1.0}] [expr {$yc + 11.7}] [expr {$xc + 1.0}] [expr {$yc + 13.1}]
     rect via5 [expr {$xc - 0.31}] [expr {$yc + 12.0}] [expr {$xc + 0.31}] [expr {$yc + 12.62}]

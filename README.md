@@ -87,7 +87,7 @@ generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 
 
 | cell | source | contents |
 |---|---|---|
-| `ota` | `cells/ota.sch`, `layout/ota.tcl` | folded cascode, NMOS input pair, 0.66 pF output capacitor, sg13_hv devices, power-down |
+| `ota` | `cells/ota.sch`, `layout/ota.tcl` | folded cascode, NMOS input pair, 0.85 pF output capacitor, sg13_hv devices, power-down |
 | `caparray` | `cells/caparray.sch`, `layout/caparray.tcl` | Cs of 4 and Cint of 8 cap_cmim units of 190 fF (11.2 um), 18 dummies |
 | `tgate` | `cells/tgate.sch`, `layout/tgate.tcl` | HV transmission gate of one unit, placed once for each unit of a switch |
 | `comparator` | `cells/comparator.sch` | PMOS preamplifier on rppd loads with a ratio-set tail that pd_preamp holds off, a clamp and a diode hold on each output, StrongARM, SR latch |

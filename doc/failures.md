@@ -414,7 +414,7 @@ budget.
 The first cut scaled the OTA to 1.5 times its current (60 uA tail, 50 uA top sources). With the
 output resistor in place the output sees only tens of fF in the transfer, and the loop crossed at
 about 316 MHz, near the fold and mirror poles, with 15 deg of margin (`loop`, tt, schematic). No
-sizing alone fixed that, so a 0.66 pF MIM capacitor CC now loads the output to vssa. It holds the
+sizing alone fixed that, so a MIM capacitor CC (0.66 pF at first) now loads the output to vssa. It holds the
 transfer's crossover near 145 MHz and narrows the band of the noise held at INIT and in the
 integrations, which fell from 54.0 and 56.0 uV to about 42 and 40 uV at tt on the schematic. The tail
 went to 80 uA and the top sources to 65 uA for the slew into the capacitors and CC, and a shorter
@@ -427,6 +427,10 @@ Drawn 4 um long, the top sources' heavier gate line slewed for so long after pow
 first conversion after wake-up missed a settled one by 3.7 mV at ss_cold, against 4 mV. At 3 um the
 same run gives 0.06 mV.
 
-The extracted transfer phase keeps 62.6 deg at ff_hot, the least of the four corners, and 61.1 deg
-at the crossed corner ff_hot_low (`loop`, extracted). A larger CC was tried at 0.8 pF, but the
-grown plate shorted vres to the substrate's net in the drawn OTA, and it was put back.
+With 0.66 pF the extracted transfer phase kept 62.6 deg at ff_hot, the least of the four corners,
+but only 59.0 deg at the crossed corner ss_hot_bcs, whose capacitors are small and resistors low
+(`loop`, extracted). On the schematic at ss_hot_bcs, 0.8 pF gave 66.3 deg and 0.98 pF 70.2 deg
+against 62.3 deg, while a larger Rbp gave 62.6 deg. A square CC of 0.8 pF grown in place shorted
+vres to the substrate's net, because its bottom plate covered the landing of the output's via
+stack. CC is now 27 um x 21 um (0.85 pF), in an OTA drawn 6 um wider to make room, and the
+transfer keeps 67.4 deg at ff_hot and 64.1 deg at ss_hot_bcs (`loop`, extracted).
