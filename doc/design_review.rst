@@ -249,7 +249,7 @@ came from that review.
      - ``comparator`` bench with pd and ``pd_preamp`` through a kit buffer and a level shifter:
        highest output 0.95 V (ss_cold) and tail current within 0.11 % of its settled value at the first
        strobe at the worst corner of the clean-clone run, and 0.96 V at the worst crossed corner
-       (``make crossed``). ``wake`` (0.50 us, the first conversion within 0.18 mV of a settled one), ``decision_ns`` and ``sequencer``, which checks
+       (``make crossed``). ``wake`` (0.50 us, the first conversion within 0.06 mV of a settled one), ``decision_ns`` and ``sequencer``, which checks
        every ``pd_preamp`` edge in both modes, through sleep and through reset.
    * - U2
      - Side-by-side runs shorten the longest chain but not the CPU time, so the sign-off would stay
@@ -260,7 +260,7 @@ came from that review.
        beside its block runs, two simulations at a time. The benches other than ``transfer`` take
        1 ns steps. The guards are at least three times each bench's longest run in the
        clean-clone run (``transfer`` 45 minutes, ``flow`` 15).
-     - Clean-clone ``.ci/run``: 1652 s wall and 142 CPU minutes of sign-off CPU time, every bench
+     - Clean-clone ``.ci/run``: 1529 s wall and 146 CPU minutes of sign-off CPU time, every bench
        within a third of its minutes, as the README's table of bench times shows.
    * - U3
      - The noise plan scaled every term with the capacitors, but the transfer term is set by the
@@ -271,12 +271,14 @@ came from that review.
        capacitors grew 1.5 times (190 fF units), a 15 kOhm rppd now sits between the OTA and vres,
        and the OTA was resized with a 0.85 pF output capacitor, which the transfer's phase margin
        needed and which also narrows the band of the noise held at INIT and in the integrations.
-     - ``noise`` at every corner at 85 C on the redrawn, extracted core, each term printed and set
-       against its budget in the datasheet: 86.4 to 92.0 uV against the 110 uV stretch row. kT/C
-       meets its budget (66.9 uV at ff_hot), the OTA's held and sampled terms come out 15 to 45 %
-       under it, and flicker noise 13 to 23 % over it. The first cut, with the capacitors scaled alone,
-       showed that the held noise read at the summing node does not fall with the capacitors
-       (``doc/failures.md``, "Noise to the stretch row").
+     - ``noise`` at every corner at 85 C on the redrawn, extracted core in the clean-clone run,
+       each term printed and set against its budget in the datasheet: 85.3 to 90.9 uV against the
+       110 uV stretch row, and at most 91.8 uV at the crossed corners (``make crossed``). Only kT/C
+       (66.9 uV at ff_hot) and the next stage's term land within 5 % of their budget. The OTA's held
+       and sampled terms come out 17 to 45 % under it, because CC narrows their band, and flicker
+       noise 12 to 23 % over it. The first cut, with the capacitors scaled alone, showed that the
+       held noise read at the summing node does not fall with the capacitors (``doc/failures.md``,
+       "Noise to the stretch row").
    * - U4
      - A larger Cs raises the later sample's deficit, which the fixed windows cannot absorb.
      - Breaks ``reconstruction_low_noise_stretch``, risks ``model_low_noise``
@@ -285,8 +287,10 @@ came from that review.
        126 fF of the third step, and 190 fF was kept.
      - ``transfer`` at ss_hot and ss_cold with each candidate in the schematic (the table in
        ``doc/failures.md``): reconstruction 0.57 to 0.78 mV and the model within 1.13 mV at M = 6.
-       ``transfer`` at every corner on the redrawn, extracted core, with both stretch rows, in the
-       clean-clone run (README).
+       ``transfer`` at every corner on the redrawn, extracted core in the clean-clone run:
+       reconstruction 0.91 to 1.28 mV at M = 6 and 0.31 to 0.44 mV at M = 1 against the 1.5 mV
+       stretch rows, and the model within 1.40 mV (M = 6, tt) and 0.80 mV (M = 1, ff_hot) against
+       2 mV.
    * - U5
      - A merged-finger netlist's acceptance test could not fail, and what a merge moves would go
        unchecked.

@@ -38,50 +38,51 @@ row with its typical and worst value.
 
 | figure | limit | result | source | where |
 |---|---|---|---|---|
-| CDS gain error, worse mode, tt | 5 % | 0.54 % | extracted | `stage`, tt |
-| CDS gain error, worse mode, every corner | 5 % | 1.03 % | extracted | `stage`, ss_hot |
-| reconstruction error, M = 6 | 4 mV | 1.44 mV | extracted | `transfer`, ss_cold |
-| reconstruction error, M = 1 | 4 mV | 0.63 mV | extracted | `transfer`, ff_hot |
-| model against transistors, M = 6 | 2 mV | 1.73 mV | model against extracted | `transfer`, tt |
-| model against transistors, M = 1 | 2 mV | 0.79 mV | model against extracted | `transfer`, ff_hot |
-| input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 128 uV rms | extracted | `noise`, ff_hot |
-| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.005 to 1.030 V | extracted | `range`, tt, 12 samples |
+| CDS gain error, worse mode, tt | 5 % | 0.83 % | extracted | `stage`, tt |
+| CDS gain error, worse mode, every corner | 5 % | 1.57 % | extracted | `stage`, ss_hot |
+| reconstruction error, M = 6 | 4 mV | 1.28 mV | extracted | `transfer`, ff_hot |
+| reconstruction error, M = 1 | 4 mV | 0.44 mV | extracted | `transfer`, ff_hot |
+| model against transistors, M = 6 | 2 mV | 1.40 mV | model against extracted | `transfer`, tt |
+| model against transistors, M = 1 | 2 mV | 0.80 mV | model against extracted | `transfer`, ff_hot |
+| input-referred noise after CDS, M = 6, at 85 C | 160 uV rms | 91 uV rms | extracted | `noise`, ff_hot |
+| Vres1 - VREFL under mismatch | -0.1 to 1.1 V | -0.010 to 1.008 V | extracted | `range`, tt, 12 samples |
 | wake-up to a conversion within 4 mV | 1 us | 0.50 us | extracted | `wake`, every corner |
-| power-down current, 3.3 V supply | 0.2 uA | 0.029 uA | extracted | `sleep`, ff_hot |
+| power-down current, 3.3 V supply | 0.2 uA | 0.032 uA | extracted | `sleep`, ff_hot |
 | power-down current, 1.2 V supply | reported | 0.054 uA | extracted | `sleep`, ff_hot |
-| active power at M = 6, both supplies | 0.7 mW | 0.47 mW | extracted | `power`, tt |
-| OTA phase margin, least of INIT, integration and transfer | 60 deg | 66.0 deg | extracted | `loop`, ff_hot |
+| active power at M = 6, both supplies | 0.7 mW | 0.67 mW | extracted | `power`, tt |
+| OTA phase margin, least of INIT, integration and transfer | 60 deg | 67.4 deg | extracted | `loop`, ff_hot |
 | bias start-up after a supply ramp, a power-down release and a stopped core | 1 us | 0.34 us | schematic | `startup`, ss_hot |
 | comparator preamplifier output, any input, through power-up | 0.25 to 1.1 V | 0.35 to 0.95 V | schematic | `comparator`, ss_cold |
 | comparator tail current at the first strobe against settled | 2 % | 0.11 % | schematic | `comparator`, ff_hot |
 | comparator decision, 1 mV from VCM | 1.5 ns | 0.75 ns | schematic | `comparator`, ss_cold |
 | xfer falling ahead of fb opening, at the switch gates | 1 ns | 5.0 ns | extracted | `stage`, ff_hot |
+| next stage behind the OTA's output at the middle of the xfer pulse | 0.1 mV | 0.03 mV | extracted | `stage`, ss_cold |
+| skew between a switch's NMOS and PMOS gates | 0.5 ns | 0.27 ns | extracted | `stage`, ss_hot |
 | least non-overlap gap between switches on one node, at the gates | 1 ns | 2.96 ns | extracted | `stage`, ss_cold |
-| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 1.19 / 1.02 mV | model | `transfer`, tt |
-| model's ramp, Vres1 - VREFL without mismatch | -0.02 to 1.02 V | 0.005 to 1.003 V | model | `transfer`, tt |
+| model's ramp, reconstruction error after a best fit, M = 6 / M = 1 | 4 mV | 0.98 / 0.82 mV | model | `transfer`, tt |
+| model's ramp, Vres1 - VREFL without mismatch | -0.02 to 1.02 V | 0.004 to 1.001 V | model | `transfer`, tt |
 | logic bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, Icarus | `sequencer` |
 | logic setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | +0.29 and +0.13 ns | logic, routed | `flow` |
 | logic routing violations | 0 | 0 | logic, routed | `flow` |
-| extracted Cint / (2 Cs) - 1, 12 mismatch samples | -0.4 to 0.4 % | -0.10 to 0.18 % | extracted | `ratio`, tt |
+| extracted Cint / (2 Cs) - 1, 12 mismatch samples | -0.4 to 0.4 % | -0.04 to 0.13 % | extracted | `ratio`, tt |
 
 The wake-up figure is the wait of a start given 20 ns after the power-down release, which the
-timing generator holds over its 0.5 us wake count; that conversion is within 0.18 mV of a settled
+timing generator holds over its 0.5 us wake count; that conversion is within 0.06 mV of a settled
 one at every corner. The drawn integrator passes the kit's DRC with no error and matches its
 schematic in LVS. Four planted faults are caught: the comparator's clamp (`comparator_window_low`,
-0 V), a level shifter whose out inverter follows the wrong latch node (`model_residue_high`,
-1.029 V against 1.02 V), the integrator's switch row (LVS) and the column logic's strobe edge
+0 V), a level shifter whose out inverter follows the wrong latch node (`switch_gate_skew`, 0.71 to
+1.09 ns against 0.5 ns), the integrator's switch row (LVS) and the column logic's strobe edge
 (`sequencer_bench`, 802 failures).
 
-Both configurations end in SIGNOFF PASS. The stretch rows stand at 1.44 mV and 0.63 mV for
-reconstruction (met, against 1.5 mV) and 128 uV for noise (missed, against 110 uV). The noise
-stretch row gates nothing, and `signoff/pending` lists it until the noise step is built. The
-comparator's preamplifier is held off for 160 steps after each power-down release, so its output
-no longer overshoots while the stage wakes (0.95 V at the worst corner, 0.96 V at the worst crossed
-corner, against 1.1 V).
+Both configurations end in SIGNOFF PASS, and every row is met, both stretch rows included:
+1.28 mV and 0.44 mV for reconstruction against 1.5 mV, and 91 uV for noise against 110 uV. The
+datasheet sets each noise term against its budget. The comparator's preamplifier is held off for
+160 steps after each power-down release, so its output no longer overshoots while the stage wakes
+(0.95 V at the worst corner, 0.96 V at the worst crossed corner, against 1.1 V).
 
 Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The logic's power comes
 from the flow (`flow`, typical Liberty): 4.75 uW for the column logic and 1.19 mW for the timing
-generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.474 mW in all.
+generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.677 mW in all.
 
 ## Blocks
 
@@ -104,7 +105,7 @@ The integrator is the only drawn part of the stage. `layout/integrator.tcl` plac
 27 switch units and the capacitor array, draws their wiring and labels every port on metal. Each
 leaf has a script of its own, and `make layout` writes the GDS into `build/layout/`. The array is
 placed above the OTA and the switch row, and its pins reach the row through the channel between
-them. The drawn core is 13,714 um2 (its bounding box, from `signoff run signoff/integrator.toml`).
+them. The drawn core is 18,296 um2 (its bounding box, from `signoff run signoff/integrator.toml`).
 
 ![Integrator layout](doc/integrator_layout.png)
 
@@ -117,7 +118,7 @@ them. The drawn core is 13,714 um2 (its bounding box, from `signoff run signoff/
 | x and xt | two nets and two ports, joined by the instance line in `spice/gilfi.spice` |
 
 The summing node carries more wiring than its 5 fF estimate: 44 fF on x (32 fF of it inside the
-array, mostly fringe to f and vssa) and 24 fF on the OTA's input xt, from the extracted netlist.
+array, mostly fringe to f and vssa) and 32 fF on the OTA's input xt, from the extracted netlist.
 Every row that uses the integrator runs on that netlist. `signoff/integrator.toml` checks the drawn
 core alone: DRC with the kit's KLayout deck, LVS against `spice/integrator.spice`, and the
 extracted Cint/Cs ratio over 12 fixed-seed mismatch samples.
@@ -155,7 +156,7 @@ M = 1 to 8, with the 0.67 us window divided equally by M, and `transfer` prints 
 |---|---|---|---|
 | vin | in | 3.3 V | column line, VREFL to VREFL + 1 V |
 | vrefl, vrefh, vcm | in | 3.3 V | references, 1.0 V, 2.0 V and 1.5 V |
-| vres | out | 3.3 V | Vres1, for a next stage of 500 fF |
+| vres | out | 3.3 V | Vres1 through a 15 kOhm rppd, for a next stage of 500 fF |
 | smp, rfl, rfh, cmx, sx, az, fin, fb, prf | in | 1.2 V | switch phases |
 | pd | in | 1.2 V | power-down, high to sleep |
 | pd_preamp | in | 1.2 V | holds the comparator's preamplifier off, high with pd and for 160 steps after it falls |
@@ -201,8 +202,8 @@ edges coincide with cmp_clk's. The constraints are in `flow/gilfi_timing.sdc` an
 | `gilfi_column` | cmp_clk, 5 ns high (10 ns at the end of INIT) | dcmp 0.25 to 1.5 ns after cmp_clk rises; fin, ref_reset, integrate and rst_n 0 to 0.5 ns after a clk edge | rfl, rfh and dout settled within 1.25 ns of a clk edge |
 
 The dcmp budget of 1.5 ns is about twice the comparator's decision time for an input 1 mV from VCM,
-which the `comparator` bench prints as `decision_ns`: 0.41 ns at tt, 0.73 ns at ss_cold, 0.67 ns at
-ss_hot and 0.30 ns at ff_hot.
+which the `comparator` bench prints as `decision_ns`: 0.43 ns at tt, 0.75 ns at ss_cold, 0.74 ns at
+ss_hot and 0.30 ns at ff_hot in the clean-clone CI run.
 
 `flow/flow.py` runs the flow on both blocks on one thread, then runs OpenSTA on each routed netlist
 with its SPEF, one Liberty corner at a time (slow_1p08V_125C and fast_1p32V_m40C). It fails on any
@@ -222,7 +223,7 @@ because it fails as installed.
 | power at typical | 1,190 uW (0.15 uW a column over 7,680) | 4.75 uW |
 | leakage at typical | 48.1 nW | 5.8 nW |
 
-These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.3 minutes of
+These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.6 minutes of
 wall time and of CPU time on one core (`flow_wall_s` and `flow_cpu_s`), most of it in detailed
 routing.
 
@@ -275,9 +276,9 @@ These targets are not part of CI, and their results are recorded in the document
 With the extracted integrator the whole stage simulates at about 40 to 50 s of CPU per simulated
 microsecond with 0.5 ns steps, because the extraction keeps every finger of the OTA as a device of
 its own, and most of that time goes into the phase edges. The clean-clone `.ci/run` of this release
-took 1652 s on 8 cores, and its two sign-offs 1634 s of wall time and 142 CPU minutes (8,485 s user
-and 52 s system, from GNU time). On a 2-core machine 1.5 times slower the same work would take
-about 107 minutes (an estimate from the CPU time), inside CI's 120 minutes.
+took 1529 s on 8 cores, and its two sign-offs 1510 s of wall time and 146 CPU minutes (8,730 s user
+and 54 s system, from GNU time). On a 2-core machine 1.5 times slower the same work would take
+about 110 minutes (an estimate from the CPU time), inside CI's 120 minutes.
 
 Every bench ends within a third of its `minutes`, the guard after which signoff stops a run, so a
 machine 1.5 times slower with crowded cores still passes. The table gives each bench of
@@ -289,30 +290,30 @@ last.
 
 | bench | runs | simulated us a run | CPU (min) | longest run (min) | minutes |
 |---|---|---|---|---|---|
-| `transfer` | 4 | 30.1 | 57.7 | 12.2 | 45 |
-| `range` | 12 | 4.5 | 38.5 | 4.9 | 25 |
-| `stage` | 4 | 3.7 | 10.0 | 4.1 | 20 |
+| `transfer` | 4 | 30.1 | 61.1 | 12.8 | 45 |
+| `range` | 12 | 4.5 | 43.8 | 5.0 | 25 |
+| `stage` | 4 | 3.7 | 9.0 | 3.6 | 20 |
 | `loop` | 4 | 0.0 | 0.3 | 0.1 | 30 |
-| `comparator` | 4 | 2.7 | 2.3 | 0.6 | 30 |
-| `power` | 1 | 2.5 | 1.8 | 1.9 | 20 |
+| `comparator` | 4 | 2.7 | 1.8 | 0.5 | 30 |
+| `power` | 1 | 2.5 | 1.7 | 1.7 | 20 |
 | `sleep` | 1 | 3.0 | 0.4 | 0.4 | 20 |
-| `startup` | 4 | 13.0 | 0.7 | 0.2 | 30 |
-| `wake` | 4 | 2.8 | 8.1 | 2.2 | 25 |
-| `noise` | 4 | 0.0 | 0.5 | 0.4 | 10 |
+| `startup` | 4 | 13.0 | 0.5 | 0.1 | 30 |
+| `wake` | 4 | 2.8 | 7.1 | 1.8 | 25 |
+| `noise` | 4 | 0.0 | 0.7 | 0.7 | 10 |
 | `sequencer` | 1 | 0.0 | 0.1 | 0.1 | 30 |
-| `flow` | 1 | 0.0 | 2.8 | 3.3 | 15 |
-| fault column_strobe_edge (sequencer) | 1 | 0.0 | 0.1 | 0.1 | 30 |
-| fault comparator_clamp_gate (comparator) | 4 | 2.7 | 2.0 | 0.5 | 30 |
-| fault lshift_output_node (transfer) | 1 | 30.1 | 14.8 | 9.3 | 45 |
-| all | 50 | | 140.0 | | |
+| `flow` | 1 | 0.0 | 3.0 | 3.6 | 15 |
+| fault column_strobe_edge (sequencer) | 1 | 0.0 | 0.2 | 0.2 | 30 |
+| fault comparator_clamp_gate (comparator) | 4 | 2.7 | 2.5 | 0.6 | 30 |
+| fault lshift_output_node (stage) | 4 | 3.7 | 11.8 | 3.0 | 20 |
+| all | 53 | | 143.9 | | |
 
 The table was made by `python3 doc/bench_times.py RUN ACCOUNTING` from the run folder and the
 machine's process accounting over the run (`accton` and `dump-acct`, from Debian's `acct`). The
-benches account for 140 of the 142 CPU minutes, and signoff's own work (extraction, DRC, LVS and
+benches account for 144 of the 146 CPU minutes, and signoff's own work (extraction, DRC, LVS and
 the integrator's ratio samples) for the rest. `transfer` runs its conversions beside the model's
-block runs, two simulations at a time, 12.2 minutes a corner while the other benches crowd the
-cores and 9.3 minutes alone (the level-shifter fault at tt). Its guard is 45 minutes and the
-flow's 15, so that each is at least three times its longest run.
+block runs, two simulations at a time, 12.8 minutes a corner while the other benches crowd the
+cores. Its guard is 45 minutes and the flow's 15, so that each is at least three times its longest
+run. The level-shifter fault now reruns `stage` at the four corners instead of `transfer` at tt.
 
 ## Documents
 

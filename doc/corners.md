@@ -3,7 +3,7 @@
 The four locked corners pair slow devices with low supplies and fast devices with high ones. The
 specification's ranges also allow the crossings below, which you can run with `make crossed`. Each
 block's shortest bench was run once at each of them with `signoff sim corners/crossed.toml`, which
-adds these corners to the stage's own configuration. They are not part of CI. The figures below come from such runs with the preamplifier held off through power-up (`pd_preamp`) and the `stage` bench's 1 ns steps.
+adds these corners to the stage's own configuration. They are not part of CI. The `loop`, `noise` and `stage` figures below come from such runs on the redrawn core (190 fF capacitor units, the resized OTA with its 0.85 pF output capacitor and the 15 kOhm output resistor). The `startup` and `comparator` figures come from the runs before it, because neither bench holds the integrator and neither cell changed.
 
 | corner | process | analog and logic supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -20,11 +20,13 @@ benches hold no integrator, so they ran schematics. The noise row is read at 85 
 
 | bench and figure | limit | ss_cold_high | ff_hot_low | ff_cold | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| `loop`, phase margin | 60 deg | 70.0 | 66.4 | 65.6 | 67.8 | 70.3 |
-| `noise`, CDS noise at 85 C | 160 uV | 121.2 | 128.8 | 128.1 | 131.5 | 119.6 |
-| `stage`, CDS gain error | 5 % | 0.42 | 0.64 | 0.27 | 0.87 | 0.74 |
+| `loop`, phase margin | 60 deg | 71.7 | 66.1 | 67.1 | 64.1 | 73.0 |
+| `noise`, CDS noise at 85 C | 160 uV | 85.0 | 91.2 | 90.9 | 91.8 | 84.5 |
+| `stage`, CDS gain error | 5 % | 0.68 | 0.98 | 0.43 | 1.28 | 1.12 |
 | `stage`, least non-overlap gap | 1 ns | 2.95 | 3.18 | 2.88 | 3.18 | 3.06 |
 | `stage`, xfer ahead of fb | 1 ns | 5.03 | 5.03 | 5.02 | 5.04 | 5.02 |
+| `stage`, next stage's lag at mid-xfer | 0.1 mV | 0.025 | 0.005 | 0.004 | 0.008 | 0.025 |
+| `stage`, switch gate skew | 0.5 ns | 0.19 | 0.24 | 0.17 | 0.27 | 0.21 |
 | `startup`, start-up time | 1 us | 0.26 | 0.28 | 0.22 | 0.29 | 0.31 |
 | `comparator`, lowest preamplifier output | 0.25 V | 0.36 | 0.36 | 0.38 | 0.39 | 0.36 |
 | `comparator`, highest output through power-up | 1.1 V | 0.96 | 0.80 | 0.89 | 0.95 | 0.78 |

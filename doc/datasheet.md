@@ -15,10 +15,10 @@ M = 1 in 0.465 us.
 
 ```
  column (vin) --smp--+                   cmx--VCM
-                    CSB == Cs 504 fF == CST --sx--+-- X --(-)\
- VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vres --xfer--> next stage
+                    CSB == Cs 756 fF == CST --sx--+-- X --(-)\
+ VREFL --rfl--+ VREFH --rfh--+                   |     VCM-(+) OTA --+-- vo --15k-- vres --xfer--> next stage
                                                   +--az----------------+
-                                                  +== Cint 1008 fF == F --fb-- vres
+                                                  +== Cint 1512 fF == F --fb-- vo
  vin --fin-- F     VREFL --prf-- F
  F --> preamplifier (3.3 V) --> StrongARM and SR latch (1.2 V) --> dcmp --> column logic
  timing generator (one for the array) --> phase lines --> level shifters --> switch gates
@@ -31,7 +31,7 @@ M = 1 in 0.465 us.
 |---|---|---|---|
 | vin | in | 3.3 V | column line, VREFL to VREFL + 1 V |
 | vrefl, vrefh, vcm | in | 3.3 V | references of 1.0 V, 2.0 V and 1.5 V, each from a buffer of at most 100 Ohm |
-| vres | out | 3.3 V | Vres1, for a next stage of 500 fF |
+| vres | out | 3.3 V | Vres1 through a 15 kOhm rppd, for a next stage of 500 fF |
 | smp, rfl, rfh, cmx, sx, az, fin, fb, prf | in | 1.2 V | switch phases from the logic |
 | pd | in | 1.2 V | power-down, high to sleep |
 | pd_preamp | in | 1.2 V | holds the comparator's preamplifier off, high with pd and for 160 steps after it falls |
@@ -103,38 +103,40 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 
 | row | limit | typical (tt) | worst | at | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 5 % | 0.5383 % | 0.5383 % | tt | extracted | `stage` |
-| function_corners | at most 5 % | 0.5383 % | 1.035 % | ss_hot | extracted | `stage` |
-| reconstruction_low_noise | at most 4 mV | 1.032 mV | 1.435 mV | ss_cold | extracted | `transfer` |
-| reconstruction_fast | at most 4 mV | 0.5437 mV | 0.6349 mV | ff_hot | extracted | `transfer` |
-| reconstruction_low_noise_stretch | at most 1.5 mV (stretch) | 1.032 mV | 1.435 mV | ss_cold | extracted | `transfer` |
-| reconstruction_fast_stretch | at most 1.5 mV (stretch) | 0.5437 mV | 0.6349 mV | ff_hot | extracted | `transfer` |
-| noise | at most 160 uV rms | 124.4 uV rms | 128.1 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
-| noise_stretch | at most 110 uV rms (stretch) | 124.4 uV rms | 128.1 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
-| residue_low | at least -0.1 V | -0.004923 V | -0.004923 V | tt sample 1 | extracted | `range` |
-| residue_high | at most 1.1 V | 0.9915 V | 1.03 V | tt sample 6 | extracted | `range` |
+| function_typical | at most 5 % | 0.8346 % | 0.8346 % | tt | extracted | `stage` |
+| function_corners | at most 5 % | 0.8346 % | 1.574 % | ss_hot | extracted | `stage` |
+| reconstruction_low_noise | at most 4 mV | 0.9671 mV | 1.283 mV | ff_hot | extracted | `transfer` |
+| reconstruction_fast | at most 4 mV | 0.4349 mV | 0.4408 mV | ff_hot | extracted | `transfer` |
+| reconstruction_low_noise_stretch | at most 1.5 mV (stretch) | 0.9671 mV | 1.283 mV | ff_hot | extracted | `transfer` |
+| reconstruction_fast_stretch | at most 1.5 mV (stretch) | 0.4349 mV | 0.4408 mV | ff_hot | extracted | `transfer` |
+| noise | at most 160 uV rms | 87.79 uV rms | 90.91 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
+| noise_stretch | at most 110 uV rms (stretch) | 87.79 uV rms | 90.91 uV rms | ff_hot temp=85 | extracted, .noise estimate | `noise` |
+| residue_low | at least -0.1 V | -0.01007 V | -0.01007 V | tt sample 1 | extracted | `range` |
+| residue_high | at most 1.1 V | 0.9884 V | 1.008 V | tt sample 6 | extracted | `range` |
 | wake_up | at most 1 us | 0.4999 us | 0.4999 us | ff_hot | extracted | `wake` |
-| sleep_current | at most 0.2 uA |  | 0.02936 uA | ff_hot | extracted | `sleep` |
+| sleep_current | at most 0.2 uA |  | 0.03172 uA | ff_hot | extracted | `sleep` |
 | sleep_logic_leakage | reported |  | 0.05366 uA | ff_hot | extracted | `sleep` |
-| active_power | at most 0.7 mW | 0.4694 mW | 0.4694 mW | tt | extracted | `power` |
-| model_low_noise | at most 2 mV | 1.734 mV | 1.734 mV | tt | model against extracted | `transfer` |
-| model_fast | at most 2 mV | 0.5666 mV | 0.789 mV | ff_hot | model against extracted | `transfer` |
-| ota_phase_margin | at least 60 deg | 68.68 deg | 65.99 deg | ff_hot | extracted | `loop` |
-| bias_start_up | at most 1 us | 0.2697 us | 0.3378 us | ss_hot | schematic | `startup` |
+| active_power | at most 0.7 mW | 0.6719 mW | 0.6719 mW | tt | extracted | `power` |
+| model_low_noise | at most 2 mV | 1.401 mV | 1.401 mV | tt | model against extracted | `transfer` |
+| model_fast | at most 2 mV | 0.4746 mV | 0.7991 mV | ff_hot | model against extracted | `transfer` |
+| ota_phase_margin | at least 60 deg | 69.51 deg | 67.43 deg | ff_hot | extracted | `loop` |
+| bias_start_up | at most 1 us | 0.2692 us | 0.3372 us | ss_hot | schematic | `startup` |
 | sequencer_bench | at most 0 | 0  | 0  | tt | logic, Icarus | `sequencer` |
 | sequencer_reset | at most 0 | 0  | 0  | tt | logic, Icarus | `sequencer` |
 | sequencer_setup_slack | at least 0 ns | 0.2917 ns | 0.2917 ns | tt | logic, routed | `flow` |
 | sequencer_hold_slack | at least 0 ns | 0.1254 ns | 0.1254 ns | tt | logic, routed | `flow` |
 | sequencer_route | at most 0 | 0  | 0  | tt | logic, routed | `flow` |
-| model_ramp_low_noise | at most 4 mV | 1.192 mV | 1.192 mV | tt | model | `transfer` |
-| model_ramp_fast | at most 4 mV | 1.023 mV | 1.023 mV | tt | model | `transfer` |
-| model_residue_low | at least -0.02 V | 0.005407 V | 0.005407 V | tt | model | `transfer` |
-| model_residue_high | at most 1.02 V | 1.003 V | 1.003 V | tt | model | `transfer` |
+| model_ramp_low_noise | at most 4 mV | 0.9809 mV | 0.9809 mV | tt | model | `transfer` |
+| model_ramp_fast | at most 4 mV | 0.8242 mV | 0.8242 mV | tt | model | `transfer` |
+| model_residue_low | at least -0.02 V | 0.004161 V | 0.004161 V | tt | model | `transfer` |
+| model_residue_high | at most 1.02 V | 1.001 V | 1.001 V | tt | model | `transfer` |
 | comparator_window_low | at least 0.25 V | 0.3813 V | 0.3541 V | ss_cold | schematic | `comparator` |
 | comparator_window_high | at most 1.1 V | 0.9107 V | 0.9526 V | ss_cold | schematic | `comparator` |
 | comparator_tail_settling | at most 2 % | 0.05428 % | 0.1088 % | ff_hot | schematic | `comparator` |
-| transfer_strobe_lead | at least 1 ns | 5.024 ns | 5.023 ns | ff_hot | extracted | `stage` |
-| phase_gaps | at least 1 ns | 3.028 ns | 2.956 ns | ss_cold | extracted | `stage` |
+| transfer_strobe_lead | at least 1 ns | 5.025 ns | 5.023 ns | ff_hot | extracted | `stage` |
+| transfer_settling | at most 0.1 mV | 0.007 mV | 0.03 mV | ss_cold | extracted | `stage` |
+| switch_gate_skew | at most 0.5 ns | 0.209 ns | 0.2743 ns | ss_hot | extracted | `stage` |
+| phase_gaps | at least 1 ns | 3.028 ns | 2.962 ns | ss_cold | extracted | `stage` |
 | comparator_decision | at most 1.5 ns | 0.4254 ns | 0.7474 ns | ss_cold | schematic | `comparator` |
 | logic_timing_area | reported | 4282 um2 | 4282 um2 | tt | logic, routed | `flow` |
 | logic_column_area | reported | 455 um2 | 455 um2 | tt | logic, routed | `flow` |
@@ -142,13 +144,36 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | logic_column_power | reported | 4.75 uW | 4.75 uW | tt | logic, routed | `flow` |
 | logic_timing_leakage | reported | 48.1 nW | 48.1 nW | tt | logic, routed | `flow` |
 | logic_column_leakage | reported | 5.83 nW | 5.83 nW | tt | logic, routed | `flow` |
-| integrator_cap_ratio | -0.4 to 0.4 % | 0.03629 % | 0.1817 % | tt sample 3 | extracted | `ratio` |
-| integrator_area | reported |  | 1.415e+04 um2 | the bounding box of integrator | drawn layout | `integrator` |
+| integrator_cap_ratio | -0.4 to 0.4 % | 0.03939 % | 0.1346 % | tt sample 12 | extracted | `ratio` |
+| integrator_area | reported |  | 1.83e+04 um2 | the bounding box of integrator | drawn layout | `integrator` |
 
-Every binding row is met, and both configurations end in SIGNOFF PASS. The noise stretch row of
-110 uV is missed (128.1 uV at ff_hot, 85 C). It gates nothing, and `signoff/pending` lists it until
-the noise step (larger capacitors, a resized OTA and a bandwidth limit toward your next stage) is
-built.
+Every row is met, the stretch rows included, and both configurations end in SIGNOFF PASS.
+
+## Noise
+
+The `noise` bench runs .noise on the extracted integrator held in each phase (INIT, integration and
+transfer) with its loads, keeps the thermal noise of the OTA and the bias generator, adds the kT/C
+of Cs, Cint and your next stage's 500 fF, and takes every part to the input through the sampling
+transfer at M = 6. Each term below is in uV rms at the input after CDS, at 85 C, from the same run,
+against the budget that the capacitors, the OTA and the output resistor were sized to. The ss
+corners give the same figure, because both run at 85 C.
+
+| term | budget | ff_hot, 85 C | ss_cold, 85 C | ss_hot, 85 C | tt, 85 C | largest against budget |
+|---|---|---|---|---|---|---|
+| kT/C of Cs and Cint | 66.9 | 66.9 | 60.6 | 60.6 | 63.6 | +0 % |
+| OTA, held at INIT | 42.0 | 34.7 | 33.4 | 33.4 | 33.8 | -17 % |
+| OTA, held at the integrations | 43.8 | 31.6 | 30.5 | 30.5 | 30.9 | -28 % |
+| OTA, sampled by the next stage | 25.0 | 15.0 | 13.7 | 13.7 | 14.3 | -40 % |
+| kT/C of the next stage's 500 fF | 35.2 | 35.2 | 35.2 | 35.2 | 35.2 | +0 % |
+| OTA flicker, through CMS | 9.7 | 10.9 | 11.9 | 11.9 | 11.4 | +23 % |
+| total after CDS | 100.6 | 90.9 | 85.3 | 85.3 | 87.8 | -10 % |
+
+The output capacitor CC narrows the band in which the OTA's noise is held at INIT and in the
+integrations, so those terms come out below their budget, which scaled them with the capacitors
+alone. The 15 kOhm output resistor limits the band in which your next stage samples the OTA's
+noise, and that term falls to well under its budget. kT/C is set by the capacitors as extracted at
+each corner, which are smallest at ff_hot. Flicker noise stands above its budget, mostly because the
+input pair has less gate area than before (96 um x 0.6 um against 80 um x 1 um).
 
 ## Curves
 
@@ -169,22 +194,23 @@ more samples cannot average out 1/f noise.
 
 | part | area (um2) | source | run |
 |---|---|---|---|
-| integrator (OTA, capacitors, switches) | 14,150 | drawn, bounding box | `signoff run signoff/integrator.toml` |
+| integrator (OTA, capacitors, switches) | 18,296 | drawn, bounding box | `signoff run signoff/integrator.toml` |
 | comparator | 5,538 | estimate from device areas | `doc/datasheet.py` |
 | bias generator | 1,612 | estimate from device areas | `doc/datasheet.py` |
 | 11 level shifters | 1,096 | estimate from device areas | `doc/datasheet.py` |
+| output resistor | 236 | estimate from device areas | `doc/datasheet.py` |
 | column logic | 455 | placed cells, routed | `flow` |
 | timing generator / 7680 | 0.56 | placed cells, routed, shared | `flow` |
-| column stage | 22,852 | sum, partly estimated | |
+| column stage | 27,234 | sum, partly estimated | |
 
 ## Power
 
 | part | value | source | run |
 |---|---|---|---|
-| analog and level shifters, both supplies, M = 6 | 0.469 mW | extracted | `power`, tt |
+| analog and level shifters, both supplies, M = 6 | 0.672 mW | extracted | `power`, tt |
 | column logic at decision rate | 0.0047 mW | routed logic, typical Liberty | `flow` |
 | timing generator / 7680 | 0.00015 mW | routed logic, typical Liberty | `flow` |
-| active, column stage | 0.474 mW | sum |  |
-| power-down, 3.3 V supply | 0.029 uA | extracted | `sleep`, ff_hot |
+| active, column stage | 0.677 mW | sum |  |
+| power-down, 3.3 V supply | 0.032 uA | extracted | `sleep`, ff_hot |
 | power-down, 1.2 V supply of the stage | 0.054 uA | extracted | `sleep`, ff_hot |
 | logic leakage, column and share of the generator | 4.86 nA at 1.2 V | routed logic, typical Liberty | `flow` |
