@@ -221,13 +221,14 @@ def noise_terms(folder):
     """{corner folder: {term: uV rms}} from each corner's noise log; a missing or garbled log fails."""
     found = {}
     for log in sorted((Path(folder) / "spec/noise").glob("*/command.log")):
+        text = log.read_text()
         terms = {}
-        for name, number in re.findall(r"^noise_(\w+)_uv = (\S+)$", log.read_text(), re.M):
+        for name, number in re.findall(r"^noise_(\w+)_uv = (\S+)$", text, re.M):
             try:
                 terms[name] = float(number)
             except ValueError:
                 raise SystemExit(f"datasheet: garbled noise term {name} in {log}") from None
-        total = re.search(r"^cds_noise_uv = (\S+)$", log.read_text(), re.M)
+        total = re.search(r"^cds_noise_uv = (\S+)$", text, re.M)
         if set(terms) != set(BUDGET) or not total:
             raise SystemExit(f"datasheet: {log} lacks noise terms or the total")
         try:
