@@ -280,6 +280,12 @@ took 1529 s on 8 cores, and its two sign-offs 1510 s of wall time and 146 CPU mi
 and 54 s system, from GNU time). On a 2-core machine 1.5 times slower the same work would take
 about 110 minutes (an estimate from the CPU time), inside CI's 120 minutes.
 
+A second clean-clone run at the end, of fece335 with the same benches, took 1889 s and 198 CPU
+minutes (11,814 s user and 63 s system), and `transfer`'s longest corner 18.4 minutes, more than a
+third of its 45. The unchanged comparator runs took 1.5 times their CPU time in that run, so that
+machine was slower, but the targets must hold on such a machine, and `signoff/pending` lists
+`ci_time` until they do. The table below is from the first run.
+
 Every bench ends within a third of its `minutes`, the guard after which signoff stops a run, so a
 machine 1.5 times slower with crowded cores still passes. The table gives each bench of
 `signoff/gilfi.toml` in that run: its runs (corners and mismatch samples), the transient time that
