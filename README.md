@@ -286,9 +286,9 @@ third of its 45. The unchanged comparator runs took 1.5 times their CPU time in 
 machine was slower, but the targets must hold on such a machine, and `signoff/pending` lists
 `ci_time` until they do. The table below is from the first run.
 
-Every bench ends within a third of its `minutes`, the guard after which signoff stops a run, so a
-machine 1.5 times slower with crowded cores still passes. The table gives each bench of
-`signoff/gilfi.toml` in that run: its runs (corners and mismatch samples), the transient time that
+In the first run every bench ended within a third of its `minutes`, the guard after which signoff
+stops a run, which is meant to let a machine 1.5 times slower with crowded cores still pass. The
+table gives each bench of `signoff/gilfi.toml` in that run: its runs (corners and mismatch samples), the transient time that
 one run simulates (a count that no machine changes), the CPU time of all its runs and the wall time
 of its longest run. A deck's CPU time is that of its own ngspice process. A command's is what its
 simulations printed, plus the tools that it runs besides ngspice. The planted faults' reruns come
