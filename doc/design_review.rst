@@ -261,7 +261,9 @@ came from that review.
        1 ns steps. The guards are at least three times each bench's longest run in the
        clean-clone run (``transfer`` 45 minutes, ``flow`` 15).
      - Clean-clone ``.ci/run``: 1529 s wall and 146 CPU minutes of sign-off CPU time, every bench
-       within a third of its minutes, as the README's table of bench times shows.
+       within a third of its minutes, as the README's table of bench times shows. Open again: a
+       second clean-clone run of the same benches on a slower machine took 198 CPU minutes and
+       ``transfer`` 18.4 of its 45 minutes, and ``signoff/pending`` lists ``ci_time``.
    * - U3
      - The noise plan scaled every term with the capacitors, but the transfer term is set by the
        next stage's 500 fF, and the OTA's noise cannot fall below the floor set by its current
