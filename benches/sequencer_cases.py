@@ -324,6 +324,25 @@ class Bench:
         conversion = self.convert(asleep + 1 + checks.WAKE_STEPS, 6, self.level(6), "start after a one-step sleep")
         await self.idle_after(conversion)
 
+    async def sleep_pulse_when_awake(self):
+        self.log.info("case: a one-step sleep while idle and awake, then a start on the next step")
+        await self.step(4)
+        self.dut.sleep.value = 1
+        asleep = self.edge + 1
+        await self.step()
+        self.dut.sleep.value = 0
+        released = asleep + 1
+        self.expect(asleep - 1, "pd", 0, "pd low before the sleep pulse")
+        self.expect(asleep, "pd", 1, "pd high for the one-step sleep")
+        self.expect(released, "pd", 0, "pd falls after one step")
+        self.expect(asleep, "pd_preamp", 1, "pd_preamp rises with pd for the one-step sleep")
+        self.expect_preamp_release(released, "after a one-step sleep while awake")
+        await self.pulse(6)
+        self.expect(released, "busy", 0, "no start on the edge on which pd falls")
+        self.expect(released + checks.WAKE_STEPS - 1, "busy", 0, "start held to the end of the wake count")
+        conversion = self.convert(released + checks.WAKE_STEPS, 6, self.level(6), "one-step sleep while awake")
+        await self.idle_after(conversion)
+
     async def reset_mid_conversion(self, during=6, after=1):
         self.log.info("case: reset in the middle of a conversion at M = %d, then a start at M = %d", during, after)
         cut = self.convert(await self.pulse(during), during, self.level(during), "cut by reset")
@@ -440,7 +459,7 @@ async def checked_conversions(dut):
     cases = (bench.start_after_reset, bench.random_levels, bench.start_held_long, bench.start_during_conversion,
              bench.mode_changes,
              lambda: bench.sleep_during_conversion(6, 1), lambda: bench.sleep_during_conversion(1, 6),
-             bench.sleep_during_wake, bench.sleep_pulse_after_preamp,
+             bench.sleep_during_wake, bench.sleep_pulse_after_preamp, bench.sleep_pulse_when_awake,
              lambda: bench.reset_mid_conversion(6, 1), lambda: bench.reset_mid_conversion(1, 6))
     for case in cases:
         await case()
