@@ -41,7 +41,7 @@ and the run that covers it.
      - Breaks active power
      - Logic split into ``gilfi_timing``, shared by the array, and ``gilfi_column``, clocked by
        the strobe at decision rate.
-     - ``flow`` bench: OpenSTA's power at the typical corner for each block (1.19 mW for the
+     - ``flow`` bench: OpenSTA's power at the typical corner for each block (1.20 mW for the
        shared generator, 4.75 uW a column).
    * - R5
      - The model missed the sampling gain of INIT and of the later samples, 2.5 to 12 mV of
@@ -299,4 +299,9 @@ came from that review.
      - Every extracted figure untrustworthy
      - No merged netlist: every bench runs Magic's netlist as signoff extracts it.
      - None needed. Each extracted run's ``cells.spice`` says "integrator, extracted by Magic".
+   * - Short sleep
+     - A start on the step after a one-step sleep began as pd fell, preamplifier off.
+     - Breaks wake-up in use
+     - No start while pd is high.
+     - ``sequencer`` case: one-step sleep while awake, start on the next step.
 

@@ -94,7 +94,9 @@ module gilfi_timing (
         end
     end
 
-    assign awake = wake_count[8];
+    // The count reloads only on the edge after pd rises, so on the edge on which a one-step sleep ends
+    // its top bit still reads awake from before the sleep. Hold the stage asleep while pd is high.
+    assign awake = wake_count[8] && !pd;
 
     // Preamplifier hold on the wake count, which reads WakeSteps - 1 - k just before the k-th edge
     // after pd falls, so pd_preamp falls on edge PreampSteps. The count is loaded only on the edge

@@ -456,3 +456,16 @@ makes a switch's NMOS gate cross 0.71 to 1.09 ns after its PMOS gate over the fo
 0.17 to 0.27 ns without it over the locked and crossed corners (clean-clone CI run and `make
 crossed`). The `stage` bench now reads that skew at every switch edge
 after level shifting, a project row holds it to 0.5 ns, and the fault is aimed at that row.
+
+## Start after a one-step sleep
+
+The wake count reloads on the edge after pd rises, and the start handshake read its top bit from
+before that reload. When the stage was idle with its wake count ended, a sleep of exactly one step
+followed by a start on the next step set busy on the same edge on which pd fell, with no wake
+count at all. That conversion began with pd_preamp high for its first 160 steps, so INIT's strobe
+and the first later strobes were taken with the preamplifier off. The `sequencer` bench had only
+a one-step sleep inside a running wake count, where the top bit already read asleep. Its new case
+(a one-step sleep while idle and awake, then a start on the next step) gave 116 failures on the old
+timing generator (`signoff sim` of `sequencer`). The handshake now reads the stage as asleep while
+pd is high, so the start is held and begins exactly 200 steps after pd falls, and the same run gives
+0 failures. The transistor-level effect of the old behaviour was not rerun here.
