@@ -74,15 +74,18 @@ schematic in LVS. Four planted faults are caught: the comparator's clamp (`compa
 1.09 ns against 0.5 ns), the integrator's switch row (LVS) and the column logic's strobe edge
 (`sequencer_bench`, 802 failures).
 
-Both configurations end in SIGNOFF PASS, and every row is met, both stretch rows included:
-1.28 mV and 0.44 mV for reconstruction against 1.5 mV, and 91 uV for noise against 110 uV. The
+Both configurations end in SIGNOFF PASS. The reconstruction rows read Vin as the column when fin
+opens at the end of INIT, at 8 levels each at least 20 mV from a decision threshold. Read that way,
+both reconstruction stretch rows are met (1.28 mV and 0.44 mV against 1.5 mV). With Vin the settled
+column level at levels spread evenly over the range, the low-noise reconstruction stretch row fails
+at ss_cold, ss_hot and ff_hot. The noise stretch row is met (91 uV against 110 uV). The
 datasheet sets each noise term against its budget. The comparator's preamplifier is held off for
 160 steps after each power-down release, so its output no longer overshoots while the stage wakes
 (0.95 V at the worst corner, 0.96 V at the worst crossed corner, against 1.1 V).
 
 Active power counts the stage's own 3.3 V and 1.2 V supplies in ngspice. The logic's power comes
-from the flow (`flow`, typical Liberty): 4.75 uW for the column logic and 1.19 mW for the timing
-generator, 0.15 uW a column over 7,680 columns, so the column stage draws 0.677 mW in all.
+from the flow (`flow`, typical Liberty): 4.75 uW for the column logic and 1.20 mW for the timing
+generator, 0.16 uW a column over 7,680 columns, so the column stage draws 0.677 mW in all.
 
 ## Blocks
 
@@ -216,12 +219,12 @@ because it fails as installed.
 
 | figure | `gilfi_timing` | `gilfi_column` |
 |---|---|---|
-| setup slack, slow / fast | 0.420 / 1.061 ns | 0.292 / 0.575 ns |
-| hold slack, slow / fast | 0.308 / 0.127 ns | 0.296 / 0.125 ns |
+| setup slack, slow / fast | 0.460 / 1.061 ns | 0.292 / 0.575 ns |
+| hold slack, slow / fast | 0.305 / 0.126 ns | 0.296 / 0.125 ns |
 | detailed routing violations | 0 | 0 |
-| cell area | 4,282 um2 | 455 um2 |
-| power at typical | 1,190 uW (0.15 uW a column over 7,680) | 4.75 uW |
-| leakage at typical | 48.1 nW | 5.8 nW |
+| cell area | 4,293 um2 | 455 um2 |
+| power at typical | 1,200 uW (0.16 uW a column over 7,680) | 4.75 uW |
+| leakage at typical | 48.8 nW | 5.8 nW |
 
 These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.6 minutes of
 wall time and of CPU time on one core (`flow_wall_s` and `flow_cpu_s`), most of it in detailed
