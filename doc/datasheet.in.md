@@ -102,7 +102,10 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 
 {{results}}
 
-Every row is met, the stretch rows included, and both configurations end in SIGNOFF PASS.
+Every binding row is met. The reconstruction rows read Vin as the column when fin opens at the end
+of INIT. With Vin the settled column level at levels spread evenly over the range, the low-noise
+reconstruction stretch row of 1.5 mV fails at ss_cold, ss_hot and ff_hot. Both configurations end in
+SIGNOFF PASS.
 
 ## Noise
 

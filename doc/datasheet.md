@@ -147,7 +147,10 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | integrator_cap_ratio | -0.4 to 0.4 % | 0.03939 % | 0.1346 % | tt sample 12 | extracted | `ratio` |
 | integrator_area | reported |  | 1.83e+04 um2 | the bounding box of integrator | drawn layout | `integrator` |
 
-Every row is met, the stretch rows included, and both configurations end in SIGNOFF PASS.
+Every binding row is met. The reconstruction rows read Vin as the column when fin opens at the end
+of INIT. With Vin the settled column level at levels spread evenly over the range, the low-noise
+reconstruction stretch row of 1.5 mV fails at ss_cold, ss_hot and ff_hot. Both configurations end in
+SIGNOFF PASS.
 
 ## Noise
 
