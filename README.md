@@ -72,7 +72,7 @@ one at every corner. The drawn integrator passes the kit's DRC with no error and
 schematic in LVS. Four planted faults are caught: the comparator's clamp (`comparator_window_low`,
 0 V), a level shifter whose out inverter follows the wrong latch node (`switch_gate_skew`, 0.71 to
 1.09 ns against 0.5 ns), the integrator's switch row (LVS) and the column logic's strobe edge
-(`sequencer_bench`, 802 failures).
+(`sequencer_bench`, 818 failures).
 
 Both configurations end in SIGNOFF PASS. The reconstruction rows read Vin as the column when fin
 opens at the end of INIT, at 8 levels each at least 20 mV from a decision threshold. Read that way,
@@ -226,9 +226,9 @@ because it fails as installed.
 | power at typical | 1,200 uW (0.16 uW a column over 7,680) | 4.75 uW |
 | leakage at typical | 48.8 nW | 5.8 nW |
 
-These are the figures of the `flow` bench in the clean-clone CI run. The run took 3.6 minutes of
-wall time and of CPU time on one core (`flow_wall_s` and `flow_cpu_s`), most of it in detailed
-routing.
+These are the figures of the `flow` bench in the clean-clone CI run. The run took 5.1 minutes of
+wall time and 5.0 minutes of CPU time on one core (`flow_wall_s` and `flow_cpu_s`), most of it in
+detailed routing.
 
 ## Running it
 
@@ -276,20 +276,22 @@ These targets are not part of CI, and their results are recorded in the document
 | `make datasheet` | the curves, then `doc/datasheet.md` from `doc/datasheet.in.md` and the `spec/values.csv` of both configurations' runs |
 | `python3 doc/bench_times.py RUN ACCOUNTING` | the table of bench times below, from a sign-off run folder and the text of `dump-acct` over that run |
 
-With the extracted integrator the whole stage simulates at about 40 to 50 s of CPU per simulated
-microsecond with 0.5 ns steps, because the extraction keeps every finger of the OTA as a device of
-its own, and most of that time goes into the phase edges. The clean-clone `.ci/run` of this release
-took 1529 s on 8 cores, and its two sign-offs 1510 s of wall time and 146 CPU minutes (8,730 s user
-and 54 s system, from GNU time). On a 2-core machine 1.5 times slower the same work would take
-about 110 minutes (an estimate from the CPU time), inside CI's 120 minutes.
+With the extracted integrator the whole stage simulates at about 40 to 65 s of CPU per simulated
+microsecond with 0.5 ns steps, depending on the machine, because the extraction keeps every finger
+of the OTA as a device of its own, and most of that time goes into the phase edges. The clean-clone
+`.ci/run` of this release, on 33089df, took 2972 s on 8 cores, and its two sign-offs 2939 s of wall
+time and 301 CPU minutes (17,995 s user and 87 s system, from GNU time). The `stage` deck at tt, run
+alone on the same machine with `signoff sim`, took 64.7 s of CPU per simulated microsecond, so the
+sign-off cost about 279 stage-equivalent microseconds. In that run `transfer`'s longest corner took
+29.2 of its 45 minutes, `range` 12.1 of 25, `stage` 8.6 of 20 and `flow` 5.2 of 15, each more than a
+third of its guard. On 2 cores of the same speed the same work would take about 150 minutes (an
+estimate from the CPU time), past CI's 120 minutes.
 
-A second clean-clone run at the end, of fece335 with the same benches, took 1889 s and 198 CPU
-minutes (11,814 s user and 63 s system), and `transfer`'s longest corner 18.4 minutes, more than a
-third of its 45. The unchanged comparator runs took 1.5 times their CPU time in that run, so that
-machine was slower, but the targets must hold on such a machine, and `signoff/pending` lists
-`ci_time` until they do. The table below is from the first run.
+Earlier clean-clone runs of the same benches took 146 CPU minutes (396aa42, 1529 s) and 198 CPU
+minutes (fece335, 1889 s) on faster machines. The targets must hold on the slowest machine, and
+`signoff/pending` lists `ci_time` until they do. The table below is from the run of 396aa42.
 
-In the first run every bench ended within a third of its `minutes`, the guard after which signoff
+In that run every bench ended within a third of its `minutes`, the guard after which signoff
 stops a run, which is meant to let a machine 1.5 times slower with crowded cores still pass. The
 table gives each bench of `signoff/gilfi.toml` in that run: its runs (corners and mismatch samples), the transient time that
 one run simulates (a count that no machine changes), the CPU time of all its runs and the wall time

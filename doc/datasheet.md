@@ -138,11 +138,11 @@ its limit over the corners, mismatch samples and temperatures that the row cover
 | switch_gate_skew | at most 0.5 ns | 0.209 ns | 0.2743 ns | ss_hot | extracted | `stage` |
 | phase_gaps | at least 1 ns | 3.028 ns | 2.962 ns | ss_cold | extracted | `stage` |
 | comparator_decision | at most 1.5 ns | 0.4254 ns | 0.7474 ns | ss_cold | schematic | `comparator` |
-| logic_timing_area | reported | 4282 um2 | 4282 um2 | tt | logic, routed | `flow` |
+| logic_timing_area | reported | 4293 um2 | 4293 um2 | tt | logic, routed | `flow` |
 | logic_column_area | reported | 455 um2 | 455 um2 | tt | logic, routed | `flow` |
-| logic_timing_power | reported | 1190 uW | 1190 uW | tt | logic, routed | `flow` |
+| logic_timing_power | reported | 1200 uW | 1200 uW | tt | logic, routed | `flow` |
 | logic_column_power | reported | 4.75 uW | 4.75 uW | tt | logic, routed | `flow` |
-| logic_timing_leakage | reported | 48.1 nW | 48.1 nW | tt | logic, routed | `flow` |
+| logic_timing_leakage | reported | 48.8 nW | 48.8 nW | tt | logic, routed | `flow` |
 | logic_column_leakage | reported | 5.83 nW | 5.83 nW | tt | logic, routed | `flow` |
 | integrator_cap_ratio | -0.4 to 0.4 % | 0.03939 % | 0.1346 % | tt sample 12 | extracted | `ratio` |
 | integrator_area | reported |  | 1.83e+04 um2 | the bounding box of integrator | drawn layout | `integrator` |
@@ -212,7 +212,7 @@ more samples cannot average out 1/f noise.
 |---|---|---|---|
 | analog and level shifters, both supplies, M = 6 | 0.672 mW | extracted | `power`, tt |
 | column logic at decision rate | 0.0047 mW | routed logic, typical Liberty | `flow` |
-| timing generator / 7680 | 0.00015 mW | routed logic, typical Liberty | `flow` |
+| timing generator / 7680 | 0.00016 mW | routed logic, typical Liberty | `flow` |
 | active, column stage | 0.677 mW | sum |  |
 | power-down, 3.3 V supply | 0.032 uA | extracted | `sleep`, ff_hot |
 | power-down, 1.2 V supply of the stage | 0.054 uA | extracted | `sleep`, ff_hot |
