@@ -197,6 +197,18 @@ class Bench:
         self.expect(released + checks.PREAMP_STEPS - 1, "pd_preamp", 1, f"pd_preamp held to the last step {what}")
         self.expect(released + checks.PREAMP_STEPS, "pd_preamp", 0, f"pd_preamp falls 0.4 us after pd {what}")
 
+    async def sleep_one_step(self, what):
+        """Raise sleep for exactly one edge and check pd and pd_preamp; return the edge on which pd falls."""
+        self.dut.sleep.value = 1
+        asleep = self.edge + 1
+        await self.step()
+        self.dut.sleep.value = 0
+        self.expect(asleep, "pd", 1, f"pd high for the one-step sleep {what}")
+        self.expect(asleep, "pd_preamp", 1, f"pd_preamp rises with pd for the one-step sleep {what}")
+        self.expect(asleep + 1, "pd", 0, f"pd falls after one step {what}")
+        self.expect_preamp_release(asleep + 1, what)
+        return asleep + 1
+
     async def idle_after(self, conversion, steps=4):
         await self.until(conversion.origin + conversion.slot + steps)
 
@@ -311,32 +323,17 @@ class Bench:
         released = self.edge + 1
         self.expect_preamp_release(released, "before the sleep pulse")
         await self.until(released + checks.PREAMP_STEPS + 20)
-        self.dut.sleep.value = 1
-        asleep = self.edge + 1
-        await self.step()
-        self.dut.sleep.value = 0
-        self.expect(asleep - 1, "pd_preamp", 0, "pd_preamp low before the sleep pulse")
-        self.expect(asleep, "pd", 1, "pd high for the one-step sleep")
-        self.expect(asleep, "pd_preamp", 1, "pd_preamp rises with pd for the one-step sleep")
-        self.expect(asleep + 1, "pd", 0, "pd falls after one step")
-        self.expect_preamp_release(asleep + 1, "after a one-step sleep")
+        released = await self.sleep_one_step("after a one-step sleep")
+        self.expect(released - 2, "pd_preamp", 0, "pd_preamp low before the sleep pulse")
         await self.pulse(6)
-        conversion = self.convert(asleep + 1 + checks.WAKE_STEPS, 6, self.level(6), "start after a one-step sleep")
+        conversion = self.convert(released + checks.WAKE_STEPS, 6, self.level(6), "start after a one-step sleep")
         await self.idle_after(conversion)
 
     async def sleep_pulse_when_awake(self):
         self.log.info("case: a one-step sleep while idle and awake, then a start on the next step")
         await self.step(4)
-        self.dut.sleep.value = 1
-        asleep = self.edge + 1
-        await self.step()
-        self.dut.sleep.value = 0
-        released = asleep + 1
-        self.expect(asleep - 1, "pd", 0, "pd low before the sleep pulse")
-        self.expect(asleep, "pd", 1, "pd high for the one-step sleep")
-        self.expect(released, "pd", 0, "pd falls after one step")
-        self.expect(asleep, "pd_preamp", 1, "pd_preamp rises with pd for the one-step sleep")
-        self.expect_preamp_release(released, "after a one-step sleep while awake")
+        released = await self.sleep_one_step("after a one-step sleep while awake")
+        self.expect(released - 2, "pd", 0, "pd low before the sleep pulse")
         await self.pulse(6)
         self.expect(released, "busy", 0, "no start on the edge on which pd falls")
         self.expect(released + checks.WAKE_STEPS - 1, "busy", 0, "start held to the end of the wake count")
